@@ -1,0 +1,82 @@
+* bias_loop: loop gain of the VB follower with its real load
+.include ../build/netlist/tp_rstring.spice
+.include ../build/netlist/tp_dsw.spice
+.include ../build/netlist/tp_inv.spice
+.include ../build/netlist/tp_opamp.spice
+.include ../build/netlist/tp_cell.spice
+.include ../spice/tp_dac.sp
+
+.param vdd=1.8 vref=1.2 ibias=1u
+.param code=0
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 1k
+ibias ibias 0 {ibias}
+rbias ibias 0 100meg
+cbias ibias 0 1p
+
+* static code
+vcode0 code0_source 0 {vdd * (code - 2 * floor(code / 2))}
+vcode1 code1_source 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode2 code2_source 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vcode3 code3_source 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vcode4 code4_source 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vcode5 code5_source 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+rcode0 code0_source code0 1k
+rcode1 code1_source code1 1k
+rcode2 code2_source code2 1k
+rcode3 code3_source code3 1k
+rcode4 code4_source code4 1k
+rcode5 code5_source code5 1k
+
+* tp_bias with the follower loop opened at INN. The injection sits between
+* VB and a bare gate, so the loop gain it gives is exact. Keep Cdec equal to
+* the one in tp_bias.
+xdac vref code0 code1 code2 code3 code4 code5 vdac vdd 0 tp_dac
+xbuffer vdac inn vb ibias vdd 0 tp_opamp
+vinject inn vb dc 0 ac 1
+xdecouple vb 0 sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
+
+* estimated wire load of the VB route to the ring and delay lines
+cwire_vb vb 0 200f
+
+* 19 pass-gate cells held static, inputs alternating low and high
+vchain chain_source 0 0
+rchain chain_source in1 1k
+xcell1 in1 in2 vb vdd 0 tp_cell
+xcell2 in2 in3 vb vdd 0 tp_cell
+xcell3 in3 in4 vb vdd 0 tp_cell
+xcell4 in4 in5 vb vdd 0 tp_cell
+xcell5 in5 in6 vb vdd 0 tp_cell
+xcell6 in6 in7 vb vdd 0 tp_cell
+xcell7 in7 in8 vb vdd 0 tp_cell
+xcell8 in8 in9 vb vdd 0 tp_cell
+xcell9 in9 in10 vb vdd 0 tp_cell
+xcell10 in10 in11 vb vdd 0 tp_cell
+xcell11 in11 in12 vb vdd 0 tp_cell
+xcell12 in12 in13 vb vdd 0 tp_cell
+xcell13 in13 in14 vb vdd 0 tp_cell
+xcell14 in14 in15 vb vdd 0 tp_cell
+xcell15 in15 in16 vb vdd 0 tp_cell
+xcell16 in16 in17 vb vdd 0 tp_cell
+xcell17 in17 in18 vb vdd 0 tp_cell
+xcell18 in18 in19 vb vdd 0 tp_cell
+xcell19 in19 out19 vb vdd 0 tp_cell
+
+.control
+set num_threads=1
+save vb inn in1 in2 in19 out19
+ac dec 40 1 100meg
+
+let loop = -v(vb) / v(inn)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+let dc_gain_db = loop_db[0]
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_deg find loop_deg at=ugf_hz
+let pm_deg = 180 + phase_deg
+print dc_gain_db pm_deg
+.endc
+.end

@@ -1,0 +1,47 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {long channels keep the crowbar current low, since the input is often a slow cell output} 40 -130 0 0 0.2 0.2 {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=IN}
+C {opin.sym} 200 0 0 0 {name=p2 lab=OUT}
+C {iopin.sym} -200 -100 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -200 100 0 1 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=IN}
+C {lab_pin.sym} 20 -90 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -60 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -30 0 0 {name=l4 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M2
+L=1
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 60 0 0 {name=l5 lab=IN}
+C {lab_pin.sym} 20 30 0 0 {name=l6 lab=OUT}
+C {lab_pin.sym} 20 60 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 90 0 0 {name=l8 lab=VSS}
