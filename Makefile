@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test signoff sim ring-sweep trend clean
+.PHONY: all netlists rstring test signoff check sim trend clean
 
 all: netlists
 
@@ -22,14 +22,29 @@ $(NETLIST)/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	@test -s $@
 
+# the string's span: 1 unit below T0 and 56 above T63, 10 mV a code
+rstring:
+	tclsh cells/tp_rstring.tcl 1 56
+
 test:
 	tclsh tests/all.tcl
 
 signoff: netlists
 	signoff run $(CONFIG)
 
+# the test command of the README, run by CI
+check: netlists test signoff
+
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# delay against VB beside Table II of Todani, Mal and Maji; |Vtp| of the pass gate at tt
+VTP ?= 0.44
+RING_LOG = $(BUILD)/signoff/twophase.sim.ring/spec/ring/tt/run.log
+trend: netlists
+	signoff sim $(CONFIG) ring --corner tt
+	tclsh meas/trend.tcl $(RING_LOG) --vtp $(VTP) --output doc/plots/ring_trend.png \
+	    --label "ring bench, schematic, tt 27 C 1.8 V, $$(git describe --always --dirty)"
 
 clean:
 	rm -rf $(BUILD)

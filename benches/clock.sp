@@ -77,7 +77,7 @@ while pass lt 8
   end
   let trial = (trial lt 4)*4 + (trial ge 4)*trial
   let trial = (trial gt 59)*59 + (trial le 59)*trial
-  let seen = sum(measured * (vector(64) eq trial))
+  let seen = mean(measured * (vector(64) eq trial))*64
   if seen eq 0
     let bit5 = floor(trial/32)
     let bit4 = floor(trial/16) - 2*floor(trial/32)
@@ -93,10 +93,10 @@ while pass lt 8
     alterparam b0=$&bit0
     reset
     option temp=27
-    tran 1n 7u 0 4n
-    meas tran edge_a when v(xdut.ck)=0.9 rise=2
+    tran 1n 5.5u 0 4n
+    meas tran edge_a when v(xdut.ck)=0.9 rise=3
     meas tran edge_b when v(xdut.ck)=0.9 rise=5
-    let f_now = 3/(edge_b - edge_a)
+    let f_now = 2/(edge_b - edge_a)
     set f_text = $&f_now
     setplot const
     destroy all
@@ -110,13 +110,13 @@ while pass lt 8
   end
   let pass = pass + 1
 end
-let f_low = sum(measured * (vector(64) eq code))
-let f_high = sum(measured * (vector(64) eq (code + 1)))
+let f_low = mean(measured * (vector(64) eq code))*64
+let f_high = mean(measured * (vector(64) eq (code + 1))*64)
 if code lt 59
   let code = code + (abs(f_high - target) lt abs(f_low - target))
 end
 let code = (code lt 4)*4 + (code ge 4)*code
-let f_trim = sum(measured * (vector(64) eq code))
+let f_trim = mean(measured * (vector(64) eq code))*64
 let trim_error = (f_trim/target - 1)*100
 echo "code = $&code"
 echo "trim_error_pct = $&trim_error"
@@ -124,17 +124,17 @@ echo "trim_error_pct = $&trim_error"
 * the row's own supply and temperature at the trimmed code
 alterparam trimming=0
 reset
-tran 1n 9u 0 2n
+tran 1n 9u 0 4n
 let half = v(vdd)[0]/2
-meas tran edge_c when v(xdut.ck)=$&half rise=2
+meas tran edge_c when v(xdut.ck)=$&half rise=3
 meas tran edge_d when v(xdut.ck)=$&half rise=5
 meas tran supply_avg avg vsup#branch from=edge_c to=edge_d
 meas tran ref_avg avg vref#branch from=edge_c to=edge_d
-let f_run = 3/(edge_d - edge_c)
+let f_run = 2/(edge_d - edge_c)
 let drift = (f_run/const.f_trim - 1)*100
 let idd = -supply_avg*1e6
 let iref = -ref_avg*1e6
-wrdata phases.txt phi1 phi2
+wrdata phases.txt v(phi1) v(phi2)
 echo "run_freq_hz = $&f_run"
 echo "drift_pct = $&drift"
 echo "idd_ua = $&idd"

@@ -8,7 +8,7 @@ tp_noc non-overlap core at 1 MHz, every tap
 .include ../spice/tp_dline.sp
 .include ../spice/tp_noc.sp
 
-.param vbias=0.1 select1=0 select2=0
+.param vbias=0.38 select1=0 select2=0
 
 * supply
 vsupply supply 0 {vdd}

@@ -23,7 +23,7 @@ ccko ck 0 50f
 
 .control
 * the loop state lives in the const plot, so each transient is read and destroyed
-let vbs = vector(9)*0.05
+let vbs = vector(14)*0.05
 let k = 0
 while k lt length(vbs)
   let vbnow = vbs[k]

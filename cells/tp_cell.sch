@@ -12,7 +12,7 @@ C {iopin.sym} -400 -280 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -400 -220 0 1 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MPASS
 L=4
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -43,7 +43,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} -20 0 0 0 {name=l5 lab=X}
+C {lab_pin.sym} -20 0 0 0 {name=l5 lab=MID}
 C {lab_pin.sym} 20 30 0 1 {name=l6 lab=WELL}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=WELL}
@@ -65,11 +65,11 @@ C {lab_pin.sym} -20 150 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=l10 lab=WELL}
 C {lab_pin.sym} 20 120 0 1 {name=l11 lab=X}
 C {lab_pin.sym} 20 150 0 1 {name=l12 lab=WELL}
-T {well switch: WELL follows the higher of IN and X, so neither p+ junction of the pass gate is forward biased} -60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=5.8 L=5.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {well switches: WELL follows IN from a rising edge until X trips (MID low), then X, so neither p+ junction of the pass gate is forward biased} -60 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 250 -70 0 1 {name=l14 lab=VSS}
-T {C_X about 70 fF, most of the node, so t_rise rests on MIM} 200 -40 0 0 0.2 0.2 {}
+T {C_X about 35 fF of MIM beside about 35 fF of trip-stage gate oxide, both stable over temperature} 200 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=MKEEP
 L=0.15
 W=1

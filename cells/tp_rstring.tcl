@@ -5,8 +5,8 @@
 
 set bottom_units [expr {$argc > 0 ? [lindex $argv 0] : 9}]
 set top_units [expr {$argc > 1 ? [lindex $argv 1] : 142}]
-set unit_length 3
-set unit_ohms 3950
+set unit_length 5
+set unit_ohms 6450
 set taps 64
 
 foreach count [list $bottom_units $top_units] {
