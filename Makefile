@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rstring test signoff check sim trend clean
+.PHONY: all netlists rstring test signoff check main sim trend clean
 
 all: netlists
 
@@ -34,6 +34,10 @@ signoff: netlists
 
 # the test command of the README, run by CI
 check: netlists test signoff
+
+# the whole circuit at typical, 27 C and 1.8 V, without the mismatch samples
+main: netlists
+	signoff sim $(CONFIG) clock --corner tt --samples 0 --at temp=27 --at vdd=1.8
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,24 +1,13 @@
 * clock: tp_clkgen trimmed at 27 C and 1.8 V, then run at the row's supply and temperature on the shortest tap
 
-.include ../build/netlist/tp_cell.spice
-.include ../build/netlist/tp_inv.spice
-.include ../build/netlist/tp_nor2.spice
-.include ../build/netlist/tp_drv.spice
-.include ../build/netlist/tp_mux4.spice
-.include ../build/netlist/tp_rstring.spice
-.include ../build/netlist/tp_dsw.spice
-.include ../build/netlist/tp_opamp.spice
-.include ../spice/tp_ring.sp
-.include ../spice/tp_dline.sp
-.include ../spice/tp_noc.sp
-.include ../spice/tp_dac.sp
-.include ../spice/tp_bias.sp
-.include ../spice/tp_clkgen.sp
+.include clkgen.inc
 
 .param vdd=1.8 vref=1.2 ibias=1u
 .param trimming=1
 .param supply={trimming ? 1.8 : vdd}
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
+.param trim_code=32
+.param b5={floor(trim_code/32)} b4={floor(trim_code/16)-2*floor(trim_code/32)} b3={floor(trim_code/8)-2*floor(trim_code/16)}
+.param b2={floor(trim_code/4)-2*floor(trim_code/8)} b1={floor(trim_code/2)-2*floor(trim_code/4)} b0={trim_code-2*floor(trim_code/2)}
 
 * supply, reference and bias through their source impedances
 vsup sup 0 {supply}
@@ -79,23 +68,12 @@ while pass lt 8
   let trial = (trial gt 59)*59 + (trial le 59)*trial
   let seen = mean(measured * (vector(64) eq trial))*64
   if seen eq 0
-    let bit5 = floor(trial/32)
-    let bit4 = floor(trial/16) - 2*floor(trial/32)
-    let bit3 = floor(trial/8) - 2*floor(trial/16)
-    let bit2 = floor(trial/4) - 2*floor(trial/8)
-    let bit1 = floor(trial/2) - 2*floor(trial/4)
-    let bit0 = trial - 2*floor(trial/2)
-    alterparam b5=$&bit5
-    alterparam b4=$&bit4
-    alterparam b3=$&bit3
-    alterparam b2=$&bit2
-    alterparam b1=$&bit1
-    alterparam b0=$&bit0
+    alterparam trim_code=$&trial
     reset
     option temp=27
     tran 1n 5.5u 0 4n
-    meas tran edge_a when v(xdut.ck)=0.9 rise=3
-    meas tran edge_b when v(xdut.ck)=0.9 rise=5
+    meas tran edge_a when v(xdut.ck)=0.9 rise=2
+    meas tran edge_b when v(xdut.ck)=0.9 rise=4
     let f_now = 2/(edge_b - edge_a)
     set f_text = $&f_now
     setplot const
@@ -122,12 +100,13 @@ echo "code = $&code"
 echo "trim_error_pct = $&trim_error"
 
 * the row's own supply and temperature at the trimmed code
+alterparam trim_code=$&code
 alterparam trimming=0
 reset
 tran 1n 9u 0 4n
 let half = v(vdd)[0]/2
-meas tran edge_c when v(xdut.ck)=$&half rise=3
-meas tran edge_d when v(xdut.ck)=$&half rise=5
+meas tran edge_c when v(xdut.ck)=$&half rise=2
+meas tran edge_d when v(xdut.ck)=$&half rise=4
 meas tran supply_avg avg vsup#branch from=edge_c to=edge_d
 meas tran ref_avg avg vref#branch from=edge_c to=edge_d
 let f_run = 2/(edge_d - edge_c)

@@ -1,19 +1,6 @@
 * startup: tp_clkgen from a supply ramp at a fixed code, counting full-swing ring cycles
 
-.include ../build/netlist/tp_cell.spice
-.include ../build/netlist/tp_inv.spice
-.include ../build/netlist/tp_nor2.spice
-.include ../build/netlist/tp_drv.spice
-.include ../build/netlist/tp_mux4.spice
-.include ../build/netlist/tp_rstring.spice
-.include ../build/netlist/tp_dsw.spice
-.include ../build/netlist/tp_opamp.spice
-.include ../spice/tp_ring.sp
-.include ../spice/tp_dline.sp
-.include ../spice/tp_noc.sp
-.include ../spice/tp_dac.sp
-.include ../spice/tp_bias.sp
-.include ../spice/tp_clkgen.sp
+.include clkgen.inc
 
 .param vdd=1.8 vref=1.2 ibias=1u
 .param code=4 ramp=2u

@@ -1,0 +1,141 @@
+# Design notes
+
+These notes explain how the delay cell and the DAC span were chosen. Figures marked
+"ring bench" come from `benches/ring.sp` run through `signoff sim` on the schematic
+(tt process, with `--at temp=T --at vdd=V`) with the cell of commit 9209c09. Figures marked "scratch" come from exploratory decks of single cells
+or single stages that are not part of the project. They were run at tt unless noted and
+are kept only as the record of what was tried.
+
+## Delay cell
+
+The cell is an LVT pass gate from IN to X with its gate on VB, a MIM capacitor on X, a
+trip stage, a middle inverter and an output inverter. When IN falls, the pass gate pulls
+X down from VDD ever more slowly as X approaches VB + |Vtp|. The time X needs to reach
+the trip stage's threshold is the slow edge t_rise, and VB sets it. When IN rises, X is
+pulled up by the pass gate and by the keeper, and OUT falls within about 15 ns.
+
+| Device | Size (W/L, um) | Why |
+|---|---|---|
+| MPASS, pfet_01v8_lvt | 0.84 / 4 | sets t_rise with C_X; LVT so X falls below the trip point at ss and -40 C |
+| MWIN, MWX, pfet_01v8_lvt | 0.42 / 0.5 | well switches: the well follows IN until X trips (gate on MID), then X |
+| CX, cap_mim_m3_1 | 4 x 4 | about 35 fF of MIM on X |
+| MKEEP, nfet_01v8 | 1 / 0.15 | returns X to IN once OUT is high |
+| MLIM, pfet_01v8 | 0.42 / 16 | limits the trip stage's pull-up current |
+| MTRIPP, pfet_01v8_lvt | 2 / 0.5 | trip stage pull-up, off while X is high |
+| MTRIPN, MFOOT, nfet_01v8 | 4 / 1 | trip stage pull-down over a diode foot, DC trip point near 1.2 V |
+| MMIDP, MMIDN | 0.42 / 1 | long channels keep the crowbar short while TRIP slews |
+| MOUTP, MOUTN | 1 / 0.15, 0.42 / 0.15 | drive the next cell's C_X through its pass gate |
+
+Three choices differ from the plan.
+
+- The keeper returns X to IN rather than to VSS. A keeper to VSS must be weaker than the
+  pass gate at every corner, or the cell latches with X low. Returned to IN, it turns
+  off as IN rises, and for the first volt it even helps the pass gate.
+- The well of the pass gate is switched instead of being tied to X. With the well on X,
+  every rising IN forward-biases the pass gate's p+ junction into the well (a vertical
+  PNP into the substrate). With the switches the largest forward bias is 211 mV at tt
+  (cell bench), held below 300 mV by the row `cell_junction`.
+- The restoring stage starts with a trip stage instead of a skewed inverter. The plain
+  inverter's trip point (about 0.8 V) left the pass gate with almost no overdrive.
+
+The trip stage's input gates add about 35 fF to X, as much as the MIM. A stage of the
+same ratio at a quarter of the area drifted more, so we kept it. Gate oxide is as stable
+over temperature as the MIM, and the junctions on X are about a fifth of the node.
+
+## Trip stages compared
+
+Scratch DC sweeps of each candidate stage gave its trip point (output at VDD/2), its
+tempco between -40 and 85 C, and its slope against VDD between 1.62 and 1.98 V.
+
+| Candidate | Trip point (V) | Tempco (mV/K) | Supply slope |
+|---|---|---|---|
+| skewed inverter, pfet_01v8 4/1 over nfet_01v8 0.42/4 | 0.78 | +1.0 | 0.66 |
+| LVT PMOS over two stacked NMOS | 0.69 to 1.18 | +0.4 to +1.2 | 0.45 to 0.70 |
+| LVT PMOS over NMOS and a diode-connected NMOS | 1.07 to 1.44 | -1.1 to +0.9 | 0.34 to 0.67 |
+| the same with a long PMOS limiting the pull-up | 1.18 to 1.42 | -1.1 to +0.4 | 0.28 to 0.56 |
+| the same with a constant-current pull-up (gate on VB) | | | static current of 3 uA a cell, dropped |
+
+The last but one was chosen (limit 0.42/16, NMOS 4/1): trip point 1.18 V, tempco -1.1
+mV/K and slope 0.28 at DC. In the cell the effective trip is lower (about 1.0 V) and
+follows VDD more, because the trip stage's output slews slowly and the middle inverter
+decides when OUT moves.
+
+Scratch cell runs (one loaded cell, VB = 0.1 V, at the default trtol) show what each step bought. Drift is the
+change in frequency from 27 C and 1.8 V.
+
+| Restoring stage | -40 C | 85 C | 1.62 V | 1.98 V |
+|---|---|---|---|---|
+| skewed inverter | -71% | +72% | -53% | +76% |
+| diode-footed stage, PMOS gate on X | -19% | +14% | -29% | +31% |
+| the same with the 16 um limit | -8% | +8% | -25% | +25% |
+
+## Ring sweep and operating window
+
+The ring bench swept VB from 0 to 0.65 V at tt. Frequency in MHz:
+
+| VB (V) | -40 C, 1.8 V | 27 C, 1.62 V | 27 C, 1.8 V | 27 C, 1.98 V | 85 C, 1.8 V |
+|---|---|---|---|---|---|
+| 0.00 | 1.660 | 1.315 | 1.798 | 2.213 | 1.812 |
+| 0.10 | 1.428 | 1.155 | 1.593 | 1.987 | 1.648 |
+| 0.20 | 1.198 | 0.993 | 1.387 | 1.761 | 1.477 |
+| 0.30 | 0.976 | 0.833 | 1.186 | 1.536 | 1.302 |
+| 0.40 | 0.764 | 0.677 | 0.990 | 1.309 | 1.117 |
+| 0.50 | 0.565 | 0.522 | 0.786 | 1.059 | 0.905 |
+| 0.60 | 0.362 | 0.350 | 0.551 | 0.759 | 0.651 |
+
+At 1.62 V and -40 C the ring still ran at 0.27 MHz at VB = 0.5 V. The slow edge is
+t_rise; at 0.40 V, 27 C and 1.8 V it is 78 ns against 14 ns for the fast edge.
+
+Drift grows with VB, because the overdrive shrinks. Over temperature it is -8% and +1%
+at VB = 0 but -23% and +13% at 0.40 V. Over supply it is -27% and +23% at VB = 0 and
+-32% and +32% at 0.40 V.
+
+The process spread set the span. At 27 C and 1.8 V a single cell at ss runs at about
+0.65 times tt and at ff about 1.35 times tt (scratch cell runs), so ff at equal VB is
+twice as fast as ss. The DAC must move VB by about 0.5 V between codes 4 and 59 to
+reach 1 MHz at both ends. We placed 10 mV a code from 10 mV (1 unit below T0 and 56
+units above T63, `make rstring`). C_X was then sized so that ss reaches 1.16 MHz at
+VB = 50 mV (code 4) and ff falls to 0.85 MHz at 0.60 V (code 59), both with about 15%
+of margin (scratch cell runs). The dac bench at tt reads VB from 13 mV at code 0 to
+639 mV at code 63, with steps of 8.4 to 10.0 mV.
+
+The step between adjacent codes at tt is about 2.0% near the trimmed code: the clock
+bench measured 1.0105 MHz at code 38 and 0.9905 MHz at code 39, and the ring sweep's
+slope at 0.40 V gives the same. That is under the 3% budget, and the clock bench trims tt
+to -0.95%.
+
+## Trend against the published cell
+
+![Cell delay against VB](plots/ring_trend.png)
+
+The plot (`make trend`; the figure shown was made from the ring bench at tt, 27 C and
+1.8 V with the cell of commit 9209c09) compares our cell's delay, t_rise + t_fall, with
+Table II of Todani, Mal and Maji, "Low Frequency Ring Oscillator and Its Use in Non
+Overlapping Clock Generation", and with the paper's square-law delay (its equations (1)
+and (2), with the overdrive reduced by VB), each normalised at VB = 0.
+
+The trends agree in direction and in shape near VB = 0, and disagree in rate. Table II
+grows by about 4 times for every 50 mV, which is weak-inversion behaviour: the paper's
+pass gate reaches its inverter's threshold with almost no overdrive. Our cell was built
+to avoid exactly that (finding R1), so its delay grows by 4.2 times over the whole
+0 to 0.65 V range and stays within about 15% of the square-law curve for |Vtp| = 0.44 V.
+The steeper paper trend would give 15 to 18% per code step, against our 1 to 2%.
+
+## Supply drift
+
+The supply row is unmet. At the trimmed code the frequency moves by about 30% over 1.62
+to 1.98 V, twice the 15% limit. Three restoring stages were tried (the table above), and
+the best of them still drifts by +/-26% at low VB.
+
+The sweep shows what a fix needs: at 1.98 V the ring is back at 1 MHz only with VB
+about 0.16 V higher, and at 1.62 V with VB about 0.2 V lower. So VB would have to rise
+by about 0.9 V for each volt of VDD. A passive tap on the string cannot give that. The
+next step is a bias referenced to VDD, for example a follower that adds a scaled
+(VDD - k VREF) to the DAC's output, or a string hung from VDD. That change reaches into
+tp_bias and gets its own review.
+
+## Simulation settings
+
+Every run uses trtol = 1 (`[spice]` in the sign-off configuration). At the default of 7
+the ring period was 8% short at a 4 ns step. The clock bench trims with six to eight
+trials of 5.5 us and one run of 9 us at the row's conditions.
