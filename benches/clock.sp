@@ -1,4 +1,4 @@
-* clock: tp_clkgen trimmed at 27 C and 1.8 V, then run at the row's supply and temperature on the shortest tap
+* clock: tp_clkgen trimmed at 27 C and 1.8 V, then run at the row's supply and temperature on the shortest tap (about 8 CPU-minutes a run at tt)
 
 .include clkgen.inc
 
@@ -103,7 +103,7 @@ echo "trim_error_pct = $&trim_error"
 alterparam trim_code=$&code
 alterparam trimming=0
 reset
-tran 1n 9u 0 4n
+tran 1n 13u 0 4n
 let half = v(vdd)[0]/2
 meas tran edge_c when v(xdut.ck)=$&half rise=2
 meas tran edge_d when v(xdut.ck)=$&half rise=4

@@ -70,6 +70,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=4 L=4 MF=1 model=cap_m
 C {lab_pin.sym} 250 -130 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 250 -70 0 1 {name=l14 lab=VSS}
 T {C_X about 35 fF of MIM beside about 35 fF of trip-stage gate oxide, both stable over temperature} 200 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -300 0 0 {name=CWELL W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 250 -330 0 1 {name=l51 lab=WELL}
+C {lab_pin.sym} 250 -270 0 1 {name=l52 lab=X}
+T {holds the well to X while IN falls, before MWX turns on; without it the well coupled 0.63 V below X at ff} 200 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=MKEEP
 L=0.15
 W=1

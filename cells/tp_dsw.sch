@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {S high selects I1.} -220 -200 0 0 0.3 0.3 {}
-T {M1, M2 W=0.42 L=0.5: the taps sit below 0.41 V, so a gate at VDD gives
-over 1 V of overdrive, and L=0.5 cuts the leakage of the unselected branches when hot} -100 140 0 0 0.2 0.2 {}
+T {M1, M2 W=0.42 L=0.5: the taps sit at 0.64 V at most, so a gate at VDD still gives
+about 0.4 V of overdrive at 1.62 V, and L=0.5 cuts the leakage of the unselected branches when hot} -100 140 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -140 0 0 {name=p1 lab=I0}
 C {ipin.sym} -200 -110 0 0 {name=p2 lab=I1}
 C {ipin.sym} -200 -80 0 0 {name=p3 lab=S}

@@ -103,7 +103,8 @@ covers it. Rows whose part is not built yet say so, and their check is in
        a vertical PNP into the substrate that the MOS models do not show.
      - serious
      - Two well switches tie the well to IN while X is low (gated by the cell's
-       MID node) and to X while IN is low. The cross-coupled pair first tried left
-       0.47 V of forward bias, because X follows IN closely on a rising edge.
+       MID node) and to X while IN is low, and a small MIM holds the well to X on a
+       fast falling IN. The cross-coupled pair first tried left 0.47 V of forward
+       bias, because X follows IN closely on a rising edge.
      - ``cell`` bench, row ``cell_junction`` (largest forward bias, 300 mV at most).
        Covered now.

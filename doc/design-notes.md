@@ -19,6 +19,7 @@ pulled up by the pass gate and by the keeper, and OUT falls within about 15 ns.
 | MPASS, pfet_01v8_lvt | 0.84 / 4 | sets t_rise with C_X; LVT so X falls below the trip point at ss and -40 C |
 | MWIN, MWX, pfet_01v8_lvt | 0.42 / 0.5 | well switches: the well follows IN until X trips (gate on MID), then X |
 | CX, cap_mim_m3_1 | 4 x 4 | about 35 fF of MIM on X |
+| CWELL, cap_mim_m3_1 | 3 x 3 | holds the well to X while IN falls, before MWX turns on |
 | MKEEP, nfet_01v8 | 1 / 0.15 | returns X to IN once OUT is high |
 | MLIM, pfet_01v8 | 0.42 / 16 | limits the trip stage's pull-up current |
 | MTRIPP, pfet_01v8_lvt | 2 / 0.5 | trip stage pull-up, off while X is high |
@@ -33,8 +34,9 @@ Three choices differ from the plan.
   off as IN rises, and for the first volt it even helps the pass gate.
 - The well of the pass gate is switched instead of being tied to X. With the well on X,
   every rising IN forward-biases the pass gate's p+ junction into the well (a vertical
-  PNP into the substrate). With the switches the largest forward bias is 211 mV at tt
-  (cell bench), held below 300 mV by the row `cell_junction`.
+  PNP into the substrate). With the switches and CWELL the largest forward bias is 218,
+  258 and 209 mV at tt, ss and ff (cell bench), held below 300 mV by the row
+  `cell_junction`.
 - The restoring stage starts with a trip stage instead of a skewed inverter. The plain
   inverter's trip point (about 0.8 V) left the pass gate with almost no overdrive.
 
@@ -71,7 +73,8 @@ change in frequency from 27 C and 1.8 V.
 
 ## Ring sweep and operating window
 
-The ring bench swept VB from 0 to 0.65 V at tt. Frequency in MHz:
+The ring bench swept VB from 0 to 0.65 V at tt, with the cell as it was before CWELL was
+added (the cell bench shows t_rise unchanged by it within 0.2%). Frequency in MHz:
 
 | VB (V) | -40 C, 1.8 V | 27 C, 1.62 V | 27 C, 1.8 V | 27 C, 1.98 V | 85 C, 1.8 V |
 |---|---|---|---|---|---|
@@ -138,4 +141,5 @@ tp_bias and gets its own review.
 
 Every run uses trtol = 1 (`[spice]` in the sign-off configuration). At the default of 7
 the ring period was 8% short at a 4 ns step. The clock bench trims with six to eight
-trials of 5.5 us and one run of 9 us at the row's conditions.
+trials of 5.5 us and one run of 13 us at the row's conditions, long enough for two whole
+cycles after 3 us at 0.4 MHz (ss, -40 C, 1.62 V).

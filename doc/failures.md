@@ -27,7 +27,13 @@ by X, X-side switch gated by IN). On a rising IN, X follows IN through the keepe
 the pass gate, so neither switch has a gate drive, and the well is lifted only through
 the p+ junction: the cell bench read 0.47 V of forward bias. The IN-side switch is now
 gated by MID, which stays low until X passes the trip point, and the forward bias fell
-to 0.21 V.
+to 0.21 V at tt.
+
+The sign-off run then found 0.63 V at ff on the other junction. When IN falls in under
+a nanosecond, the well is pulled down with it through the junction capacitances while
+X is held by C_X, and MWX turns on only once IN is well below X. A 3 um by 3 um MIM from
+the well to X (CWELL) now holds the well to X through that edge. The cell bench reads
+218, 258 and 209 mV at tt, ss and ff, and t_rise did not move.
 
 ## Default time step gave an 8% period error
 
