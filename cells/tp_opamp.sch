@@ -9,7 +9,7 @@ T {M1 W=2 L=4: bias diode, long L for mirror accuracy} -560 -260 0 0 0.2 0.2 {}
 T {M2: the M1 unit, tail current equal to IBIAS} -160 -280 0 0 0.2 0.2 {}
 T {M3, M4 lvt W=4 L=2, body on VDD. The body effect lifts TAIL so that
 the pair stays saturated with its gates at 0.05 V, and the lvt threshold
-keeps TAIL low enough for M2 at 0.41 V in and 1.62 V.} -560 -130 0 0 0.2 0.2 {}
+keeps TAIL low enough for M2 up to the 0.64 V of code 63 at 1.62 V (bias_loop at ss).} -560 -130 0 0 0.2 0.2 {}
 T {M5, M6 lvt W=4 L=2: the low Vgs of MIRROR leaves the input pair
 its Vsd at 0.05 V in, hot and fast} -560 160 0 0 0.2 0.2 {}
 T {M7 lvt: four fingers of the M5 unit at four times its current,
