@@ -111,18 +111,20 @@ to -0.95%.
 
 ![Cell delay against VB](plots/ring_trend.png)
 
-The plot (`make trend`; the figure shown was made from the ring bench at tt, 27 C and
-1.8 V with the cell of commit 9209c09) compares our cell's delay, t_rise + t_fall, with
-Table II of Todani, Mal and Maji, "Low Frequency Ring Oscillator and Its Use in Non
-Overlapping Clock Generation", and with the paper's square-law delay (its equations (1)
-and (2), with the overdrive reduced by VB), each normalised at VB = 0.
+The plot (`make trend`; the figure shown was made by it from the ring bench at tt, 27 C
+and 1.8 V on the schematic at commit 397d6c2, with the well capacitor) compares our
+cell's delay, t_rise + t_fall, with Table II of Todani, Mal and Maji, "Low Frequency Ring
+Oscillator and Its Use in Non Overlapping Clock Generation", and with the paper's
+square-law delay (its equations (1) and (2), with the overdrive reduced by VB), each
+normalised at VB = 0.
 
 The trends agree in direction and in shape near VB = 0, and disagree in rate. Table II
-grows by about 4 times for every 50 mV, which is weak-inversion behaviour: the paper's
-pass gate reaches its inverter's threshold with almost no overdrive. Our cell was built
-to avoid exactly that (finding R1), so its delay grows by 4.2 times over the whole
-0 to 0.65 V range and stays within about 15% of the square-law curve for |Vtp| = 0.44 V.
-The steeper paper trend would give 15 to 18% per code step, against our 1 to 2%.
+grows by 2.2 to 4.3 times for every 50 mV, which is weak-inversion behaviour: the
+paper's pass gate reaches its inverter's threshold with almost no overdrive. Our cell
+was built to avoid exactly that (finding R1), so its delay grows by 4.2 times over the
+whole 0 to 0.65 V range (50.5 to 214 ns in that run) and stays within about 16% of the
+square-law curve for |Vtp| = 0.44 V. The steeper paper trend would give 16 to 34% per
+10 mV code step, against our 1 to 2%.
 
 ## Supply drift
 
