@@ -103,9 +103,10 @@ of margin (scratch cell runs). The dac bench at tt reads VB from 13 mV at code 0
 639 mV at code 63, with steps of 8.4 to 10.0 mV.
 
 The step between adjacent codes at tt is about 2.0% near the trimmed code: the clock
-bench measured 1.0105 MHz at code 38 and 0.9905 MHz at code 39, and the ring sweep's
-slope at 0.40 V gives the same. That is under the 3% budget, and the clock bench trims tt
-to -0.95%.
+bench measured 1.0105 MHz at code 38 and 0.9905 MHz at code 39 with the cell of 9209c09,
+and the ring sweep at commit 397d6c2 (with the well capacitor) falls by 9.4% from
+VB = 0.35 to 0.40 V, about 1.9% a code. That is under the 3% budget. In the sign-off run
+at commit 397d6c2 the clock bench trims tt to code 39, 0.9922 MHz, -0.78%.
 
 ## Trend against the published cell
 
