@@ -1,10 +1,11 @@
-* bias_loop: loop gain of the VB follower with its real load
+* bias_loop: loop gain of the follower (A1) and the difference stage (A2) inside tp_bias, with their real loads
 .include ../build/netlist/tp_rstring.spice
 .include ../build/netlist/tp_dsw.spice
 .include ../build/netlist/tp_inv.spice
 .include ../build/netlist/tp_opamp.spice
 .include ../build/netlist/tp_cell.spice
 .include ../spice/tp_dac.sp
+.include ../spice/tp_bias.sp
 
 .param vdd=1.8 vref=1.2 ibias=1u
 .param code=0
@@ -31,13 +32,7 @@ rcode3 code3_source code3 1k
 rcode4 code4_source code4 1k
 rcode5 code5_source code5 1k
 
-* tp_bias with the follower loop opened at INN. The injection sits between
-* VB and a bare gate, so the loop gain it gives is exact. Keep Cdec equal to
-* the one in tp_bias.
-xdac vref code0 code1 code2 code3 code4 code5 vdac vdd 0 tp_dac
-xbuffer vdac inn vb ibias vdd 0 tp_opamp
-vinject inn vb dc 0 ac 1
-xdecouple vb 0 sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1
+xbias vref ibias code0 code1 code2 code3 code4 code5 vb vdd 0 tp_bias
 
 * estimated wire load of the VB route to the ring and delay lines
 cwire_vb vb 0 200f
@@ -67,16 +62,46 @@ xcell19 in19 out19 vb vdd 0 tp_cell
 
 .control
 set num_threads=1
-save vb inn in1 in2 in19 out19
-ac dec 40 1 100meg
+save vb xbias.vdacb xbias.followin xbias.minus xbias.diffin xbias.plus
 
-let loop = -v(vb) / v(inn)
+* operating point of both loops
+op
+let vb_v = v(vb)
+let vdacb_v = v(xbias.vdacb)
+let plus_v = v(xbias.plus)
+print vb_v vdacb_v plus_v
+destroy all
+
+* Each loop is opened at its zero-volt link into a gate, so the injected
+* signal sees no load and the ratio is the exact loop gain.
+alter @v.xbias.vfollowloop[acmag] = 1
+ac dec 40 1 100meg
+let loop = -v(xbias.vdacb) / v(xbias.followin)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
-let dc_gain_db = loop_db[0]
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg at=ugf_hz
-let pm_deg = 180 + phase_deg
-print dc_gain_db pm_deg
+let follow_dc_db = loop_db[0]
+meas ac follow_ugf_hz when loop_db=0 fall=1
+meas ac follow_phase_deg find loop_deg at=follow_ugf_hz
+let follow_pm_deg = 180 + follow_phase_deg
+print follow_dc_db follow_pm_deg
+set follow_text = "$&follow_pm_deg"
+setplot const
+alter @v.xbias.vfollowloop[acmag] = 0
+
+alter @v.xbias.vdiffloop[acmag] = 1
+ac dec 40 1 100meg
+let loop = -v(xbias.minus) / v(xbias.diffin)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+let diff_dc_db = loop_db[0]
+meas ac diff_ugf_hz when loop_db=0 fall=1
+meas ac diff_phase_deg find loop_deg at=diff_ugf_hz
+let diff_pm_deg = 180 + diff_phase_deg
+print diff_dc_db diff_pm_deg
+
+* the row takes the worse of the two loops
+let follow_pm = $follow_text
+let pm_deg = (follow_pm lt diff_pm_deg) * follow_pm + (follow_pm ge diff_pm_deg) * diff_pm_deg
+print pm_deg
 .endc
 .end

@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {IBIAS current flows out of the pin: the bench sinks it from VDD through M1.} -560 -340 0 0 0.3 0.3 {}
-T {M1 W=2 L=4: bias diode, long L for mirror accuracy} -560 -260 0 0 0.2 0.2 {}
-T {M2: the M1 unit, tail current equal to IBIAS} -160 -280 0 0 0.2 0.2 {}
+T {PBIAS is the gate line of the one IBIAS diode in tp_bias, so every op-amp gets its own mirrored branch.} -560 -340 0 0 0.3 0.3 {}
+T {M2: the bias diode unit (W=2 L=4), tail current equal to IBIAS} -160 -280 0 0 0.2 0.2 {}
 T {M3, M4 lvt W=4 L=2, body on VDD. The body effect lifts TAIL so that
 the pair stays saturated with its gates at 0.05 V, and the lvt threshold
 keeps TAIL low enough for M2 up to the 0.64 V of code 63 at 1.62 V (bias_loop at ss).} -560 -130 0 0 0.2 0.2 {}
@@ -14,7 +13,7 @@ T {M5, M6 lvt W=4 L=2: the low Vgs of MIRROR leaves the input pair
 its Vsd at 0.05 V in, hot and fast} -560 160 0 0 0.2 0.2 {}
 T {M7 lvt: four fingers of the M5 unit at four times its current,
 so FIRST sits at the voltage of MIRROR} 360 120 0 0 0.2 0.2 {}
-T {M8: two fingers of the M1 unit, twice IBIAS, sets gm of M7} 360 -220 0 0 0.2 0.2 {}
+T {M8: two fingers of the diode unit, twice IBIAS, sets gm of M7} 360 -220 0 0 0.2 0.2 {}
 T {R1 L=60, about 60 kohm, above 1/gm of M7:
 the zero moves into the left half plane} 180 -80 0 0 0.2 0.2 {}
 T {C1 35 x 35, about 2.5 pF, for 60 deg or more
@@ -22,27 +21,9 @@ with the 7 pF decoupling capacitor on OUT} 180 20 0 0 0.2 0.2 {}
 C {ipin.sym} -560 -40 0 0 {name=p1 lab=INP}
 C {ipin.sym} -560 -10 0 0 {name=p2 lab=INN}
 C {opin.sym} 500 0 0 0 {name=p3 lab=OUT}
-C {iopin.sym} -560 -300 0 1 {name=p4 lab=IBIAS}
+C {iopin.sym} -560 -300 0 1 {name=p4 lab=PBIAS}
 C {iopin.sym} -560 -400 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -560 240 0 1 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=M1
-L=4
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -320 -200 0 0 {name=l1 lab=IBIAS}
-C {lab_pin.sym} -280 -230 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} -280 -200 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} -280 -170 0 0 {name=l4 lab=IBIAS}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -200 0 0 {name=M2
 L=4
 W=2
@@ -57,7 +38,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -120 -200 0 0 {name=l5 lab=IBIAS}
+C {lab_pin.sym} -120 -200 0 0 {name=l5 lab=PBIAS}
 C {lab_pin.sym} -80 -230 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} -80 -200 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} -80 -170 0 0 {name=l8 lab=TAIL}
@@ -165,7 +146,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 280 -200 0 0 {name=l29 lab=IBIAS}
+C {lab_pin.sym} 280 -200 0 0 {name=l29 lab=PBIAS}
 C {lab_pin.sym} 320 -230 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 320 -200 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 320 -170 0 0 {name=l32 lab=OUT}
