@@ -22,9 +22,9 @@ $(NETLIST)/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	@test -s $@
 
-# the string's span: 29 units below T0 and 51 above T63, 8.4 mV a code at the string, 8 mV at VB
+# the string's span: 28 units below T0 and 52 above T63, 8.4 mV a code at the string, 8 mV at VB
 rstring:
-	tclsh cells/tp_rstring.tcl 29 51
+	tclsh cells/tp_rstring.tcl 28 52
 
 test:
 	tclsh tests/all.tcl

@@ -66,10 +66,10 @@ C {lab_pin.sym} 20 180 0 1 {name=l10 lab=WELL}
 C {lab_pin.sym} 20 120 0 1 {name=l11 lab=X}
 C {lab_pin.sym} 20 150 0 1 {name=l12 lab=WELL}
 T {well switches: WELL follows IN from a rising edge until X trips (MID low), then X, so neither p+ junction of the pass gate is forward biased} -60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=3.6 L=3.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 250 -70 0 1 {name=l14 lab=VSS}
-T {C_X about 35 fF of MIM beside about 35 fF of trip-stage gate oxide, both stable over temperature} 200 -40 0 0 0.2 0.2 {}
+T {C_X about 29 fF of MIM beside about 35 fF of trip-stage gate oxide, both stable over temperature} 200 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -300 0 0 {name=CWELL W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 -330 0 1 {name=l51 lab=WELL}
 C {lab_pin.sym} 250 -270 0 1 {name=l52 lab=X}
