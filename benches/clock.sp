@@ -1,4 +1,4 @@
-* clock: tp_clkgen trimmed at 27 C and 1.8 V, then run at the row's supply and temperature on the shortest tap (about 8 CPU-minutes a run at tt)
+* clock: tp_clkgen trimmed at 27 C and 1.8 V, then run whole at the row's supply and temperature on the shortest tap (about 2 CPU-minutes a run at tt)
 
 .include clkgen.inc
 
@@ -48,76 +48,202 @@ ccko cko 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
-save phi1 phi2 xdut.ck vsup#branch vref#branch
 
-* bisection on the ring period, MSB first as in the trim search, then the
-* nearer of CODE and CODE+1; the search state lives in the const plot
+* Search for the code nearest 1 MHz at 27 C and 1.8 V. The frequency falls
+* as the code rises, so every trial moves one end of the bracket (fast, slow)
+* and the next code is interpolated on ln f between the ends, or extrapolated
+* from the last two trials until the target is bracketed. Codes 3 and 60 stand
+* for ends not yet found, so a search that runs off the range stops at code 4
+* or 59. The state lives in the const plot.
 let target = 1e6
-let measured = vector(64)*0
-let code = 0
-let bit = 32
-let trial = 0
-let pass = 0
-while pass lt 8
-  if pass lt 6
-    let trial = code + bit
+let freq = vector(64)*0
+let fast = 3
+let slow = 60
+let trial = 32
+let last = 0
+let before = 0
+let trials = 0
+let moved = 0
+let same_end = 0
+while (slow - fast gt 1) and (trials lt 12)
+
+  * next code
+  if trials gt 0
+    let lf = ln(freq + (freq lt 1e3)*1e3)
+    let ln_target = ln(target)
+    if (fast ge 4) and (slow le 59)
+      let guess = fast + (lf[fast] - ln_target)/(lf[fast] - lf[slow])*(slow - fast)
+      if same_end ge 2
+        let guess = (fast + slow)/2
+      end
+    else
+      let slope = 0.02
+      if trials gt 1
+        let slope = (lf[before] - lf[last])/(last - before)
+      end
+      if slope lt 0.002
+        let slope = 0.02
+      end
+      let guess = last + (lf[last] - ln_target)/slope
+    end
+    let trial = floor(guess + 0.5)
+  end
+  let trial = (trial le fast)*(fast + 1) + (trial gt fast)*trial
+  let trial = (trial ge slow)*(slow - 1) + (trial lt slow)*trial
+
+  * Each trial starts from the operating point with the ring held at one
+  * node, so the first period runs about 5% long and the second is measured.
+  * The run stops at the third rise of CK, checked every 0.3 us until the
+  * first period is known.
+  alterparam trim_code=$&trial
+  reset
+  option temp=27
+  delete all
+  save xdut.ck
+  stop when time > 0.3u
+  tran 1n 30u 0 4n
+  let probing = 1
+  while probing
+    let probe_a = -1
+    let probe_b = -1
+    let probe_c = -1
+    meas tran probe_a when v(xdut.ck)=0.9 rise=1
+    meas tran probe_b when v(xdut.ck)=0.9 rise=2
+    meas tran probe_c when v(xdut.ck)=0.9 rise=3
+    let now = time[length(time)-1]
+    let probing = (probe_c lt 0) and (now lt 29.99u)
+    if probing
+      let stop_at = now + 0.3u
+      if probe_b gt 0
+        let stop_at = probe_b + 1.05*(probe_b - probe_a)
+        let least = now + (probe_b - probe_a)/8
+        let stop_at = (stop_at gt least)*stop_at + (stop_at le least)*least
+      end
+      delete all
+      stop when time > $&stop_at
+      resume
+    end
+  end
+  let f_now = 0
+  if probe_c gt 0
+    let f_now = 1/(probe_c - probe_b)
+  end
+  set f_text = $&f_now
+  setplot const
+  destroy all
+  let freq[$&trial] = $f_text
+  echo "trial code $&trial f $f_text"
+
+  * move one end of the bracket
+  let before = last
+  let last = trial
+  let trials = trials + 1
+  if freq[trial] ge target
+    let fast = trial
+    let same_end = (moved eq 1)*same_end + 1
+    let moved = 1
   else
-    let trial = code + pass - 6
+    let slow = trial
+    let same_end = (moved eq 2)*same_end + 1
+    let moved = 2
   end
-  let trial = (trial lt 4)*4 + (trial ge 4)*trial
-  let trial = (trial gt 59)*59 + (trial le 59)*trial
-  let seen = mean(measured * (vector(64) eq trial))*64
-  if seen eq 0
-    alterparam trim_code=$&trial
-    reset
-    option temp=27
-    tran 1n 5.5u 0 4n
-    meas tran edge_a when v(xdut.ck)=0.9 rise=2
-    meas tran edge_b when v(xdut.ck)=0.9 rise=4
-    let f_now = 2/(edge_b - edge_a)
-    set f_text = $&f_now
-    setplot const
-    destroy all
-    let seen = $f_text
-    let measured = measured + seen*(vector(64) eq trial)
-    echo "trial code $&trial f $&seen"
-  end
-  if pass lt 6
-    let code = code + bit*(seen gt target)
-    let bit = bit/2
-  end
-  let pass = pass + 1
 end
-let f_low = mean(measured * (vector(64) eq code))*64
-let f_high = mean(measured * (vector(64) eq (code + 1))*64)
-if code lt 59
-  let code = code + (abs(f_high - target) lt abs(f_low - target))
+
+* the nearer end, or the only end found when 1 MHz lies outside codes 4 to 59
+if fast lt 4
+  let code = slow
+else
+  if slow gt 59
+    let code = fast
+  else
+    let code = fast
+    if abs(freq[slow] - target) lt abs(freq[fast] - target)
+      let code = slow
+    end
+  end
 end
-let code = (code lt 4)*4 + (code ge 4)*code
-let f_trim = mean(measured * (vector(64) eq code))*64
+let f_trim = freq[code]
 let trim_error = (f_trim/target - 1)*100
+echo "trim_trials = $&trials"
 echo "code = $&code"
 echo "trim_error_pct = $&trim_error"
 
-* the row's own supply and temperature at the trimmed code
+* The row's own supply and temperature at the trimmed code, on the whole
+* circuit. The first CK period is skipped as in the trials, and the run
+* stops once CK has two whole periods and each phase three rises at 10% and
+* 50% of VDD after it, which meas/clock.tcl needs from --from on.
 alterparam trim_code=$&code
 alterparam trimming=0
 reset
-tran 1n 13u 0 4n
+delete all
+save phi1 phi2 vdd xdut.ck xdut.vb vsup#branch vref#branch
+stop when time > 0.3u
+tran 1n 50u 0 4n
 let half = v(vdd)[0]/2
+let tenth = v(vdd)[0]/10
+let probing = 1
+while probing
+  let probe_a = -1
+  let probe_b = -1
+  let probe_d = -1
+  let probe_1l = -1
+  let probe_1h = -1
+  let probe_2l = -1
+  let probe_2h = -1
+  meas tran probe_a when v(xdut.ck)=$&half rise=1
+  meas tran probe_b when v(xdut.ck)=$&half rise=2
+  meas tran probe_d when v(xdut.ck)=$&half rise=4
+  let chunk = 0.3u
+  if probe_b gt 0
+    let chunk = (probe_b - probe_a)/8
+    meas tran probe_1l when v(phi1)=$&tenth rise=3 from=$&probe_b
+    meas tran probe_1h when v(phi1)=$&half rise=3 from=$&probe_b
+    meas tran probe_2l when v(phi2)=$&tenth rise=3 from=$&probe_b
+    meas tran probe_2h when v(phi2)=$&half rise=3 from=$&probe_b
+  end
+  let now = time[length(time)-1]
+  let missing = (probe_d lt 0) or (probe_1l lt 0) or (probe_1h lt 0) or (probe_2l lt 0) or (probe_2h lt 0)
+  let probing = missing and (now lt 49.99u)
+  if probing
+    let stop_at = now + chunk
+    delete all
+    stop when time > $&stop_at
+    resume
+  end
+end
+let settle = probe_b
+let finish = now
+
 meas tran edge_c when v(xdut.ck)=$&half rise=2
 meas tran edge_d when v(xdut.ck)=$&half rise=4
 meas tran supply_avg avg vsup#branch from=edge_c to=edge_d
 meas tran ref_avg avg vref#branch from=edge_c to=edge_d
+meas tran vb_mean avg v(xdut.vb) from=$&settle to=$&finish
+meas tran vb_max max v(xdut.vb) from=$&settle to=$&finish
+meas tran vb_min min v(xdut.vb) from=$&settle to=$&finish
 let f_run = 2/(edge_d - edge_c)
-let drift = (f_run/const.f_trim - 1)*100
 let idd = -supply_avg*1e6
 let iref = -ref_avg*1e6
+let run_us = finish*1e6
+
+* VB ripple is the larger excursion from its mean, against the half code step
+let ripple = vb_max - vb_mean
+if vb_mean - vb_min gt ripple
+  let ripple = vb_mean - vb_min
+end
+let ripple_mv = ripple*1e3
+
 wrdata phases.txt v(phi1) v(phi2)
+echo "$&settle" > settled.txt
+echo "run_us = $&run_us"
 echo "run_freq_hz = $&f_run"
-echo "drift_pct = $&drift"
+if const.f_trim gt 0
+  let drift = (f_run/const.f_trim - 1)*100
+  echo "drift_pct = $&drift"
+end
 echo "idd_ua = $&idd"
 echo "iref_ua = $&iref"
+echo "vb_ripple_mv = $&ripple_mv"
 .endc
 
 .end

@@ -38,11 +38,15 @@ proc is_number {text} {
 set file ""
 set vdd ""
 set from ""
+set from_given 0
 while {[llength $argv] > 0} {
     set argv [lassign $argv argument]
     switch -- $argument {
         --vdd {set argv [lassign $argv vdd]}
-        --from {set argv [lassign $argv from]}
+        --from {
+            set argv [lassign $argv from]
+            set from_given 1
+        }
         -h - --help {
             puts $usage
             exit 0
@@ -63,7 +67,8 @@ if {$file eq "" || $vdd eq ""} {
 if {![is_number $vdd] || $vdd <= 0} {
     fail "--vdd must be a positive number of volts, not '$vdd'"
 }
-if {$from ne "" && ![is_number $from]} {
+# An empty --from, as from a missing file of the bench, must not read as no --from
+if {$from_given && ![is_number $from]} {
     fail "--from must be a number of seconds, not '$from'"
 }
 

@@ -241,5 +241,9 @@ test clock-6.12 {--from past every cycle} -body {
     refuses [generate mhz_gap12_small] {*fewer than two*} --vdd 1.8 --from 2.5e-6
 } -result refused
 
+test clock-6.13 {empty --from} -body {
+    refuses [generate mhz_gap12_small] {*--from must be a number*} --vdd 1.8 --from ""
+} -result refused
+
 file delete -force $scratch
 cleanupTests
