@@ -9,9 +9,10 @@ tp_noc non-overlap core clocked by its own ring, every tap
 .include ../spice/tp_dline.sp
 .include ../spice/tp_noc.sp
 
-* VB follows the supply as the bias referenced to VDD will, 0.85 V a volt
-.param vbias=0.38
-.param bias_level={vbias + 0.85*(vdd - 1.8)}
+* VB follows the supply as tp_bias makes it, 0.636 V a volt, from near the
+* typical trimmed bias (code 30)
+.param vbias=0.42
+.param bias_level={vbias + 0.636*(vdd - 1.8)}
 .param select1=0 select2=0
 
 * supply
