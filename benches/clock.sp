@@ -218,20 +218,26 @@ meas tran edge_c when v(xdut.ck)=$&half rise=2
 meas tran edge_d when v(xdut.ck)=$&half rise=4
 meas tran supply_avg avg vsup#branch from=edge_c to=edge_d
 meas tran ref_avg avg vref#branch from=edge_c to=edge_d
-meas tran vb_mean avg v(xdut.vb) from=$&settle to=$&finish
-meas tran vb_max max v(xdut.vb) from=$&settle to=$&finish
-meas tran vb_min min v(xdut.vb) from=$&settle to=$&finish
+meas tran vb_c find v(xdut.vb) at=edge_c
+meas tran vb_d find v(xdut.vb) at=edge_d
 let f_run = 2/(edge_d - edge_c)
 let idd = -supply_avg*1e6
 let iref = -ref_avg*1e6
 let run_us = finish*1e6
 
-* VB ripple is the larger excursion from its mean, against the half code step
-let ripple = vb_max - vb_mean
-if vb_mean - vb_min gt ripple
-  let ripple = vb_mean - vb_min
+* VB ripple over two CK periods, measured from the line through VB at their
+* ends. The A2 loop still settles slowly this early, and that slope is not
+* kickback.
+let vb_slope = (vb_d - vb_c)/(edge_d - edge_c)
+let vb_dev = v(xdut.vb) - vb_c - vb_slope*(time - edge_c)
+meas tran dev_max max vb_dev from=edge_c to=edge_d
+meas tran dev_min min vb_dev from=edge_c to=edge_d
+let ripple = dev_max
+if -dev_min gt ripple
+  let ripple = -dev_min
 end
 let ripple_mv = ripple*1e3
+let settle_mv = (vb_d - vb_c)*1e3
 
 wrdata phases.txt v(phi1) v(phi2)
 echo "$&settle" > settled.txt
@@ -244,6 +250,7 @@ end
 echo "idd_ua = $&idd"
 echo "iref_ua = $&iref"
 echo "vb_ripple_mv = $&ripple_mv"
+echo "vb_settle_mv = $&settle_mv"
 .endc
 
 .end
