@@ -57,3 +57,55 @@ because the trip stage's 4 um by 1 um NMOS gate adds about 35 fF to X and the sl
 near the trip point does not scale with C_X. A trip stage of the same ratio at 2 um by
 0.5 um removed that load but drifted worse (-21% at -40 C, +/-34% over supply), so the
 4 by 1 stage stays and C_X is 4 um by 4 um of MIM.
+
+## VB tied to ground drifted with the supply
+
+The first bias put VB between a DAC on VREF and ground, while each pass gate's source
+sits at VDD. The overdrive then moved with the whole supply, and the sign-off run at
+397d6c2 read -32.3% to +32.9% over 1.62 to 1.98 V against the specification's 15%.
+Restoring stages in the cell only trimmed this to about 26%. VB is now hung from VDD by
+a difference stage (A2) in tp_bias, so that it rises 0.636 V for every volt of VDD.
+
+## The old window fell below A2's floor
+
+With VB following VDD, the first string's window (10 mV a code from 10 mV) would have
+asked for VB below 0 V at ss and 1.62 V. A2 cannot go there, so its loop would have
+lost gain and ss would have trimmed slow. C_X was cut from 4 um to 3.6 um a side to
+make the cell faster at equal VB, and the string was moved up to 8 mV a code from about
+0.17 V at 1.8 V, so that the trim codes at ss and 1.62 V sit near 0.09 V. The bias_loop
+bench reads VB = 58 mV at code 0 at ss's own supply, still with 78 degrees of margin.
+
+## Cdec was a quarter of its value
+
+The vb_ripple row read 15 mV at ff and 1.98 V after Cdec was drawn as one MIM with MF=4.
+The kit's MIM subcircuit takes W and L only and ignores both mult and MF, so the part
+was 4.6 pF and not 18 pF. Cdec is now four instances of 54 um by 54 um (23 pF), which
+put the ripple at 2.9 mV at tt and 3.2 mV at ff. Each edge of the pass gates kicks
+about 70 fC onto VB, which is why 7.2 pF still left 10 mV.
+
+## Ripple measure counted the bias settling
+
+The first vb_ripple figure was the largest excursion of VB from its mean over the
+final run. A few microseconds after start the A2 loop is still settling, so the slope
+of VB was counted as ripple. The bench now measures VB from the straight line through
+its values at two CK rising edges two periods apart, which removes the settling and
+keeps the kickback.
+
+## One supply slope cannot suit ss and ff
+
+With α = 0.636 the schematic holds the supply row at tt (-13.8% and +3.1% at 1.62 and
+1.98 V) but misses it at ss (-16.0% at 1.62 V) and at ff (-15.7% at 1.98 V, with the
+23 pF Cdec). A steeper slope helps ss and hurts ff, because ff trims at a higher VB
+where the cell is more sensitive to its overdrive. Sweeping α in scratch runs gave no
+value with all three corners inside 15%. The row stays on the pending list with its
+figures. A slope that follows the corner (for example a VB slope set by a replica cell)
+is the next step.
+
+## The drawn cell is slower than its schematic
+
+The extracted ring runs 17 to 22% slower than the schematic ring, all of it from wiring
+capacitance on X and the well, TRIP and MID (about 26 fF more on X alone). At ss, 27 C
+and 1.8 V the drawn ring reaches only 0.82 MHz at code 4, so trim_range at ss would
+fail on the drawn cell. The layout section of the design notes has the breakdown. The
+rows marked extracted are judged on the schematic until the cell is resized for its
+own wiring.
