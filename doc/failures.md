@@ -72,7 +72,7 @@ With VB following VDD, the first string's window (10 mV a code from 10 mV) would
 asked for VB below 0 V at ss and 1.62 V. A2 cannot go there, so its loop would have
 lost gain and ss would have trimmed slow. C_X was cut from 4 um to 3.6 um a side to
 make the cell faster at equal VB, and the string was moved up to 8 mV a code from about
-0.17 V at 1.8 V, so that the trim codes at ss and 1.62 V sit near 0.09 V. The bias_loop
+0.17 V at 1.8 V, so that the trim codes at ss and 1.62 V sit near 0.1 V. The bias_loop
 bench reads VB = 58 mV at code 0 at ss's own supply, still with 78 degrees of margin.
 
 ## Cdec was a quarter of its value
