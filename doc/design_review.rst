@@ -108,3 +108,58 @@ covers it. Rows whose part is not built yet say so, and their check is in
        bias, because X follows IN closely on a rising edge.
      - ``cell`` bench, row ``cell_junction`` (largest forward bias, 300 mV at most).
        Covered now.
+   * - R12
+     - With VB hung from VDD, ss trims near VB = 0.12 to 0.17 V at 1.8 V and would
+       need VB at or below 0 V at 1.62 V, under A2's floor near 13 mV.
+     - serious
+     - The window was moved up: C_X from 4 um to 3.6 um a side and the string at
+       8 mV a code from about 0.17 V at 1.8 V. ss trims at code 5, near 0.1 V at
+       1.62 V.
+     - Ring sweep at ss and 1.62 V in the design notes; ``clock`` bench, row
+       ``supply_drift`` at ss. The row misses at ss (-16.0%) and is on the pending
+       list.
+   * - R13
+     - More C_X moves the window down, and a stronger pass gate lifts the window
+       only by cutting the overdrive at the trip point, which breaks the
+       temperature row at -40 C.
+     - serious
+     - The window was moved up by a smaller C_X and a higher string, with the pass
+       gate and trip stage unchanged, so the overdrive at the trip point is kept.
+       The trip point itself was not raised.
+     - Ring sweep at -40, 27 and 85 C at each corner in the design notes; row
+       ``temp_drift`` (worst -23.7% at tt, -40 C, inside 25% but outside the design
+       target of 20%).
+   * - R14
+     - At ss's own supply and temperature code 0 asks for about -0.07 V, so A2 sits
+       in triode, its loop gain never crosses 0 dB and the DAC step near code 0 is
+       lost.
+     - serious
+     - As R12. Code 0 now gives 58 mV at ss, -40 C and 1.62 V.
+     - ``bias_loop`` at codes 0 and 63 at every corner (row ``bias_stability``,
+       78 degrees at ss code 0) and the ``dac`` bench (row ``dac_monotonic``).
+   * - R15
+     - With two-input dividers A2's input common mode (0.66 to 0.87 V) is above
+       its PMOS pair's range at ss, -40 C and 1.62 V.
+     - serious
+     - Both dividers have a leg to VSS, which puts the common mode near 0.36 to
+       0.57 V over the codes and corners.
+     - ``bias_loop`` at ss at codes 0 and 63, which prints the input node
+       (``plus_v``) beside the phase margin.
+   * - R16
+     - 27 clock runs at 8 CPU-minutes exceed the whole CI budget of 200
+       CPU-minutes.
+     - serious
+     - A secant trim search on short trials from a settled start, and a final run
+       stopped after two settled cycles: 1.5 CPU-minutes a run at tt.
+     - The clock bench's title line, and the CPU time of ``.ci/run`` in the README.
+   * - R17
+     - A1 and A2 each with their own bias diode would split the one IBIAS pin.
+     - minor
+     - One diode in tp_bias, mirrored to both op-amps through PBIAS.
+     - ``bias_loop`` and ``startup`` at ss.
+   * - R18
+     - Mixed resistor lengths turn the head resistance, which has no tempco, into a
+       ratio error of 0.37% at -40 C.
+     - minor
+     - Every resistor of A2's network is a string of one 150 um res_high_po unit.
+     - ``dac`` bench at tt, ss and ff, whose corners span -40 to 85 C.
