@@ -162,4 +162,5 @@ covers it. Rows whose part is not built yet say so, and their check is in
        ratio error of 0.37% at -40 C.
      - minor
      - Every resistor of A2's network is a string of one 150 um res_high_po unit.
-     - ``dac`` bench at tt, ss and ff, whose corners span -40 to 85 C.
+     - ``dac`` bench at tt and 1.8 V: VB at code 32 reads 427.53, 427.45 and
+       427.38 mV at -40, 27 and 85 C (run at 6412caf), 0.15 mV in all.
