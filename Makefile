@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rstring test signoff check main sim trend clean
+.PHONY: all netlists layout rstring test signoff check main sim trend clean
 
 all: netlists
 
@@ -22,6 +22,18 @@ $(NETLIST)/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	@test -s $@
 
+# Magic writes the GDS last, so a script that stops early leaves none behind
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+
+layout: $(LAYOUT)/tp_cell.gds
+
+$(LAYOUT)/%.gds: layout/%.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@
+
 # the string's span: 1 unit below T0 and 56 above T63, 10 mV a code
 rstring:
 	tclsh cells/tp_rstring.tcl 1 56
@@ -29,7 +41,7 @@ rstring:
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # the test command of the README, run by CI

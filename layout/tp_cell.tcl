@@ -1,0 +1,433 @@
+# tp_cell, its end-of-row dummy and tp_inv, drawn from the kit's device generators
+
+# device sizes, W and L in um, from the schematics
+set size(MPASS)  {0.84 4}
+set size(MWIN)   {0.42 0.5}
+set size(MWX)    {0.42 0.5}
+set size(MKEEP)  {1 0.15}
+set size(MLIM)   {0.42 16}
+set size(MTRIPP) {2 0.5}
+set size(MTRIPN) {4 1}
+set size(MFOOT)  {4 1}
+set size(MMIDP)  {0.42 1}
+set size(MMIDN)  {0.42 1}
+set size(MOUTP)  {1 0.15}
+set size(MOUTN)  {0.42 0.15}
+set size(INVP)   {1 1}
+set size(INVN)   {0.5 1}
+
+# MIM sides in um
+set cx_side    4
+set cwell_side 3
+
+# grid in um; guard rings are kept apart, since two that overlap put their contacts too close
+set pitch 0.7
+set half  0.17
+set ring_gap 0.6
+
+drc off
+snap internal
+
+# ---- drawing primitives ----
+
+proc um {value} {
+    return "[expr {round($value / 0.005)}]i"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set h [expr {$side / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# The m1 around a via1 is stretched along the strip it sits on, so that
+# it keeps 0.03 um on two sides without widening a narrow source or drain.
+proc via1 {x y along} {
+    square via1 $x $y 0.26
+    if {$along eq "y"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.28
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    square m3 $x $y 0.34
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.32
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
+    square m4 $x $y 0.34
+}
+
+# ---- devices ----
+
+# Places a transistor with its guard ring's lower edge at y and its left
+# side at x, and returns where its terminals and ring sides are.
+proc device {model w l nets x y gate_up} {
+    lassign [expr {$gate_up ? {1 0} : {0 1}}] top bottom
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 1 \
+        topc $top botc $bottom viagl 100 viagr 100]
+    set p [string match p* $model]
+    set hx [expr {$l / 2.0 + 0.715}]
+    set hy [expr {$w / 2.0 + ($p ? 0.655 : 0.63)}]
+    set cx [expr {$x + $hx}]
+    set cy [expr {$y + $hy}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $cx] [um $cy]
+    set sd [expr {$l / 2.0 + 0.145}]
+    set offset [expr {$p ? 0.32 : 0.275}]
+    if {$gate_up} {
+        set bottom_of_diff [expr {$y + 0.475}]
+        set sd_y [expr {$bottom_of_diff + 0.16}]
+        set gate_y [expr {$bottom_of_diff + $w + $offset}]
+    } else {
+        set bottom_of_diff [expr {$y + ($p ? 0.835 : 0.785)}]
+        set sd_y [expr {$bottom_of_diff + $w - 0.16}]
+        set gate_y [expr {$bottom_of_diff - $offset}]
+    }
+    lassign $nets left gate right
+    return [dict create left [list $left [expr {$cx - $sd}] $sd_y] \
+        gate [list $gate $cx $gate_y] right [list $right [expr {$cx + $sd}] $sd_y] \
+        x0 $x x1 [expr {$x + 2 * $hx}] y0 $y y1 [expr {$y + 2 * $hy}] cx $cx]
+}
+
+# ---- wiring ----
+
+# Every terminal gets a via1 and an m2 riser to its net's m3 track. A net
+# on tracks in more than one channel is joined by an m2 spine at its own
+# column. Crossings are checked here, since a short between two wires on
+# one layer is no DRC error.
+proc reset_wiring {} {
+    global risers tracks spans
+    set risers {}
+    set tracks {}
+    array unset spans
+}
+
+proc track_y {channel index} {
+    global base pitch
+    return [expr {$base($channel) + $index * $pitch}]
+}
+
+proc riser {net x y1 y2} {
+    global risers
+    lappend risers [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+    rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.16}]
+}
+
+proc on_track {net channel x {via 1}} {
+    global route spans
+    set key "$channel,$net"
+    if {![info exists route($key)]} {
+        error "no track for $net in channel $channel"
+    }
+    set y [track_y $channel $route($key)]
+    if {$via} {
+        via2 $x $y
+    }
+    lappend spans($key) $x
+    return $y
+}
+
+proc terminal {pin channel along} {
+    lassign $pin net x y
+    riser $net $x $y [on_track $net $channel $x]
+    via1 $x $y $along
+}
+
+proc spine {net x {top ""}} {
+    global route
+    set ys $top
+    foreach key [array names route *,$net] {
+        lappend ys [on_track $net [lindex [split $key ,] 0] $x]
+    }
+    riser $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+proc draw_tracks {width} {
+    global spans route half
+    foreach key [array names spans] {
+        lassign [split $key ,] channel net
+        set xs $spans($key)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+        if {$key in {A,VSS B,VB C,VDD}} {
+            set x1 0
+            set x2 $width
+        }
+        set y [track_y $channel $route($key)]
+        rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        lappend ::tracks [list $net $channel $route($key) $x1 $x2]
+    }
+}
+
+proc check_wiring {} {
+    global risers tracks
+    foreach a $risers {
+        foreach b $risers {
+            lassign $a net1 x1 low1 high1
+            lassign $b net2 x2 low2 high2
+            if {$net1 ne $net2 && abs($x1 - $x2) < 0.42 && $low1 < $high2 + 0.46 && $low2 < $high1 + 0.46} {
+                error "risers of $net1 and $net2 cross at x $x1 and $x2"
+            }
+        }
+    }
+    foreach a $tracks {
+        foreach b $tracks {
+            lassign $a net1 channel1 index1 left1 right1
+            lassign $b net2 channel2 index2 left2 right2
+            if {$net1 ne $net2 && $channel1 eq $channel2 && $index1 == $index2 && $left1 < $right2 + 0.3 && $left2 < $right1 + 0.3} {
+                error "tracks of $net1 and $net2 overlap in channel $channel1"
+            }
+        }
+    }
+}
+
+proc label_port {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name center $layer
+}
+
+proc nwell_over {devices} {
+    set x0 [tcl::mathfunc::min {*}[lmap d $devices {dict get $d x0}]]
+    set x1 [tcl::mathfunc::max {*}[lmap d $devices {dict get $d x1}]]
+    set y0 [tcl::mathfunc::min {*}[lmap d $devices {dict get $d y0}]]
+    set y1 [tcl::mathfunc::max {*}[lmap d $devices {dict get $d y1}]]
+    rect nwell [expr {$x0 - 0.38}] [expr {$y0 - 0.38}] [expr {$x1 + 0.38}] [expr {$y1 + 0.38}]
+}
+
+# ---- tp_cell ----
+
+# Row N holds the pass gate and its well switches in their own well, then
+# the NMOS; its sources and drains go down to channel A and its gates up
+# to channel B. Row P holds the VDD-well PMOS, gates down to B, sources and
+# drains up to C. C_X and the well MIM sit over row N, clear of every track.
+proc draw_cell {dummy} {
+    global size route base pitch cx_side cwell_side ring_gap
+
+    set name [expr {$dummy ? "tp_cell_dummy" : "tp_cell"}]
+    load $name
+    select top cell
+    delete
+    reset_wiring
+
+    set base(A) 0.35
+    set row_n 3.3
+    set base(B) 9.55
+    set row_p 12.9
+    set base(C) 16.7
+
+    set placed {}
+    set x 2.2
+    foreach {dev model nets} {
+        MWIN   pfet_01v8_lvt {IN MID WELL}
+        MWX    pfet_01v8_lvt {WELL IN X}
+        MPASS  pfet_01v8_lvt {X VB IN}
+        gap    1.4 {}
+        MKEEP  nfet_01v8 {IN OUT X}
+        MTRIPN nfet_01v8 {TRIP X FOOT}
+        MFOOT  nfet_01v8 {FOOT FOOT VSS}
+        MMIDN  nfet_01v8 {MID TRIP VSS}
+        MOUTN  nfet_01v8 {VSS MID OUT}
+    } {
+        if {$dev eq "gap"} {
+            set x [expr {$x + $model}]
+            continue
+        }
+        if {$dummy} {
+            set tie [expr {[string match p* $model] ? "VDD" : "VSS"}]
+            set nets [list $tie $tie $tie]
+        }
+        lassign $size($dev) w l
+        set d [device $model $w $l $nets $x $row_n 1]
+        dict set placed $dev $d
+        set x [expr {[dict get $d x1] + $ring_gap}]
+    }
+    set row_n_end $x
+
+    set x 2.2
+    foreach {dev model nets} {
+        MLIM   pfet_01v8     {VDD VSS LIM}
+        MTRIPP pfet_01v8_lvt {LIM X TRIP}
+        MMIDP  pfet_01v8     {MID TRIP VDD}
+        MOUTP  pfet_01v8     {VDD MID OUT}
+    } {
+        if {$dummy} {
+            set nets {VDD VDD VDD}
+        }
+        lassign $size($dev) w l
+        set d [device $model $w $l $nets $x $row_p 0]
+        dict set placed $dev $d
+        set x [expr {[dict get $d x1] + $ring_gap}]
+    }
+    set row_p_end $x
+    set width [expr {max($row_n_end, $row_p_end) + 2.0}]
+
+    # tracks, by channel and net
+    array unset route
+    if {$dummy} {
+        array set route {A,VSS 0 A,VDD 1 B,VB 0 B,VSS 1 B,VDD 2 C,VDD 3}
+    } else {
+        array set route {
+            A,VSS 0 A,IN 1 A,TRIP 1 A,WELL 3 A,X 2 A,FOOT 2 A,OUT 2 A,MID 3
+            B,VB 0 B,MID 1 B,IN 2 B,OUT 2 B,FOOT 3 B,TRIP 3 B,X 4 B,VSS 2
+            C,LIM 0 C,TRIP 0 C,MID 1 C,OUT 2 C,VDD 3
+        }
+    }
+
+    # terminals
+    dict for {dev d} $placed {
+        set up [expr {[dict get $d y0] < $row_p}]
+        terminal [dict get $d left] [expr {$up ? "A" : "C"}] y
+        terminal [dict get $d right] [expr {$up ? "A" : "C"}] y
+        terminal [dict get $d gate] B x
+    }
+
+    # bulk ties on the outer ring sides
+    set well_group [list [dict get $placed MWIN] [dict get $placed MWX] [dict get $placed MPASS]]
+    set first [dict get $placed MWIN]
+    set bulk_well [expr {$dummy ? "VDD" : "WELL"}]
+    terminal [list $bulk_well [dict get $first x0] [expr {$row_n + 0.4}]] A y
+    terminal [list VSS [dict get [dict get $placed MOUTN] x1] [expr {$row_n + 0.4}]] A y
+    terminal [list VDD [dict get [dict get $placed MLIM] x0] [expr {$row_p + 0.4}]] C y
+    nwell_over $well_group
+    nwell_over [lmap dev {MLIM MTRIPP MMIDP MOUTP} {dict get $placed $dev}]
+
+    # spines; IN and OUT run on up to the top edge for the wiring above the row
+    set height [expr {$base(C) + 3 * $pitch + 0.6}]
+    set gap [expr {[dict get [dict get $placed MPASS] x1] + 0.45}]
+    set right [expr {max($row_n_end, $row_p_end) + 0.4}]
+    if {$dummy} {
+        spine VSS $gap
+        spine VDD $right
+    } else {
+        spine IN 0.6 $height
+        spine X $gap
+        spine VSS [expr {$gap + 0.5}]
+        spine FOOT [dict get [dict get $placed MTRIPN] x1]
+        spine OUT $right $height
+        spine MID [expr {$right + 0.5}]
+        spine TRIP [expr {$right + 1.0}]
+        set width [expr {$right + 1.6}]
+    }
+
+    # MIMs over row N, both plates brought up to m4
+    set mim_y [expr {$row_n + 0.7}]
+    set cx_x [expr {[dict get [dict get $placed MKEEP] x0] + 0.5}]
+    set cwell_x [expr {$cx_x - 1.6 - $cwell_side - 1.4}]
+    if {$dummy} {
+        mim $cx_x $mim_y $cx_side VSS VSS
+        mim $cwell_x $mim_y $cwell_side VSS VSS
+    } else {
+        mim $cx_x $mim_y $cx_side X VSS
+        mim $cwell_x $mim_y $cwell_side WELL X
+    }
+
+    rails $width
+    check_wiring
+    outline $width $height
+    if {!$dummy} {
+        label_port IN m2 0.6 [expr {$height - 0.2}]
+        label_port OUT m2 $right [expr {$height - 0.2}]
+    }
+    return [list $width $height]
+}
+
+proc rails {width} {
+    global spans
+    foreach key {A,VSS B,VB C,VDD} {
+        lappend spans($key) 1.0
+    }
+    draw_tracks $width
+}
+
+proc outline {width height} {
+    global base
+    property FIXED_BBOX "0 0 [expr {round($width / 0.005)}] [expr {round($height / 0.005)}]"
+    label_port VSS m3 0.3 [track_y A 0]
+    label_port VB m3 0.3 [track_y B 0]
+    label_port VDD m3 0.3 [track_y C 3]
+}
+
+# A MIM whose mimcap has its lower left corner at x, y. The top plate and
+# the bottom plate's via3 column are each taken down in m4 to a channel A
+# track of their nets, or for the top plate of C_X to channel B.
+proc mim {x y side top bottom} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+    # the generator centres the mimcap 0.73 um left of the cell's origin, with the via3 column to its right
+    set cx [expr {$x + $side / 2.0 + 0.73}]
+    set cy [expr {$y + $side / 2.0}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $cx] [um $cy]
+    set plate_x [expr {$x + $side / 2.0}]
+    set column_x [expr {$x + $side + 1.4}]
+    set ay [on_track $top A $plate_x 0]
+    rect m4 [expr {$plate_x - 0.2}] $ay [expr {$plate_x + 0.2}] [expr {$y + 1.0}]
+    via3 $plate_x $ay
+    set by [on_track $bottom A $column_x 0]
+    rect m4 [expr {$column_x - 0.2}] $by [expr {$column_x + 0.2}] [expr {$y + 0.5}]
+    via3 $column_x $by
+}
+
+# ---- tp_inv ----
+
+# The same rails and height as tp_cell, so that it abuts a stage.
+proc draw_inverter {} {
+    global size route base pitch
+    load tp_inv
+    select top cell
+    delete
+    reset_wiring
+    set base(A) 0.35
+    set base(B) 9.55
+    set base(C) 16.7
+    array unset route
+    array set route {A,VSS 0 A,OUT 1 B,VB 0 B,IN 1 C,OUT 1 C,VDD 3}
+
+    lassign $size(INVN) w l
+    set n [device nfet_01v8 $w $l {VSS IN OUT} 1.2 3.3 1]
+    lassign $size(INVP) w l
+    set p [device pfet_01v8 $w $l {VDD IN OUT} 1.2 12.9 0]
+    foreach side {left right} {
+        terminal [dict get $n $side] A y
+        terminal [dict get $p $side] C y
+    }
+    terminal [dict get $n gate] B x
+    terminal [dict get $p gate] B x
+    terminal [list VSS [dict get $n x0] 3.7] A y
+    terminal [list VDD [dict get $p x0] 13.3] C y
+    nwell_over [list $p]
+
+    set height [expr {$base(C) + 3 * $pitch + 0.6}]
+    set right [expr {max([dict get $n x1], [dict get $p x1]) + 0.5}]
+    spine IN 0.6 $height
+    spine OUT $right $height
+    set width [expr {$right + 0.6}]
+    rails $width
+    check_wiring
+    outline $width $height
+    label_port IN m2 0.6 [expr {$height - 0.2}]
+    label_port OUT m2 $right [expr {$height - 0.2}]
+    return [list $width $height]
+}
+
+lassign [draw_cell 0] cell_width cell_height
+draw_cell 1
+lassign [draw_inverter] inverter_width
+puts "tp_cell $cell_width x $cell_height um, tp_inv $inverter_width um wide"
+
+foreach name {tp_cell tp_cell_dummy tp_inv} {
+    load $name
+    writeall force
+    gds write $name
+}
+quit -noprompt
