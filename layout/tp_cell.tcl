@@ -25,6 +25,11 @@ set pitch 0.7
 set half  0.17
 set ring_gap 0.6
 
+# A .mag left from an earlier run would be read back under the new drawing.
+foreach old [glob -nocomplain *.mag] {
+    file delete $old
+}
+
 drc off
 snap internal
 
@@ -216,8 +221,6 @@ proc draw_cell {dummy} {
 
     set name [expr {$dummy ? "tp_cell_dummy" : "tp_cell"}]
     load $name
-    select top cell
-    delete
     reset_wiring
 
     set base(A) 0.35
@@ -384,8 +387,6 @@ proc mim {x y side top bottom} {
 proc draw_inverter {} {
     global size route base pitch
     load tp_inv
-    select top cell
-    delete
     reset_wiring
     set base(A) 0.35
     set base(B) 9.55
