@@ -232,9 +232,9 @@ proc draw_cell {dummy} {
     set placed {}
     set x 2.2
     foreach {dev model nets} {
-        MWIN   pfet_01v8_lvt {IN MID WELL}
-        MWX    pfet_01v8_lvt {WELL IN X}
-        MPASS  pfet_01v8_lvt {X VB IN}
+        MPASS  pfet_01v8_lvt {IN VB X}
+        MWX    pfet_01v8_lvt {X IN WELL}
+        MWIN   pfet_01v8_lvt {WELL MID IN}
         gap    1.4 {}
         MKEEP  nfet_01v8 {IN OUT X}
         MTRIPN nfet_01v8 {TRIP X FOOT}
@@ -297,7 +297,7 @@ proc draw_cell {dummy} {
 
     # bulk ties on the outer ring sides
     set well_group [list [dict get $placed MWIN] [dict get $placed MWX] [dict get $placed MPASS]]
-    set first [dict get $placed MWIN]
+    set first [dict get $placed MPASS]
     set bulk_well [expr {$dummy ? "VDD" : "WELL"}]
     terminal [list $bulk_well [dict get $first x0] [expr {$row_n + 0.4}]] A y
     terminal [list VSS [dict get [dict get $placed MOUTN] x1] [expr {$row_n + 0.4}]] A y
@@ -307,7 +307,7 @@ proc draw_cell {dummy} {
 
     # spines; IN and OUT run on up to the top edge for the wiring above the row
     set height [expr {$base(C) + 3 * $pitch + 0.6}]
-    set gap [expr {[dict get [dict get $placed MPASS] x1] + 0.45}]
+    set gap [expr {[dict get [dict get $placed MWIN] x1] + 0.45}]
     set right [expr {max($row_n_end, $row_p_end) + 0.4}]
     if {$dummy} {
         spine VSS $gap
