@@ -140,6 +140,39 @@ next step is a bias referenced to VDD, for example a follower that adds a scaled
 (VDD - k VREF) to the DAC's output, or a string hung from VDD. That change reaches into
 tp_bias and gets its own review.
 
+## Layout
+
+The delay cell is drawn by `layout/tp_cell.tcl` from the kit's Magic device generators,
+each transistor in its own guard ring. The pass gate and its two well switches sit in
+their own n-well at the left of the lower row, next to the NMOS of the trip stage, the
+keeper and the inverters. The upper row holds the VDD-well PMOS, with the 16 um long
+pull-up limit taking most of its length. C_X (4 x 4 um) and the well MIM (3 x 3 um) sit
+in cap_mim_m3_1 over the lower row. Sources and drains are taken down or up in metal 2 to
+metal 3 tracks below and above the rows, gates to the tracks between them, and a net on
+more than one channel is joined by a metal 2 spine at its own column. The script stops
+when two risers or two tracks of different nets would touch, since a short on one layer
+is no DRC error.
+
+Every device size and both MIM sides are variables at the top of the script, so a
+resized trip stage is a one-line change. The same script draws tp_inv at the cell's
+height, with the VSS, VB and VDD rails at the same heights, so that cells and inverters
+abut in a row, and a dummy cell for the row ends. The dummy has the same devices with
+every terminal on its own rail, so LVS drops it as a shorted dummy.
+
+| Cell | Size | Area |
+|---|---|---|
+| tp_cell | 30.1 x 19.4 um | 590 um2 |
+| tp_inv | 4.7 x 19.4 um | 93 um2 |
+
+`make layout` writes the GDS and .mag files under build/layout, and
+`signoff run signoff/tp_cell.toml` checks both cells (DRC in KLayout and Magic, LVS)
+and runs the cell bench on the extracted cell at tt, ss and ff. The wiring adds about
+80 fF to the cell, 13 to 14 fF of it on each of X, MID and TRIP. At tt with VB = 0.38 V
+the extracted cell gives t_rise = 97 ns and t_fall = 28 ns, against 75 ns and 15 ns on
+the schematic, and 0.41 pC a period against 0.22 pC. The slow middle inverter (0.42/1 um)
+charging MID is the main cause of the longer fall, so the next pass should shorten the
+MID and TRIP runs or widen that inverter.
+
 ## Simulation settings
 
 Every run uses trtol = 1 (`[spice]` in the sign-off configuration). At the default of 7
