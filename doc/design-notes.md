@@ -163,6 +163,13 @@ every terminal on its own rail, so LVS drops it as a shorted dummy.
 |---|---|---|
 | tp_cell | 30.1 x 19.4 um | 590 um2 |
 | tp_inv | 4.7 x 19.4 um | 93 um2 |
+| tp_ring | 448.6 x 29.3 um | 12 912 um2 |
+
+`layout/tp_ring.tcl` places the eleven stages in one row in the order 1 11 2 10 3 9 4 8
+5 7 6, each followed by its tap inverter and with a dummy at each end, so the return
+from stage 11 to stage 1 spans no more cells than the other stage wires. The stage nets
+run on metal 3 tracks above the row, one track a net. The ring passes DRC and LVS, but
+it is not yet simulated from its layout, so its wire loads stay in its SPICE for now.
 
 `make layout` writes the GDS and .mag files under build/layout, and
 `signoff run signoff/tp_cell.toml` checks both cells (DRC in KLayout and Magic, LVS)
