@@ -99,10 +99,17 @@ proc device {model w l nets x y gate_up} {
         set sd_y [expr {$bottom_of_diff + $w - 0.16}]
         set gate_y [expr {$bottom_of_diff - $offset}]
     }
+    if {$gate_up} {
+        set near_y [expr {$bottom_of_diff + $w - 0.16}]
+    } else {
+        set near_y [expr {$bottom_of_diff + 0.16}]
+    }
     lassign $nets left gate right
     return [dict create left [list $left [expr {$cx - $sd}] $sd_y] \
         gate [list $gate $cx $gate_y] right [list $right [expr {$cx + $sd}] $sd_y] \
-        x0 $x x1 [expr {$x + 2 * $hx}] y0 $y y1 [expr {$y + 2 * $hy}] cx $cx]
+        left_near [list $left [expr {$cx - $sd}] $near_y] \
+        right_near [list $right [expr {$cx + $sd}] $near_y] \
+        gate_up $gate_up x0 $x x1 [expr {$x + 2 * $hx}] y0 $y y1 [expr {$y + 2 * $hy}] cx $cx]
 }
 
 # ---- wiring ----
@@ -212,10 +219,13 @@ proc nwell_over {devices} {
 
 # ---- tp_cell ----
 
-# Row N holds the pass gate and its well switches in their own well, then
-# the NMOS; its sources and drains go down to channel A and its gates up
-# to channel B. Row P holds the VDD-well PMOS, gates down to B, sources and
-# drains up to C. C_X and the well MIM sit over row N, clear of every track.
+# Devices are placed in signal order, and each terminal is taken to the
+# channel that holds its net: X, TRIP and MID stay in channel B between
+# the rows. A source or drain may rise on the gate's side only where L is
+# 1 um or more, or where the gate via is moved 0.05 um clear of it.
+# IN crosses row N on MWIN's source to reach MKEEP from channel B. Channel
+# A below row N holds IN, WELL, FOOT, OUT and VSS, channel C above row P
+# holds LIM, OUT and VDD. C_X and the well MIM sit over row N.
 proc draw_cell {dummy} {
     global size route base pitch cx_side cwell_side ring_gap
 
@@ -229,51 +239,52 @@ proc draw_cell {dummy} {
     set row_p 12.9
     set base(C) 16.7
 
-    set placed {}
-    set x 2.2
-    foreach {dev model nets} {
-        MPASS  pfet_01v8_lvt {IN VB X}
-        MWX    pfet_01v8_lvt {X IN WELL}
-        MWIN   pfet_01v8_lvt {WELL MID IN}
-        gap    1.4 {}
-        MKEEP  nfet_01v8 {IN OUT X}
-        MTRIPN nfet_01v8 {TRIP X FOOT}
-        MFOOT  nfet_01v8 {FOOT FOOT VSS}
-        MMIDN  nfet_01v8 {MID TRIP VSS}
-        MOUTN  nfet_01v8 {VSS MID OUT}
-    } {
-        if {$dev eq "gap"} {
-            set x [expr {$x + $model}]
-            continue
+    # name, model, nets, gate toward channel B, left and right ends, gate via shift
+    set rows {
+        n {
+            MPASS  pfet_01v8_lvt {IN VB X}        1 far near 0
+            MWX    pfet_01v8_lvt {X IN WELL}      0 far near -0.05
+            MWIN   pfet_01v8_lvt {WELL MID IN}    1 far both -0.05
+            gap    1.4 {} {} {} {} {}
+            MKEEP  nfet_01v8     {IN OUT X}       0 far far 0
+            MFOOT  nfet_01v8     {VSS FOOT FOOT}  0 near near 0
+            MTRIPN nfet_01v8     {FOOT X TRIP}    1 far near 0
+            MMIDN  nfet_01v8     {MID TRIP VSS}   1 near far 0
+            MOUTN  nfet_01v8     {VSS MID OUT}    1 far far 0
         }
-        if {$dummy} {
-            set tie [expr {[string match p* $model] ? "VDD" : "VSS"}]
-            set nets [list $tie $tie $tie]
+        p {
+            MLIM   pfet_01v8     {VDD VSS LIM}    1 far far 0
+            MTRIPP pfet_01v8_lvt {LIM X TRIP}     1 far near -0.05
+            MMIDP  pfet_01v8     {MID TRIP VDD}   1 near far 0
+            MOUTP  pfet_01v8     {VDD MID OUT}    1 far far 0
         }
-        lassign $size($dev) w l
-        set d [device $model $w $l $nets $x $row_n 1]
-        dict set placed $dev $d
-        set x [expr {[dict get $d x1] + $ring_gap}]
     }
-    set row_n_end $x
 
-    set x 2.2
-    foreach {dev model nets} {
-        MLIM   pfet_01v8     {VDD VSS LIM}
-        MTRIPP pfet_01v8_lvt {LIM X TRIP}
-        MMIDP  pfet_01v8     {MID TRIP VDD}
-        MOUTP  pfet_01v8     {VDD MID OUT}
-    } {
-        if {$dummy} {
-            set nets {VDD VDD VDD}
+    set placed {}
+    set ends {}
+    foreach {row list} $rows {
+        set x 2.2
+        foreach {dev model nets inward left_end right_end shift} $list {
+            if {$dev eq "gap"} {
+                set x [expr {$x + $model}]
+                continue
+            }
+            if {$dummy} {
+                set tie [expr {[string match p* $model] ? "VDD" : "VSS"}]
+                set nets [list $tie $tie $tie]
+            }
+            lassign $size($dev) w l
+            if {$row eq "n"} {
+                set d [device $model $w $l $nets $x [expr {$row_n + [lindex $size(MTRIPN) 0] - $w}] $inward]
+            } else {
+                set d [device $model $w $l $nets $x $row_p [expr {!$inward}]]
+            }
+            dict set placed $dev $d
+            dict set ends $dev [list $row $inward $left_end $right_end $shift]
+            set x [expr {[dict get $d x1] + $ring_gap}]
         }
-        lassign $size($dev) w l
-        set d [device $model $w $l $nets $x $row_p 0]
-        dict set placed $dev $d
-        set x [expr {[dict get $d x1] + $ring_gap}]
+        set end($row) $x
     }
-    set row_p_end $x
-    set width [expr {max($row_n_end, $row_p_end) + 2.0}]
 
     # tracks, by channel and net
     array unset route
@@ -281,58 +292,70 @@ proc draw_cell {dummy} {
         array set route {A,VSS 0 A,VDD 1 B,VB 0 B,VSS 1 B,VDD 2 C,VDD 3}
     } else {
         array set route {
-            A,VSS 0 A,IN 1 A,TRIP 1 A,WELL 3 A,X 2 A,FOOT 2 A,OUT 2 A,MID 3
-            B,VB 0 B,MID 1 B,IN 2 B,OUT 2 B,FOOT 3 B,TRIP 3 B,X 4 B,VSS 2
-            C,LIM 0 C,TRIP 0 C,MID 1 C,OUT 2 C,VDD 3
+            A,VSS 0 A,IN 1 A,FOOT 1 A,WELL 2 A,OUT 3
+            B,VB 0 B,IN 1 B,TRIP 1 B,X 2 B,MID 4
+            C,LIM 0 C,OUT 1 C,VDD 3
         }
     }
 
-    # terminals
+    # terminals; the limiter's gate is reached by the VSS spine
+    set lim_gate [dict get [dict get $placed MLIM] gate]
     dict for {dev d} $placed {
-        set up [expr {[dict get $d y0] < $row_p}]
-        terminal [dict get $d left] [expr {$up ? "A" : "C"}] y
-        terminal [dict get $d right] [expr {$up ? "A" : "C"}] y
-        terminal [dict get $d gate] B x
+        lassign [dict get $ends $dev] row inward left_end right_end shift
+        set outer [expr {$row eq "n" ? "A" : "C"}]
+        set gate_channel [expr {$inward ? "B" : $outer}]
+        foreach side {left right} which [list $left_end $right_end] {
+            foreach toward_gate [dict get {far 0 near 1 both {0 1}} $which] {
+                set channel [expr {$toward_gate == $inward ? "B" : $outer}]
+                set pin [dict get $d [expr {$toward_gate ? "${side}_near" : $side}]]
+                terminal $pin $channel y
+            }
+        }
+        if {$dev eq "MLIM" && !$dummy} {
+            continue
+        }
+        lassign [dict get $d gate] net gx gy
+        terminal [list $net [expr {$gx + $shift}] $gy] $gate_channel x
     }
 
     # bulk ties on the outer ring sides
-    set well_group [list [dict get $placed MWIN] [dict get $placed MWX] [dict get $placed MPASS]]
-    set first [dict get $placed MPASS]
+    set well_group [lmap dev {MPASS MWX MWIN} {dict get $placed $dev}]
     set bulk_well [expr {$dummy ? "VDD" : "WELL"}]
-    terminal [list $bulk_well [dict get $first x0] [expr {$row_n + 0.4}]] A y
-    terminal [list VSS [dict get [dict get $placed MOUTN] x1] [expr {$row_n + 0.4}]] A y
+    set pass [dict get $placed MPASS]
+    set last [dict get $placed MOUTN]
+    terminal [list $bulk_well [dict get $pass x0] [expr {[dict get $pass y0] + 0.4}]] A y
+    terminal [list VSS [dict get $last x1] [expr {[dict get $last y0] + 0.4}]] A y
     terminal [list VDD [dict get [dict get $placed MLIM] x0] [expr {$row_p + 0.4}]] C y
     nwell_over $well_group
     nwell_over [lmap dev {MLIM MTRIPP MMIDP MOUTP} {dict get $placed $dev}]
 
     # spines; IN and OUT run on up to the top edge for the wiring above the row
     set height [expr {$base(C) + 3 * $pitch + 0.6}]
-    set gap [expr {[dict get [dict get $placed MWIN] x1] + 0.45}]
-    set right [expr {max($row_n_end, $row_p_end) + 0.4}]
+    set gap [expr {[dict get [dict get $placed MWIN] x1] + 0.7}]
+    set right [expr {max($end(n), $end(p)) + 0.4}]
     if {$dummy} {
         spine VSS $gap
         spine VDD $right
     } else {
+        lassign $lim_gate net gx gy
+        spine VSS $gap $gy
+        via1 $gap $gy x
+        rect m1 $gap [expr {$gy - 0.13}] [expr {$gx}] [expr {$gy + 0.13}]
         spine IN 0.6 $height
-        spine X $gap
-        spine VSS [expr {$gap + 0.5}]
-        spine FOOT [dict get [dict get $placed MTRIPN] x1]
         spine OUT $right $height
-        spine MID [expr {$right + 0.5}]
-        spine TRIP [expr {$right + 1.0}]
-        set width [expr {$right + 1.6}]
     }
+    set width [expr {$right + 1.6}]
 
-    # MIMs over row N, both plates brought up to m4
+    # MIMs over row N; X reaches both from channel B in m4, over the VB rail
     set mim_y [expr {$row_n + 0.7}]
-    set cx_x [expr {[dict get [dict get $placed MKEEP] x0] + 0.5}]
-    set cwell_x [expr {$cx_x - 1.6 - $cwell_side - 1.4}]
+    set cwell_x 3.0
+    set cx_x [expr {$cwell_x + $cwell_side + 3.0}]
     if {$dummy} {
-        mim $cx_x $mim_y $cx_side VSS VSS
-        mim $cwell_x $mim_y $cwell_side VSS VSS
+        mim $cwell_x $mim_y $cwell_side VSS A VSS B
+        mim $cx_x $mim_y $cx_side VSS B VSS A
     } else {
-        mim $cx_x $mim_y $cx_side X VSS
-        mim $cwell_x $mim_y $cwell_side WELL X
+        mim $cwell_x $mim_y $cwell_side WELL A X B
+        mim $cx_x $mim_y $cx_side X B VSS A
     }
 
     rails $width
@@ -362,9 +385,9 @@ proc outline {width height} {
 }
 
 # A MIM whose mimcap has its lower left corner at x, y. The top plate and
-# the bottom plate's via3 column are each taken down in m4 to a channel A
-# track of their nets, or for the top plate of C_X to channel B.
-proc mim {x y side top bottom} {
+# the bottom plate's via3 column are each taken in m4 to a track of their
+# nets, down to channel A or up to channel B.
+proc mim {x y side top top_channel bottom bottom_channel} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
     # the generator centres the mimcap 0.73 um left of the cell's origin, with the via3 column to its right
     set cx [expr {$x + $side / 2.0 + 0.73}]
@@ -373,12 +396,16 @@ proc mim {x y side top bottom} {
     getcell $cell child 0 0 parent [um $cx] [um $cy]
     set plate_x [expr {$x + $side / 2.0}]
     set column_x [expr {$x + $side + 1.4}]
-    set ay [on_track $top A $plate_x 0]
-    rect m4 [expr {$plate_x - 0.2}] $ay [expr {$plate_x + 0.2}] [expr {$y + 1.0}]
-    via3 $plate_x $ay
-    set by [on_track $bottom A $column_x 0]
-    rect m4 [expr {$column_x - 0.2}] $by [expr {$column_x + 0.2}] [expr {$y + 0.5}]
-    via3 $column_x $by
+    foreach net [list $top $bottom] channel [list $top_channel $bottom_channel] \
+        column [list $plate_x $column_x] inset {1.0 0.5} {
+        set ty [on_track $net $channel $column 0]
+        if {$channel eq "A"} {
+            rect m4 [expr {$column - 0.2}] $ty [expr {$column + 0.2}] [expr {$y + $inset}]
+        } else {
+            rect m4 [expr {$column - 0.2}] [expr {$y + $side - $inset}] [expr {$column + 0.2}] $ty
+        }
+        via3 $column $ty
+    }
 }
 
 # ---- tp_inv ----
