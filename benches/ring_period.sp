@@ -1,0 +1,33 @@
+* ring_period: the drawn ring at one fixed bias, period from two whole cycles
+
+.include ../build/netlist/tp_cell.spice
+.include ../build/netlist/tp_inv.spice
+.include ../spice/tp_ring.sp
+
+.param vdd=1.8 vbias=0.4
+
+* supply and bias through their source impedances
+vsup sup 0 {vdd}
+rsup sup vdd 2
+vbsrc vbs 0 {vbias}
+rbias vbs vb 10k
+cbias vb 0 5p
+
+xring vb ck vdd 0 tp_ring
+ccko ck 0 50f
+
+.ic v(xring.n11)=0
+
+.control
+set num_threads=1
+tran 1n 6u
+let half = 0.5*mean(v(vdd))
+meas tran tck1 when v(ck)=$&half rise=2
+meas tran tck3 when v(ck)=$&half rise=4
+let period_ns = 1e9*(tck3 - tck1)/2
+let f_hz = 2/(tck3 - tck1)
+echo "f_hz = $&f_hz"
+echo "period_ns = $&period_ns"
+.endc
+
+.end
