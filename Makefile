@@ -36,9 +36,9 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@
 
-# the string's span: 1 unit below T0 and 56 above T63, 10 mV a code
+# the string's span: 28 units below T0 and 52 above T63, 8.4 mV a code at the string, 8 mV at VB
 rstring:
-	tclsh cells/tp_rstring.tcl 1 56
+	tclsh cells/tp_rstring.tcl 28 52
 
 test:
 	tclsh tests/all.tcl
