@@ -1,15 +1,18 @@
-* ring_period: the drawn ring at one fixed bias, period from two whole cycles
+* ring_period: the drawn ring on a supply-tracking bias, period from two whole cycles
 
 .include ../build/netlist/tp_cell.spice
 .include ../build/netlist/tp_inv.spice
 .include ../spice/tp_ring.sp
 
-.param vdd=1.8 vbias=0.4
+* VB follows the supply as tp_bias makes it, 0.636 V a volt, from near the
+* typical trimmed bias (code 30)
+.param vdd=1.8 vbias=0.42
+.param bias_level={vbias + 0.636*(vdd - 1.8)}
 
 * supply and bias through their source impedances
 vsup sup 0 {vdd}
 rsup sup vdd 2
-vbsrc vbs 0 {vbias}
+vbsrc vbs 0 {bias_level}
 rbias vbs vb 10k
 cbias vb 0 5p
 
@@ -20,13 +23,14 @@ ccko ck 0 50f
 
 .control
 set num_threads=1
-tran 1n 6u
+save ck vdd
+tran 1n 20u
 let half = 0.5*mean(v(vdd))
 meas tran tck1 when v(ck)=$&half rise=2
 meas tran tck3 when v(ck)=$&half rise=4
 let period_ns = 1e9*(tck3 - tck1)/2
-let f_hz = 2/(tck3 - tck1)
-echo "f_hz = $&f_hz"
+let f_mhz = 2e-6/(tck3 - tck1)
+echo "f_mhz = $&f_mhz"
 echo "period_ns = $&period_ns"
 .endc
 

@@ -17,7 +17,7 @@ set size(INVP)   {1 1}
 set size(INVN)   {0.5 1}
 
 # MIM sides in um
-set cx_side    4
+set cx_side    3.6
 set cwell_side 3
 
 # grid in um; guard rings are kept apart, since two that overlap put their contacts too close

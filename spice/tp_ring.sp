@@ -27,17 +27,4 @@ xt10 n10 d10 VDD VSS tp_inv
 xt11 n11 ckb VDD VSS tp_inv
 xbuf ckb CK VDD VSS tp_inv
 
-* estimated wire loads; the ring is folded, so the return is no longer than the rest
-cw1 n1 VSS 2f
-cw2 n2 VSS 2f
-cw3 n3 VSS 2f
-cw4 n4 VSS 2f
-cw5 n5 VSS 2f
-cw6 n6 VSS 2f
-cw7 n7 VSS 2f
-cw8 n8 VSS 2f
-cw9 n9 VSS 2f
-cw10 n10 VSS 2f
-cw11 n11 VSS 2f
-cwv VB VSS 20f
 .ends tp_ring
