@@ -16,10 +16,4 @@ xinv4 slow4 tap3 VDD VSS tp_inv
 * tap select
 xmux tap0 tap1 tap2 tap3 S1 S2 OUT VDD VSS tp_mux4
 
-* estimated wire loads of the tap runs to the mux
-cwire0 tap0 VSS 5f
-cwire1 tap1 VSS 5f
-cwire2 tap2 VSS 5f
-cwire3 tap3 VSS 5f
-
 .ends

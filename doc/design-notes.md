@@ -180,6 +180,29 @@ the schematic, and 0.41 pC a period against 0.22 pC. The slow middle inverter (0
 charging MID is the main cause of the longer fall, so the next pass should shorten the
 MID and TRIP runs or widen that inverter.
 
+`layout/tp_dline.tcl` draws tp_mux4 at the cell's height, with the VSS and VDD rails
+where tp_cell has them, and places the line in one row: a dummy, the four sections of
+cell and inverter, a second dummy and the mux. Every stage is the one tp_cell layout in
+one orientation. The cell-to-inverter runs share the lowest metal 3 track above the row,
+and each tap has a track of its own to its mux input. In the mux each NMOS sits under its
+PMOS. The select inverters take their gates from the middle channel, and the transmission
+gates take theirs from the outer channels, so the sources and drains of the whole tap
+path stay on the middle channel. The line's estimated tap loads were taken out of its
+SPICE, because LVS refuses ideal capacitors and the extracted line carries its own wiring
+(484 fF in all).
+
+`signoff run signoff/tp_dline.toml` checks the line, the mux and the cells in it (DRC and
+LVS) and runs the line bench on the extracted line at tt, ss and ff. VB is 0.38 V at
+1.8 V and follows VDD by 0.85 V a volt, as in the non-overlap bench. A falling IN reaches
+OUT at the shortest tap after 100 ns at tt, 302 ns at ss and 68 ns at ff, and at the
+longest tap after 403, 1208 and 274 ns. A rising IN passes the shortest tap in 25 ns at
+tt. The row on the shortest tap's fall takes the 10 ns gap limit as its floor.
+
+| Block | Size | Area |
+|---|---|---|
+| tp_mux4 | 21.9 x 19.4 um | 429 um2 |
+| tp_dline | 221.7 x 23.6 um | 5 232 um2 |
+
 ## Simulation settings
 
 Every run uses trtol = 1 (`[spice]` in the sign-off configuration). At the default of 7
