@@ -26,9 +26,11 @@ $(NETLIST)/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-layout: $(LAYOUT)/tp_cell.gds $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds
+layout: $(LAYOUT)/tp_cell.gds $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds $(LAYOUT)/tp_noc.gds
 
 $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds: $(LAYOUT)/tp_cell.gds
+
+$(LAYOUT)/tp_noc.gds: $(LAYOUT)/tp_dline.gds
 
 $(LAYOUT)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT)

@@ -234,23 +234,24 @@ proc draw_mux {} {
     rect nwell [expr {[dict get [lindex $wells 0] x0] - 0.38}] [expr {$row_p - 0.38}] \
         [expr {[dict get [lindex $wells end] x1] + 0.38}] [expr {[dict get [lindex $wells 0] y1] + 0.38}]
 
-    # spines; two share the wider gaps, 0.45 um apart
+    # Spines, two 0.6 um apart in the wider gaps. The selects and the
+    # output also reach the lower edge, for a line that is wired from below.
     lassign $gaps g0 g1 g2 g3 g4 g5 g6 g7 g8
-    set ports {}
-    foreach {net x top} [list \
-        S1 $g0 1  S1B [expr {$g1 - 0.3}] 0  S2 [expr {$g1 + 0.3}] 1 \
-        S2B [expr {$g2 - 0.3}] 0  A0 [expr {$g2 + 0.3}] 1  A1 $g4 1 \
-        Y $g5 1  A2 $g7 1  A3 $g8 1] {
-        if {$top} {
-            spine $net $x $height
+    foreach {net x ends} [list \
+        S1 $g0 both  S1B [expr {$g1 - 0.3}] {}  S2 [expr {$g1 + 0.3}] both \
+        S2B [expr {$g2 - 0.3}] {}  A0 [expr {$g2 + 0.3}] top  A1 $g4 top \
+        Y $g5 both  A2 $g7 top  A3 $g8 top] {
+        set edges [dict get {both {0.16 -0.16} top -0.16 {} {}} $ends]
+        spine $net $x [lmap edge $edges {expr {$edge < 0 ? $height + $edge : $edge}}]
+        if {$ends ne ""} {
             label_port $net m2 $x [expr {$height - 0.2}]
             dict set mux_pins $net $x
-        } else {
-            spine $net $x
         }
     }
 
+    # VB passes through on its rail, so that the line's rails all end at the mux's edge
     draw_tracks $width {A,VSS C,VDD}
+    rect m3 0 [expr {9.55 - 0.17}] $width [expr {9.55 + 0.17}]
     property FIXED_BBOX "0 0 [expr {round($width / 0.005)}] [expr {round($height / 0.005)}]"
     label_port VSS m3 0.3 [track_y A 0]
     label_port VDD m3 0.3 [track_y C 4]
@@ -310,12 +311,14 @@ foreach {net index} $tracks {
         [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$y + $half}]
 }
 
-# signal ports at the top edge, rail ports on the first stage
+# Signal ports at the top edge. IN is also taken down to the lower edge,
+# where the selects and OUT already end, for a line wired from below.
 foreach net {IN S1 S2 OUT} {
     set column $pins($net)
     rect m2 [expr {$column - 0.13}] [expr {$row_height - 0.2}] [expr {$column + 0.13}] $height
     label_port $net m2 $column [expr {$height - 0.2}]
 }
+rect m2 [expr {$pins(IN) - 0.13}] 0 [expr {$pins(IN) + 0.13}] 1.2
 foreach {port y} {VSS 0.35 VB 9.55 VDD 18.8} {
     rect m3 31 [expr {$y - $half}] 33 [expr {$y + $half}]
     label_port $port m3 32 $y

@@ -15,11 +15,4 @@ xdrive2 gate2 PHI2 VDD VSS tp_drv
 xline1 PHI1 late1 VB S1 S2 VDD VSS tp_dline
 xline2 PHI2 late2 VB S1 S2 VDD VSS tp_dline
 
-* estimated wire loads
-cwire1 late1 VSS 10f
-cwire2 late2 VSS 10f
-cwire3 PHI1 VSS 10f
-cwire4 PHI2 VSS 10f
-cwire5 CKB VSS 3f
-
 .ends

@@ -1,0 +1,388 @@
+# tp_noc with its latch gate tp_nor2 and phase driver tp_drv, placed on two drawn tp_dline
+
+set pitch 0.7
+set half  0.17
+
+# Magic would read back a .mag left from an earlier run under the new drawing.
+file delete -force tp_nor2.mag tp_drv.mag tp_noc.mag
+set read_only [glob -nocomplain *.mag]
+
+drc off
+snap internal
+
+# ---- drawing primitives, as in the cell script ----
+
+proc um {value} {
+    return "[expr {round($value / 0.005)}]i"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set h [expr {$side / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y along} {
+    square via1 $x $y 0.26
+    if {$along eq "y"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.28
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    square m3 $x $y 0.34
+}
+
+proc label_port {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name center $layer
+}
+
+# A transistor in its own guard ring, lower left corner of the ring at x, y.
+# Returns its far source and drain, its gate contact and its ring's extent.
+proc device {model w l nets x y gate_up} {
+    lassign [expr {$gate_up ? {1 0} : {0 1}}] top bottom
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 1 \
+        topc $top botc $bottom viagl 100 viagr 100]
+    set p [string match p* $model]
+    set hx [expr {$l / 2.0 + 0.715}]
+    set hy [expr {$w / 2.0 + ($p ? 0.655 : 0.63)}]
+    set cx [expr {$x + $hx}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $cx] [um [expr {$y + $hy}]]
+    set sd [expr {$l / 2.0 + 0.145}]
+    set offset [expr {$p ? 0.32 : 0.275}]
+    if {$gate_up} {
+        set bottom_of_diff [expr {$y + 0.475}]
+        set sd_y [expr {$bottom_of_diff + 0.16}]
+        set gate_y [expr {$bottom_of_diff + $w + $offset}]
+    } else {
+        set bottom_of_diff [expr {$y + ($p ? 0.835 : 0.785)}]
+        set sd_y [expr {$bottom_of_diff + $w - 0.16}]
+        set gate_y [expr {$bottom_of_diff - $offset}]
+    }
+    lassign $nets left gate right
+    return [dict create left [list $left [expr {$cx - $sd}] $sd_y] \
+        gate [list $gate $cx $gate_y] right [list $right [expr {$cx + $sd}] $sd_y] \
+        x0 $x x1 [expr {$x + 2 * $hx}] y0 $y y1 [expr {$y + 2 * $hy}] cx $cx]
+}
+
+# ---- wiring: m2 risers to m3 tracks, checked for shorts ----
+
+proc reset_wiring {} {
+    global risers spans
+    set risers {}
+    array unset spans
+}
+
+proc track_y {channel index} {
+    global base pitch
+    return [expr {$base($channel) + $index * $pitch}]
+}
+
+proc riser {net x y1 y2} {
+    global risers
+    lappend risers [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+    rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.16}]
+}
+
+proc on_track {net channel x} {
+    global route spans
+    set key "$channel,$net"
+    if {![info exists route($key)]} {
+        error "no track for $net in channel $channel"
+    }
+    set y [track_y $channel $route($key)]
+    via2 $x $y
+    lappend spans($key) $x
+    return $y
+}
+
+proc terminal {pin channel along} {
+    lassign $pin net x y
+    riser $net $x $y [on_track $net $channel $x]
+    via1 $x $y $along
+}
+
+proc spine {net x {top ""}} {
+    global route
+    set ys $top
+    foreach key [array names route *,$net] {
+        lappend ys [on_track $net [lindex [split $key ,] 0] $x]
+    }
+    riser $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# Draws every track over its span and stops on two risers or two tracks
+# of different nets that would touch, since a short is no DRC error.
+proc draw_tracks {width rails} {
+    global spans route half risers
+    set tracks {}
+    foreach key [array names spans] {
+        lassign [split $key ,] channel net
+        set xs $spans($key)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+        if {$key in $rails} {
+            set x1 0
+            set x2 $width
+        }
+        set y [track_y $channel $route($key)]
+        rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        lappend tracks [list $net $channel $route($key) $x1 $x2]
+    }
+    foreach a $risers {
+        foreach b $risers {
+            lassign $a net1 x1 low1 high1
+            lassign $b net2 x2 low2 high2
+            if {$net1 ne $net2 && abs($x1 - $x2) < 0.42 && $low1 < $high2 + 0.46 && $low2 < $high1 + 0.46} {
+                error "risers of $net1 and $net2 cross at x $x1 and $x2"
+            }
+        }
+    }
+    foreach a $tracks {
+        foreach b $tracks {
+            lassign $a net1 channel1 index1 left1 right1
+            lassign $b net2 channel2 index2 left2 right2
+            if {$net1 ne $net2 && $channel1 eq $channel2 && $index1 == $index2 && $left1 < $right2 + 0.3 && $left2 < $right1 + 0.3} {
+                error "tracks of $net1 and $net2 overlap in channel $channel1"
+            }
+        }
+    }
+}
+
+# ---- tp_nor2 and tp_drv ----
+
+# Columns of an NMOS under a PMOS at the cell's height, with the VSS, VB
+# and VDD rails where tp_cell has them. Gates are taken to channel B,
+# sources and drains to A and C. A net on more than one channel is joined
+# by a spine in the gap before a column, and the pins run on to both edges.
+proc draw_leaf {name row_n row_p channels route_table columns spines} {
+    global base route
+    load $name
+    reset_wiring
+    array set base $channels
+    array unset route
+    array set route $route_table
+
+    set x 0
+    set placed {}
+    set gaps {}
+    foreach {gap n_spec p_spec} $columns {
+        lappend gaps [expr {$x + $gap / 2.0}]
+        if {$n_spec eq ""} {
+            break
+        }
+        set x [expr {$x + $gap}]
+        lassign $n_spec model w l nets
+        set n [device $model $w $l $nets $x $row_n 1]
+        lassign $p_spec model w l nets
+        set p [device $model $w $l $nets $x $row_p 0]
+        foreach d [list $n $p] outer {A C} {
+            terminal [dict get $d left] $outer y
+            terminal [dict get $d right] $outer y
+            terminal [dict get $d gate] B x
+        }
+        lappend placed $n $p
+        set x [expr {max([dict get $n x1], [dict get $p x1])}]
+    }
+    set width [expr {$x + $gap}]
+    set height [expr {$base(C) + 4 * 0.7 + 0.6}]
+
+    set first [lindex $placed 0]
+    set last [lindex $placed end]
+    terminal [list VSS [dict get $first x0] [expr {$row_n + 0.4}]] A y
+    terminal [list VDD [dict get $last x1] [expr {$row_p + 0.4}]] C y
+    set pmos [lmap {n p} $placed {set p}]
+    rect nwell [expr {[dict get [lindex $pmos 0] x0] - 0.38}] [expr {$row_p - 0.38}] \
+        [expr {[dict get [lindex $pmos end] x1] + 0.38}] \
+        [expr {[tcl::mathfunc::max {*}[lmap d $pmos {dict get $d y1}]] + 0.38}]
+
+    set pins {}
+    foreach {net gap ends} $spines {
+        set x [lindex $gaps $gap]
+        if {$ends eq "both"} {
+            spine $net $x [list 0.16 [expr {$height - 0.16}]]
+            label_port $net m2 $x [expr {$height - 0.2}]
+            dict set pins $net $x
+        } else {
+            spine $net $x
+        }
+    }
+
+    draw_tracks $width {A,VSS C,VDD}
+    rect m3 0 [expr {9.55 - $::half}] $width [expr {9.55 + $::half}]
+    property FIXED_BBOX "0 0 [expr {round($width / 0.005)}] [expr {round($height / 0.005)}]"
+    label_port VSS m3 0.3 [track_y A 0]
+    label_port VDD m3 0.3 [track_y C 4]
+    return [list $width $pins]
+}
+
+# NOR: the NMOS in parallel, the PMOS in series through mid
+lassign [draw_leaf tp_nor2 3.6 12.9 {A 0.35 B 6.05 C 16.0} {
+        A,VSS 0 A,Y 1  B,A 0 B,B 0  C,mid 0 C,Y 1 C,VDD 4
+    } {
+        1.2 {nfet_01v8 0.5 0.15 {VSS A Y}} {pfet_01v8 1.5 0.15 {VDD A mid}}
+        1.2 {nfet_01v8 0.5 0.15 {Y B VSS}} {pfet_01v8 1.5 0.15 {mid B Y}}
+        1.2 {} {}
+    } {A 0 both  Y 1 both  B 2 both}] nor_width nor_pins
+
+# The driver's output stage has two fingers, each drawn as its own
+# device, since the generator alternates the gate contacts of a
+# two-finger 0.15 um device between top and bottom.
+lassign [draw_leaf tp_drv 3.6 11.0 {A 0.35 B 6.8 C 16.0} {
+        A,VSS 0 A,AB 1 A,Y 2  B,A 0 B,AB 1  C,AB 0 C,Y 1 C,VDD 4
+    } {
+        1.2 {nfet_01v8 0.6 0.15 {VSS A AB}} {pfet_01v8 1.5 0.15 {VDD A AB}}
+        1.2 {nfet_01v8 1.2 0.15 {VSS AB Y}} {pfet_01v8 3 0.15 {VDD AB Y}}
+        1.0 {nfet_01v8 1.2 0.15 {Y AB VSS}} {pfet_01v8 3 0.15 {Y AB VDD}}
+        1.2 {} {}
+    } {A 0 both  AB 1 none  Y 2 both}] drv_width drv_pins
+
+puts "tp_nor2 [format %.2f $nor_width] um wide, tp_drv [format %.2f $drv_width] um wide"
+
+# ---- tp_noc ----
+
+proc place {cell x y {flip 0}} {
+    lassign [cellname list property $cell FIXED_BBOX] llx lly urx ury
+    set width [expr {($urx - $llx) * 0.005}]
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $cell h child 0 0 parent [um [expr {$x + $width}]] [um $y]
+    } else {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    }
+    return $width
+}
+
+# The line's ports are read from its labels. Without a selection,
+# findlabel leaves the box in another coordinate system.
+load tp_inv
+set inverter_width [expr {[lindex [cellname list property tp_inv FIXED_BBOX] 2] * 0.005}]
+load tp_dline
+select top cell
+foreach net {IN OUT S1 S2} {
+    findlabel $net
+    set line_pin($net) [expr {[lindex [box values] 0] * 0.005}]
+}
+set line_height [expr {[lindex [cellname list property tp_dline FIXED_BBOX] 3] * 0.005}]
+
+# The lines are one drawing placed twice, line 1 below and line 2 above.
+# Line 1 is wired from its upper edge through channel L, line 2 from its
+# lower edge through channel U, and the core row sits between the two
+# channels. The row holds drive1, gate1, the CK inverter, gate2 and
+# drive2, centred on the lines' output column, with the PHI2 half flipped.
+set core_height 19.4
+set base(L) [expr {$line_height + 0.8}]
+set core_y [expr {$base(L) + 3 * $pitch + 0.8}]
+set base(U) [expr {$core_y + $core_height + 0.8}]
+set line2_y [expr {$base(U) + 2 * $pitch + 0.8}]
+
+load tp_noc
+reset_wiring
+place tp_dline 0 0
+place tp_dline 0 $line2_y
+
+set half_core [expr {$drv_width + $nor_width + $inverter_width / 2.0}]
+set core_x [expr {$line_pin(OUT) - $half_core}]
+set x $core_x
+foreach {cell name flip} {tp_drv drive1 0 tp_nor2 gate1 0 tp_inv clockbar 0 tp_nor2 gate2 1 tp_drv drive2 1} {
+    set width [place $cell $x $core_y $flip]
+    set pins [dict get {tp_drv drv_pins tp_nor2 nor_pins tp_inv inverter_pins} $cell]
+    if {$cell eq "tp_inv"} {
+        set offsets [dict create IN 0.6 OUT [expr {$width - 0.6}]]
+    } else {
+        set offsets [set $pins]
+    }
+    dict for {pin offset} $offsets {
+        set at($name.$pin) [expr {$flip ? $x + $width - $offset : $x + $offset}]
+    }
+    set x [expr {$x + $width}]
+}
+set core_right $x
+
+# channel wiring: edge pins down or up to their tracks
+array unset route
+array set route {
+    L,PHI1 0 L,late1 0 L,drive2_in 0 L,S1 1 L,S2 2 L,drive1_in 3
+    U,CK 0 U,CKB 0 U,S1 0 U,S2 1 U,late2 1 U,PHI2 2
+}
+set core_top [expr {$core_y + $core_height}]
+proc edge {net channel x y} {
+    riser $net $x $y [on_track $net $channel $x]
+}
+foreach {net pin} {PHI1 IN S1 S1 S2 S2 late1 OUT} {
+    edge $net L $line_pin($pin) $line_height
+}
+foreach {net pin} {PHI2 IN S1 S1 S2 S2 late2 OUT} {
+    edge $net U $line_pin($pin) $line2_y
+}
+foreach {net pin} {
+    drive1_in drive1.A PHI1 drive1.Y drive1_in gate1.Y
+    late1 gate2.B drive2_in gate2.Y drive2_in drive2.A
+} {
+    edge $net L $at($pin) $core_y
+}
+foreach {net pin} {
+    CK gate1.A late2 gate1.B CK clockbar.IN CKB clockbar.OUT CKB gate2.A PHI2 drive2.Y
+} {
+    edge $net U $at($pin) $core_top
+}
+
+# the selects pass the core row on its left
+set select_x(S1) [expr {$core_x - 1.1}]
+set select_x(S2) [expr {$core_x - 0.5}]
+foreach net {S1 S2} {
+    set x $select_x($net)
+    riser $net $x [on_track $net L $x] [on_track $net U $x]
+    label_port $net m2 $x [expr {$core_y + 9.0}]
+}
+
+draw_tracks 0 {}
+
+# Supply straps on the left join the rails of both lines and of the core
+# row, which run out to them in m3.
+set strap_x(VSS) -1.0
+set strap_x(VB) -2.0
+set strap_x(VDD) -3.0
+foreach {net offset} {VSS 0.35 VB 9.55 VDD 18.8} {
+    set x $strap_x($net)
+    set ys {}
+    foreach {row_y row_x} [list 0 0 $line2_y 0 $core_y $core_x] {
+        set y [expr {$row_y + $offset}]
+        rect m3 [expr {$x - $half}] [expr {$y - $half}] [expr {$row_x + 0.5}] [expr {$y + $half}]
+        via2 $x $y
+        lappend ys $y
+    }
+    rect m2 [expr {$x - 0.14}] [expr {[tcl::mathfunc::min {*}$ys] - 0.185}] \
+        [expr {$x + 0.14}] [expr {[tcl::mathfunc::max {*}$ys] + 0.185}]
+    label_port $net m3 [expr {$x + 0.5}] [expr {$offset}]
+}
+
+foreach {net channel x} [list PHI1 L 40 PHI2 U 40 CK U $at(gate1.A)] {
+    label_port $net m3 $x [track_y $channel $route($channel,$net)]
+}
+
+set width [expr {$core_right - $strap_x(VDD) + 0.5}]
+set height [expr {$line2_y + $line_height}]
+puts "tp_noc [format %.1f $width] x [format %.1f $height] um, core row [format %.1f [expr {$core_right - $core_x}]] um"
+
+foreach name [concat [cellname list children tp_nor2] [cellname list children tp_drv] tp_nor2 tp_drv tp_noc] {
+    if {"$name.mag" ni $read_only} {
+        writeall force $name
+    }
+}
+foreach name {tp_nor2 tp_drv tp_noc} {
+    load $name
+    gds write $name
+}
+quit -noprompt
