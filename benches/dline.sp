@@ -27,8 +27,9 @@ rin insource in 1k
 
 xdut in out vb s1 s2 vdd 0 tp_dline
 
-* A tp_inv loads OUT, a little more than the NOR input that the line drives in the core.
-xload out loadout vdd 0 tp_inv
+* OUT drives the B input of a latch gate, whose A input is low while B decides
+xloadp loadout out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xloadn loadout out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .control
 set num_threads=1

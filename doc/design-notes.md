@@ -193,10 +193,11 @@ SPICE, because LVS refuses ideal capacitors and the extracted line carries its o
 
 `signoff run signoff/tp_dline.toml` checks the line, the mux and the cells in it (DRC and
 LVS) and runs the line bench on the extracted line at tt, ss and ff. VB is 0.38 V at
-1.8 V and follows VDD by 0.85 V a volt, as in the non-overlap bench. A falling IN reaches
-OUT at the shortest tap after 100 ns at tt, 302 ns at ss and 68 ns at ff, and at the
-longest tap after 403, 1208 and 274 ns. A rising IN passes the shortest tap in 25 ns at
-tt. The row on the shortest tap's fall takes the 10 ns gap limit as its floor.
+1.8 V and follows VDD by 0.85 V a volt, as in the non-overlap bench, and OUT drives the
+two devices of a latch gate's B input. A falling IN reaches OUT at the shortest tap after
+98 ns at tt, 295 ns at ss and 66 ns at ff, and at the longest tap after 394, 1182 and
+263 ns. A rising IN passes the shortest tap in 24 ns at tt. The row on the shortest tap's
+fall takes the 10 ns gap limit as its floor.
 
 `layout/tp_noc.tcl` draws tp_nor2 and tp_drv at the cell's height with the same rails, and
 places the core from the line as drawn: line 1 below, line 2 above, and between them a
