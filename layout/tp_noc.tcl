@@ -294,16 +294,12 @@ place tp_dline 0 $line2_y
 
 set half_core [expr {$drv_width + $nor_width + $inverter_width / 2.0}]
 set core_x [expr {$line_pin(OUT) - $half_core}]
+set pin_offsets [dict create tp_drv $drv_pins tp_nor2 $nor_pins \
+    tp_inv [list IN 0.6 OUT [expr {$inverter_width - 0.6}]]]
 set x $core_x
 foreach {cell name flip} {tp_drv drive1 0 tp_nor2 gate1 0 tp_inv clockbar 0 tp_nor2 gate2 1 tp_drv drive2 1} {
     set width [place $cell $x $core_y $flip]
-    set pins [dict get {tp_drv drv_pins tp_nor2 nor_pins tp_inv inverter_pins} $cell]
-    if {$cell eq "tp_inv"} {
-        set offsets [dict create IN 0.6 OUT [expr {$width - 0.6}]]
-    } else {
-        set offsets [set $pins]
-    }
-    dict for {pin offset} $offsets {
+    dict for {pin offset} [dict get $pin_offsets $cell] {
         set at($name.$pin) [expr {$flip ? $x + $width - $offset : $x + $offset}]
     }
     set x [expr {$x + $width}]
@@ -313,7 +309,7 @@ set core_right $x
 # channel wiring: edge pins down or up to their tracks
 array unset route
 array set route {
-    L,PHI1 0 L,late1 0 L,drive2_in 0 L,S1 1 L,S2 2 L,drive1_in 3
+    L,PHI1 0 L,late1 0 L,gate2 0 L,S1 1 L,S2 2 L,gate1 3
     U,CK 0 U,CKB 0 U,S1 0 U,S2 1 U,late2 1 U,PHI2 2
 }
 set core_top [expr {$core_y + $core_height}]
@@ -327,8 +323,8 @@ foreach {net pin} {PHI2 IN S1 S1 S2 S2 late2 OUT} {
     edge $net U $line_pin($pin) $line2_y
 }
 foreach {net pin} {
-    drive1_in drive1.A PHI1 drive1.Y drive1_in gate1.Y
-    late1 gate2.B drive2_in gate2.Y drive2_in drive2.A
+    gate1 drive1.A PHI1 drive1.Y gate1 gate1.Y
+    late1 gate2.B gate2 gate2.Y gate2 drive2.A
 } {
     edge $net L $at($pin) $core_y
 }
@@ -365,15 +361,17 @@ foreach {net offset} {VSS 0.35 VB 9.55 VDD 18.8} {
     }
     rect m2 [expr {$x - 0.14}] [expr {[tcl::mathfunc::min {*}$ys] - 0.185}] \
         [expr {$x + 0.14}] [expr {[tcl::mathfunc::max {*}$ys] + 0.185}]
-    label_port $net m3 [expr {$x + 0.5}] [expr {$offset}]
+    label_port $net m3 [expr {$x + 0.5}] $offset
 }
 
 foreach {net channel x} [list PHI1 L 40 PHI2 U 40 CK U $at(gate1.A)] {
     label_port $net m3 $x [track_y $channel $route($channel,$net)]
 }
 
-set width [expr {$core_right - $strap_x(VDD) + 0.5}]
-set height [expr {$line2_y + $line_height}]
+select top cell
+lassign [box values] left bottom right top
+set width [expr {($right - $left) * 0.005}]
+set height [expr {($top - $bottom) * 0.005}]
 puts "tp_noc [format %.1f $width] x [format %.1f $height] um, core row [format %.1f [expr {$core_right - $core_x}]] um"
 
 foreach name [concat [cellname list children tp_nor2] [cellname list children tp_drv] tp_nor2 tp_drv tp_noc] {

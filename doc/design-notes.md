@@ -214,9 +214,10 @@ the line, and the extracted core holds 1.14 pF of wiring. The band beside the co
 empty apart from the channel tracks and the rails.
 
 `signoff run signoff/tp_noc.toml` checks the core and every cell in it and runs the
-non-overlap bench on the extracted core, clocked by the schematic ring, at tt, ss and ff.
-The whole run takes about 7 CPU-minutes. The two phases come out within 1% of each other
-at every tap:
+non-overlap bench on the extracted core at tt, ss and ff. The bench's ring is the ring's
+SPICE on the extracted cells and inverters, since the ring is not listed in this
+configuration. The whole run takes about 7 CPU-minutes. The two phases come out within 1%
+of each other at every tap:
 
 | Corner | Period | Gap at tap 0, PHI1 to PHI2 and back | Gap at tap 3 | Overlap |
 |---|---|---|---|---|
@@ -224,13 +225,17 @@ at every tap:
 | ss | 3672 ns | 204.9 and 203.8 ns | 794 and 790 ns | 0 |
 | ff | 821 ns | 66.8 and 66.7 ns | 264 and 264 ns | 0 |
 
+On the schematics at tt (`signoff sim signoff/tp_noc.toml noc --corner tt --schematic`) the
+period is 938 ns and the shortest gap 70.8 ns, so the gap stays near 7.5% of the period
+once the core is drawn.
+
 | Block | Size | Area |
 |---|---|---|
 | tp_mux4 | 21.9 x 19.4 um | 426 um2 |
 | tp_dline | 221.7 x 23.6 um | 5 232 um2 |
 | tp_nor2 | 6.8 x 19.4 um | 131 um2 |
 | tp_drv | 9.3 x 19.4 um | 181 um2 |
-| tp_noc | 235.8 x 73.3 um | 17 262 um2 |
+| tp_noc | 235.5 x 73.3 um | 17 262 um2 |
 
 ## Simulation settings
 
