@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout rstring test signoff check main sim trend clean
+.PHONY: all netlists layout layout-plots rstring test signoff check main sim trend clean
 
 all: netlists
 
@@ -35,6 +35,13 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	rm -f $@
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@
+
+# pictures of the drawn cell and ring for the design notes
+PYTHON_EXE ?= python3
+LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+layout-plots: layout
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_cell.gds $(LAYERS) --output doc/plots/tp_cell_layout.png
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_ring.gds $(LAYERS) --output doc/plots/tp_ring_layout.png --width 1200 --height 180
 
 # the string's span: 28 units below T0 and 52 above T63, 8.4 mV a code at the string, 8 mV at VB
 rstring:
