@@ -249,13 +249,13 @@ proc draw_cell {dummy} {
             MKEEP  nfet_01v8     {IN OUT X}       0 far far 0
             MFOOT  nfet_01v8     {VSS FOOT FOOT}  0 near near 0
             MTRIPN nfet_01v8     {FOOT X TRIP}    1 far near 0
-            MMIDN  nfet_01v8     {MID TRIP VSS}   1 near far 0
+            MMIDN  nfet_01v8     {VSS TRIP MID}   1 far near 0
             MOUTN  nfet_01v8     {VSS MID OUT}    1 far far 0
         }
         p {
             MLIM   pfet_01v8     {VDD VSS LIM}    1 far far 0
             MTRIPP pfet_01v8_lvt {LIM X TRIP}     1 far near -0.05
-            MMIDP  pfet_01v8     {MID TRIP VDD}   1 near far 0
+            MMIDP  pfet_01v8     {VDD TRIP MID}   1 far near 0
             MOUTP  pfet_01v8     {VDD MID OUT}    1 far far 0
         }
     }
