@@ -146,9 +146,9 @@ The delay cell is drawn by `layout/tp_cell.tcl` from the kit's Magic device gene
 each transistor in its own guard ring. The pass gate and its two well switches sit in
 their own n-well at the left of the lower row, next to the NMOS of the trip stage, the
 keeper and the inverters. The upper row holds the VDD-well PMOS, with the 16 um long
-pull-up limit taking most of its length. C_X (4 x 4 um) and the well MIM (3 x 3 um) sit
-in cap_mim_m3_1 over the lower row. Sources and drains are taken down or up in metal 2 to
-metal 3 tracks below and above the rows, gates to the tracks between them, and a net on
+pull-up limit taking most of its length. C_X (3.6 x 3.6 um) and the well MIM (3 x 3 um)
+sit in cap_mim_m3_1 over the lower row. Sources and drains are taken down or up in metal 2
+to metal 3 tracks below and above the rows, gates to the tracks between them, and a net on
 more than one channel is joined by a metal 2 spine at its own column. The script stops
 when two risers or two tracks of different nets would touch, since a short on one layer
 is no DRC error.
@@ -159,6 +159,8 @@ height, with the VSS, VB and VDD rails at the same heights, so that cells and in
 abut in a row, and a dummy cell for the row ends. The dummy has the same devices with
 every terminal on its own rail, so LVS drops it as a shorted dummy.
 
+![Drawn delay cell](plots/tp_cell_layout.png)
+
 | Cell | Size | Area |
 |---|---|---|
 | tp_cell | 30.1 x 19.4 um | 590 um2 |
@@ -168,17 +170,87 @@ every terminal on its own rail, so LVS drops it as a shorted dummy.
 `layout/tp_ring.tcl` places the eleven stages in one row in the order 1 11 2 10 3 9 4 8
 5 7 6, each followed by its tap inverter and with a dummy at each end, so the return
 from stage 11 to stage 1 spans no more cells than the other stage wires. The stage nets
-run on metal 3 tracks above the row, one track a net. The ring passes DRC and LVS, but
-it is not yet simulated from its layout, so its wire loads stay in its SPICE for now.
+run on metal 3 tracks above the row, one track a net.
 
-`make layout` writes the GDS and .mag files under build/layout, and
-`signoff run signoff/tp_cell.toml` checks both cells (DRC in KLayout and Magic, LVS)
-and runs the cell bench on the extracted cell at tt, ss and ff. The wiring adds about
-80 fF to the cell, 13 to 14 fF of it on each of X, MID and TRIP. At tt with VB = 0.38 V
-the extracted cell gives t_rise = 97 ns and t_fall = 28 ns, against 75 ns and 15 ns on
-the schematic, and 0.41 pC a period against 0.22 pC. The slow middle inverter (0.42/1 um)
-charging MID is the main cause of the longer fall, so the next pass should shorten the
-MID and TRIP runs or widen that inverter.
+![Drawn ring](plots/tp_ring_layout.png)
+
+`make layout` writes the GDS and .mag files under build/layout and `make layout-plots`
+remakes both pictures. `signoff run signoff/tp_cell.toml` checks the cell and the
+inverter (DRC in KLayout and Magic, LVS, area) and runs the cell bench on the extracted
+cell at tt, ss and ff. It also plants one layout fault, a missing via between the VSS
+spine and the limiter's gate, which LVS must catch. `signoff run signoff/tp_ring.toml`
+does the same for the ring and runs the ring_period bench on the extracted ring.
+
+### Ring netlist and wire loads
+
+The ring's netlist, `spice/tp_ring.sp`, now holds only devices, since LVS refuses ideal
+elements. Its estimated wire loads (2 fF on each stage net and 20 fF on VB) were dropped.
+We checked what that costs the whole-circuit benches, which simulate this netlist on the
+extracted cells until the ring has its own layout key in `signoff/twophase.toml`. On the
+ring_period bench at tt (scratch configurations at commit c06a8f4), the schematic ring on
+extracted cells ran at 0.8031 MHz with the estimated loads and 0.8035 MHz without them,
+and the extracted ring at 0.8016 MHz. The ring's own wiring is therefore worth about 0.2%
+of the period, and the estimate it replaces was worth 0.05%.
+
+### Extracted against schematic
+
+The cell bench at tt (VB = 0.38 V) was run with `signoff sim signoff/tp_cell.toml cell
+--corner tt`, with and without `--schematic`, at commit 5394850.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| t_rise | 72.5 ns | 85.0 ns |
+| t_fall | 14.1 ns | 20.3 ns |
+| charge a period | 0.21 pC | 0.30 pC |
+
+The wiring adds 70 fF to the cell. Counting each coupling on both of its nodes, X has
+11.7 fF of it, WELL 14.0 fF, IN 12.5 fF, OUT 6.2 fF, MID 5.1 fF and TRIP 4.9 fF. To see which of it matters we removed
+the wiring capacitors of one node at a time from the extracted netlist and reran the
+same deck (scratch runs at 5394850).
+
+| Wiring removed | t_rise (ns) | t_fall (ns) |
+|---|---|---|
+| none | 85.0 | 20.3 |
+| X and WELL | 76.9 | 18.1 |
+| TRIP | 78.7 | 18.3 |
+| MID | 81.8 | 16.6 |
+| all | 73.2 | 13.7 |
+
+With no wiring at all the cell is back within 1 ns of the schematic, so the slowdown is
+capacitance and nothing else. X and WELL add most of it in femtofarads. WELL loads X
+because MWX ties the well to X while IN is low. Of its 14 fF, 6.5 fF is to VSS, mostly
+the n-well over the substrate. TRIP and MID cost the most for each femtofarad, since TRIP is charged
+through the 16 um limit and MID through the 0.42/1 middle inverter. About half of TRIP's
+capacitance and a third of MID's belong to the generators' contact strips and gate
+contacts, so shorter routes can win back little of it.
+
+Drawing the middle inverter with MID on the side toward the output stage cut the TRIP to
+MID coupling from 1.13 to 0.72 fF and t_rise from 86.1 to 85.0 ns (t_fall 20.7 to
+20.3 ns). Moving X's track next to MID, or the gate risers of the trip and middle stages
+0.35 um away from the drain risers, gained under 0.4 ns and was not kept. A larger cut
+needs the well switches closer to the middle inverter in one guard ring, which is a new
+floorplan, or a stronger middle inverter, which is a change to the schematic.
+
+The ring shows the same slowdown. The ring_period bench holds VB at 0.42 V plus 0.636 V
+for each volt of VDD above 1.8 V (`signoff sim signoff/tp_ring.toml ring_period --corner
+C`, with and without `--schematic`, commit 5394850; the last rows add `--at temp=27
+--at vdd=1.8 --at vbias=V`).
+
+| Corner and VB | Schematic (MHz) | Extracted (MHz) |
+|---|---|---|
+| tt, 1.8 V, 27 C, 0.42 V | 0.985 | 0.813 |
+| ss, 1.62 V, -40 C, 0.305 V | 0.279 | 0.219 |
+| ff, 1.98 V, 85 C, 0.534 V | 1.519 | 1.229 |
+| ss, 1.8 V, 27 C, 0.17 V | 1.077 | 0.864 |
+| ss, 1.8 V, 27 C, 0.20 V | 1.021 | 0.823 |
+| ff, 1.8 V, 27 C, 0.60 V | 0.944 | 0.774 |
+| ff, 1.8 V, 27 C, 0.64 V | 0.817 | 0.667 |
+
+The drawn ring runs 17 to 22% slower than the schematic. At ss, 27 C and 1.8 V it stays
+below 1 MHz even at VB = 0.17 V, near code 0, so trim_range cannot hold at ss on the
+drawn ring until the window moves down or the cell gets faster. The row `ring_runs` only
+asks for 0.2 MHz at every corner, enough for two whole cycles in the bench's 20 us. The
+1 MHz target is judged by trim_range on the whole circuit.
 
 ## Simulation settings
 
