@@ -26,5 +26,4 @@ xt9 n9 d9 VDD VSS tp_inv
 xt10 n10 d10 VDD VSS tp_inv
 xt11 n11 ckb VDD VSS tp_inv
 xbuf ckb CK VDD VSS tp_inv
-
 .ends tp_ring
