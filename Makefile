@@ -38,12 +38,17 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@
 
-# pictures of the drawn cell and ring for the design notes
+# pictures of the drawn blocks for the design notes
 PYTHON_EXE ?= python3
 LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 layout-plots: layout
 	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_cell.gds $(LAYERS) --output doc/plots/tp_cell_layout.png
 	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_ring.gds $(LAYERS) --output doc/plots/tp_ring_layout.png --width 1200 --height 180
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_mux4.gds $(LAYERS) --output doc/plots/tp_mux4_layout.png --width 600 --height 560
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_dline.gds $(LAYERS) --output doc/plots/tp_dline_layout.png --width 1400 --height 200
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_nor2.gds $(LAYERS) --output doc/plots/tp_nor2_layout.png --width 340 --height 820
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_drv.gds $(LAYERS) --output doc/plots/tp_drv_layout.png --width 400 --height 720
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_noc.gds $(LAYERS) --output doc/plots/tp_noc_layout.png --width 1200 --height 380
 
 # the string's span: 28 units below T0 and 52 above T63, 8.4 mV a code at the string, 8 mV at VB
 rstring:

@@ -175,7 +175,7 @@ run on metal 3 tracks above the row, one track a net.
 ![Drawn ring](plots/tp_ring_layout.png)
 
 `make layout` writes the GDS and .mag files under build/layout and `make layout-plots`
-remakes both pictures. `signoff run signoff/tp_cell.toml` checks the cell and the
+remakes the pictures. `signoff run signoff/tp_cell.toml` checks the cell and the
 inverter (DRC in KLayout and Magic, LVS, area) and runs the cell bench on the extracted
 cell at tt, ss and ff. It also plants one layout fault, a missing via between the VSS
 spine and the limiter's gate, which LVS must catch. `signoff run signoff/tp_ring.toml`
@@ -252,62 +252,75 @@ drawn ring until the window moves down or the cell gets faster. The row `ring_ru
 asks for 0.2 MHz at every corner, enough for two whole cycles in the bench's 20 us. The
 1 MHz target is judged by trim_range on the whole circuit.
 
-`layout/tp_dline.tcl` draws tp_mux4 at the cell's height, with the VSS and VDD rails
+### Delay lines and non-overlap core
+
+`layout/tp_dline.tcl` draws tp_mux4 at the cell's height, with the VSS, VB and VDD rails
 where tp_cell has them, and places the line in one row: a dummy, the four sections of
 cell and inverter, a second dummy and the mux. Every stage is the one tp_cell layout in
 one orientation. The cell-to-inverter runs share the lowest metal 3 track above the row,
 and each tap has a track of its own to its mux input. In the mux each NMOS sits under its
 PMOS. The select inverters take their gates from the middle channel, and the transmission
 gates take theirs from the outer channels, so the sources and drains of the whole tap
-path stay on the middle channel. The line's estimated tap loads were taken out of its
-SPICE, because LVS refuses ideal capacitors and the extracted line carries its own wiring
-(487 fF in all).
+path stay on the middle channel. IN, OUT, S1 and S2 reach both edges of the line.
+
+![Drawn delay line](plots/tp_dline_layout.png)
+
+`layout/tp_noc.tcl` draws tp_nor2 and tp_drv at the same height and with the same rails,
+and places the core from the line as drawn: line 1 below, line 2 above, and between them
+a row of drive1, gate1, the CK inverter, gate2 and drive2. The row is centred on the
+lines' output column with the PHI2 half flipped, so the core is mirror-symmetric between
+PHI1 and PHI2, and late1 and late2 run the same distance to their gates. Line 1 is wired
+from its upper edge and line 2 from its lower edge. The selects pass the core row on its
+left, and supply straps at the left edge join the rails of the three rows. The band
+beside the core row is empty apart from the channel tracks and the rails.
+
+Each output finger of tp_drv (W = 6 and 2.4 um in two fingers) is drawn as a device of
+its own, because the kit's generator puts the gate contacts of a two-finger 0.15 um
+device on alternate sides. LVS merges the two fingers back into one device.
+
+![Drawn non-overlap core](plots/tp_noc_layout.png)
+
+| Block | Size | Area | Wiring |
+|---|---|---|---|
+| tp_mux4 | 21.9 x 19.4 um | 426 um2 | 62 fF |
+| tp_dline | 221.7 x 23.6 um | 5 232 um2 | 486 fF |
+| tp_nor2 | 6.8 x 19.4 um | 131 um2 | 15 fF |
+| tp_drv | 9.3 x 19.4 um | 181 um2 | 22 fF |
+| tp_noc | 235.5 x 73.3 um | 17 262 um2 | 1136 fF |
+
+As with the ring, the estimated wire loads of both netlists (5 fF on each tap in
+`spice/tp_dline.sp`, 10 fF on late1, late2, PHI1 and PHI2 and 3 fF on CKB in
+`spice/tp_noc.sp`) were dropped, because LVS refuses ideal elements and the extracted
+layouts carry their own wiring. Until the core has its layout key in
+`signoff/twophase.toml`, the whole-circuit benches simulate these netlists on the
+extracted leaf cells without those loads. On the non-overlap bench at tt with every block
+from its schematic, the shortest gap was 71.2 ns with the estimated loads and 70.8 ns
+without them, at the same 938 ns period (`--schematic` runs, the first from a scratch
+configuration under build/ that names the two netlists of commit c06a8f4). The estimate
+was therefore worth 0.5% of the gap.
 
 `signoff run signoff/tp_dline.toml` checks the line, the mux and the cells in it (DRC and
 LVS) and runs the line bench on the extracted line at tt, ss and ff. VB is 0.38 V at
 1.8 V and follows VDD by 0.85 V a volt, as in the non-overlap bench, and OUT drives the
 two devices of a latch gate's B input. A falling IN reaches OUT at the shortest tap after
-98 ns at tt, 295 ns at ss and 66 ns at ff, and at the longest tap after 394, 1182 and
-263 ns. A rising IN passes the shortest tap in 24 ns at tt. The row on the shortest tap's
+97 ns at tt, 292 ns at ss and 65 ns at ff, and at the longest tap after 390, 1171 and
+260 ns. A rising IN passes the shortest tap in 23 ns at tt. The row on the shortest tap's
 fall takes the 10 ns gap limit as its floor.
-
-`layout/tp_noc.tcl` draws tp_nor2 and tp_drv at the cell's height with the same rails, and
-places the core from the line as drawn: line 1 below, line 2 above, and between them a
-row of drive1, gate1, the CK inverter, gate2 and drive2. The row is centred on the lines'
-output column with the PHI2 half flipped, so the core is mirror-symmetric between PHI1 and
-PHI2 and late1 and late2 run the same distance to their gates. Line 1 is wired from its
-upper edge and line 2 from its lower edge, so a line brings IN, OUT, S1 and S2 out at both
-edges. The selects pass the core row on its left, and supply straps at the left edge join
-the rails of the three rows. Each output finger of tp_drv (W = 6 and 2.4 um in two
-fingers) is drawn as a device of its own, because the kit's generator puts the gate
-contacts of a two-finger 0.15 um device on alternate sides. LVS merges the two fingers
-back into one device. The core's estimated wire loads were taken out of its SPICE, as for
-the line, and the extracted core holds 1.14 pF of wiring. The band beside the core row is
-empty apart from the channel tracks and the rails.
 
 `signoff run signoff/tp_noc.toml` checks the core and every cell in it and runs the
 non-overlap bench on the extracted core at tt, ss and ff. The bench's ring is the ring's
 SPICE on the extracted cells and inverters, since the ring is not listed in this
-configuration. The whole run takes about 7 CPU-minutes. The two phases come out within 1%
-of each other at every tap:
+configuration. The whole run takes about 7.5 CPU-minutes. The two phases come out within
+2% of each other at every tap:
 
 | Corner | Period | Gap at tap 0, PHI1 to PHI2 and back | Gap at tap 3 | Overlap |
 |---|---|---|---|---|
-| tt | 1155 ns | 87.1 and 86.2 ns | 338 and 333 ns | 0 |
-| ss | 3672 ns | 204.9 and 203.8 ns | 794 and 790 ns | 0 |
-| ff | 821 ns | 66.8 and 66.7 ns | 264 and 264 ns | 0 |
+| tt | 1139 ns | 86.1 and 85.3 ns | 334 and 329 ns | 0 |
+| ss | 3590 ns | 202.1 and 201.0 ns | 784 and 779 ns | 0 |
+| ff | 810 ns | 66.0 and 65.9 ns | 261 and 261 ns | 0 |
 
-On the schematics at tt (`signoff sim signoff/tp_noc.toml noc --corner tt --schematic`) the
-period is 938 ns and the shortest gap 70.8 ns, so the gap stays near 7.5% of the period
-once the core is drawn.
-
-| Block | Size | Area |
-|---|---|---|
-| tp_mux4 | 21.9 x 19.4 um | 426 um2 |
-| tp_dline | 221.7 x 23.6 um | 5 232 um2 |
-| tp_nor2 | 6.8 x 19.4 um | 131 um2 |
-| tp_drv | 9.3 x 19.4 um | 181 um2 |
-| tp_noc | 235.5 x 73.3 um | 17 262 um2 |
+The gap is 7.5% of the period at tt, as it is on the schematics (70.8 ns of 938 ns with
+`signoff sim signoff/tp_noc.toml noc --corner tt --schematic`).
 
 ## Simulation settings
 
