@@ -167,11 +167,11 @@ proc draw_tracks {width rails} {
 # ---- tp_mux4 ----
 
 # Eight columns of an NMOS under a PMOS at the cell's height, with the
-# VSS and VDD rails where tp_cell has them. The select inverters take
+# VSS, VB and VDD rails where tp_cell has them. The select inverters take
 # their gates from channel B and their outputs to A and C. The
 # transmission gates take their gates from A and C and their sources and
 # drains to B. Inputs, output and selects rise on spines in the gaps
-# between columns to the top edge.
+# between columns.
 proc draw_mux {} {
     global size route base pitch mux_pins
 
@@ -326,6 +326,7 @@ foreach {port y} {VSS 0.35 VB 9.55 VDD 18.8} {
 property FIXED_BBOX "0 0 [expr {round($width / 0.005)}] [expr {round($height / 0.005)}]"
 
 puts "tp_mux4 [format %.1f $mux_width] x $row_height um, tp_dline [format %.1f $width] x [format %.1f $height] um"
+
 # Only the cells drawn here are written: Magic rescales its grid while
 # drawing, and a rewritten tp_cell.mag no longer reads back as drawn.
 foreach name [concat [cellname list children tp_mux4] tp_mux4 tp_dline] {

@@ -374,6 +374,7 @@ set width [expr {($right - $left) * 0.005}]
 set height [expr {($top - $bottom) * 0.005}]
 puts "tp_noc [format %.1f $width] x [format %.1f $height] um, core row [format %.1f [expr {$core_right - $core_x}]] um"
 
+# only the cells drawn here, as in the line script
 foreach name [concat [cellname list children tp_nor2] [cellname list children tp_drv] tp_nor2 tp_drv tp_noc] {
     if {"$name.mag" ni $read_only} {
         writeall force $name
