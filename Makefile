@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rstring test signoff check main sim trend clean
+.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend clean
 
 all: netlists
 
@@ -22,6 +22,34 @@ $(NETLIST)/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	@test -s $@
 
+# Magic writes the GDS last, so a script that stops early leaves none behind
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+
+layout: $(LAYOUT)/tp_cell.gds $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds $(LAYOUT)/tp_noc.gds
+
+$(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds: $(LAYOUT)/tp_cell.gds
+
+$(LAYOUT)/tp_noc.gds: $(LAYOUT)/tp_dline.gds
+
+$(LAYOUT)/%.gds: layout/%.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@
+
+# pictures of the drawn blocks for the design notes
+PYTHON_EXE ?= python3
+LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+layout-plots: layout
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_cell.gds $(LAYERS) --output doc/plots/tp_cell_layout.png
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_ring.gds $(LAYERS) --output doc/plots/tp_ring_layout.png --width 1200 --height 180
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_mux4.gds $(LAYERS) --output doc/plots/tp_mux4_layout.png --width 600 --height 560
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_dline.gds $(LAYERS) --output doc/plots/tp_dline_layout.png --width 1400 --height 200
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_nor2.gds $(LAYERS) --output doc/plots/tp_nor2_layout.png --width 340 --height 820
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_drv.gds $(LAYERS) --output doc/plots/tp_drv_layout.png --width 400 --height 720
+	$(PYTHON_EXE) meas/layout_png.py $(LAYOUT)/tp_noc.gds $(LAYERS) --output doc/plots/tp_noc_layout.png --width 1200 --height 380
+
 # the string's span: 28 units below T0 and 52 above T63, 8.4 mV a code at the string, 8 mV at VB
 rstring:
 	tclsh cells/tp_rstring.tcl 28 52
@@ -29,11 +57,16 @@ rstring:
 test:
 	tclsh tests/all.tcl
 
-signoff: netlists
+LAYOUT_CONFIGS := signoff/tp_cell.toml signoff/tp_ring.toml signoff/tp_dline.toml signoff/tp_noc.toml
+
+signoff: netlists layout
 	signoff run $(CONFIG)
 
+signoff-layout: netlists layout
+	@for config in $(LAYOUT_CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
 # the test command of the README, run by CI
-check: netlists test signoff
+check: netlists test signoff-layout signoff
 
 # the whole circuit at typical, 27 C and 1.8 V, without the mismatch samples
 main: netlists
