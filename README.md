@@ -5,19 +5,22 @@ switched-capacitor ADC and comparators of a low-power microcontroller. It is bui
 SKY130 1.8 V devices and runs from 1.62 to 1.98 V over -40 to 85 C. Its delay cell puts
 an LVT PMOS pass gate, biased by VB, ahead of a restoring stage with an NMOS keeper: VB
 sets how slowly the pass gate pulls the stage's input down, and so the cell delay. An
-eleven-cell ring makes the clock, a 6-bit DAC and a follower set VB, and a NOR latch
-with two delay lines of the same cells makes the two phases.
+eleven-cell ring makes the clock. A 6-bit DAC, a follower and a difference stage set VB,
+which rises with VDD so that the pass gate's overdrive moves less with the supply. A NOR
+latch with two delay lines of the same cells makes the two phases.
 
 ```
- VREF 1.2 V ──┐                        IBIAS 1 uA
-              v                           v
- CODE[5:0] ─> tp_dac ──VDAC──> tp_opamp (follower) ──> VB ══ Cdec ══ VSS
-              string, 10 mV                           │
-              a code, NMOS tree                       ├─> tp_ring ──CK──┬──> CKO (to the trim logic)
-                                                      │   11 cells      v
-                                                      └─> tp_dline x2 ─> tp_noc ──> PHI1, PHI2
-                                                          4 sections     NOR latch,  1 pF each
-                                                          taps S2 S1     drivers
+ VREF 1.2 V ─┐                  IBIAS 1 uA (one diode, mirrored to A1 and A2)
+             v                        v
+ CODE[5:0] ─> tp_dac ─VDAC─> A1 follower ─VDACB─> A2 difference stage ──> VB
+              string, 8 mV                        VB = 0.636 VDD            ║ Cdec 23 pF
+              a code, NMOS tree                        + 0.955 VDACB - VREF ║ to VDD
+                                                                            │
+                                  ┌─────────────────────────────────────────┤
+                                  v                                         v
+                              tp_ring ──CK──┬─────────────────────────> tp_noc ──> PHI1, PHI2
+                              11 cells      │                           NOR latch, drivers,    1 pF each
+                                            └──> CKO (trim logic)       two tp_dline, taps S2 S1
 ```
 
 ## Results
@@ -67,7 +70,12 @@ The main bench, the whole circuit trimmed and run at typical, 27 C and 1.8 V:
 
     make main
 
-The tests, the netlists and the whole sign-off, as CI runs them:
+The layouts (GDS and .mag under build/layout):
+
+    make layout
+
+The tests, the netlists, the layouts, their four sign-off configurations and the whole
+sign-off, as CI runs them:
 
     make check
 
@@ -75,7 +83,8 @@ The tests, the netlists and the whole sign-off, as CI runs them:
 benches against the locked limits and prints a verdict as its last line. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
 pending list. It also needs ngspice, xschem, the sky130A kit under `$PDK_ROOT`, and
-tclsh with tcllib. `make trend` also needs gnuplot.
+tclsh with tcllib, and Magic and KLayout for the layouts. `make trend` also needs gnuplot,
+and `make layout-plots` the klayout Python module.
 
 ## Pins
 
@@ -94,12 +103,13 @@ tclsh with tcllib. `make trend` also needs gnuplot.
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells |
-| spice | hand-written SPICE above the leaves, with estimated wire loads |
+| spice | hand-written SPICE above the leaves (tp_bias, tp_dac, tp_ring, tp_dline, tp_noc, tp_clkgen) |
+| layout | one Magic Tcl script a drawn block |
 | benches | ngspice decks |
-| meas | Tcl measurement and plotting scripts |
+| meas | Tcl measurement and plotting scripts, and the KLayout script of the layout pictures |
 | signoff | sign-off configuration, locked limits and the pending list |
 | doc | design notes, design review, failure notes, plots |
-| tests | tcltest suites, with their cases and fixtures |
+| tests | tcltest suites with their cases and fixtures, and the planted faults |
 
 Design notes are in `doc/design-notes.md`, the review table in `doc/design_review.rst`
 and the failures met on the way in `doc/failures.md`.
