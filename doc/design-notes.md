@@ -71,42 +71,96 @@ change in frequency from 27 C and 1.8 V.
 | diode-footed stage, PMOS gate on X | -19% | +14% | -29% | +31% |
 | the same with the 16 um limit | -8% | +8% | -25% | +25% |
 
-## Ring sweep and operating window
+## Bias referenced to VDD
 
-The ring bench swept VB from 0 to 0.65 V at tt, with the cell as it was before CWELL was
-added (the cell bench shows t_rise unchanged by it within 0.2%). Frequency in MHz:
+The pass gate's source sits at VDD, so with VB tied to ground every 0.1 V of supply
+adds 0.1 V of overdrive. The first circuit drifted by -32% and +33% over 1.62 to 1.98 V
+for that reason. tp_bias now hangs VB from VDD with a difference stage (A2) behind the
+DAC's follower (A1):
 
-| VB (V) | -40 C, 1.8 V | 27 C, 1.62 V | 27 C, 1.8 V | 27 C, 1.98 V | 85 C, 1.8 V |
+    VB = 0.636 VDD + 0.955 VDACB - VREF
+
+A2 is a second tp_opamp. Its non-inverting input sees VDD, VDACB and VSS through 6, 4 and
+2 units of resistance, and its inverting input sees VREF, VB and VSS through 6, 6 and 4
+units. Every unit is the same 150 um res_high_po resistor, so the ratios hold over
+temperature. The legs to VSS keep A2's inputs between 0.36 and 0.57 V at every code and
+corner (`plus_v` in the bias_loop bench), inside the range of its PMOS pair. Both op-amps
+mirror their tails from one IBIAS diode. Cdec (23 pF, four MIM plates) goes from VB to
+VDD, so that a supply step moves VB with VDD before A2 can follow.
+
+The string runs from 0.172 V at code 0 to 0.675 V at code 63 at tt, 1.8 V, with steps of
+7.96 to 7.97 mV (dac bench at commit 6412caf). VB at code 32 moves by 0.15 mV between
+-40 and 85 C.
+
+### Ring sweep
+
+The ring bench swept VB at 27 C over the three supplies at each corner, on the cell of
+commit 26871de with C_X of 3.6 um (run sweep_v, `signoff sim signoff/twophase.toml ring
+--corner tt,ss,ff --at vdd=1.62,1.8,1.98 --at temp=27`). Frequency in MHz, where a dash marks a run with fewer
+than four CK rises in its 14 us:
+
+| VB (V) | tt 1.62 V | tt 1.8 V | tt 1.98 V | ss 1.62 V | ss 1.8 V | ss 1.98 V | ff 1.62 V | ff 1.8 V | ff 1.98 V |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.00 | 1.352 | 1.865 | 2.306 | 0.982 | 1.402 | 1.780 | 1.757 | 2.368 | 2.875 |
+| 0.10 | 1.189 | 1.651 | 2.068 | 0.834 | 1.208 | 1.565 | 1.594 | 2.149 | 2.629 |
+| 0.20 | 1.023 | 1.437 | 1.830 | 0.688 | 1.020 | 1.354 | 1.419 | 1.922 | 2.373 |
+| 0.30 | 0.858 | 1.229 | 1.596 | 0.549 | 0.841 | 1.150 | 1.238 | 1.691 | 2.115 |
+| 0.40 | 0.699 | 1.025 | 1.361 | 0.416 | 0.668 | 0.947 | 1.056 | 1.460 | 1.851 |
+| 0.50 | 0.539 | 0.816 | 1.105 | 0.286 | 0.492 | 0.724 | 0.871 | 1.220 | 1.560 |
+| 0.60 | 0.364 | 0.576 | 0.798 | - | 0.292 | 0.464 | 0.666 | 0.943 | 1.209 |
+
+VB for 1 MHz, read from the table, and the slope of VB against VDD that would hold 1 MHz:
+
+| Corner | 1.62 V | 1.8 V | 1.98 V | slope below 1.8 V | slope above 1.8 V |
 |---|---|---|---|---|---|
-| 0.00 | 1.660 | 1.315 | 1.798 | 2.213 | 1.812 |
-| 0.10 | 1.428 | 1.155 | 1.593 | 1.987 | 1.648 |
-| 0.20 | 1.198 | 0.993 | 1.387 | 1.761 | 1.477 |
-| 0.30 | 0.976 | 0.833 | 1.186 | 1.536 | 1.302 |
-| 0.40 | 0.764 | 0.677 | 0.990 | 1.309 | 1.117 |
-| 0.50 | 0.565 | 0.522 | 0.786 | 1.059 | 0.905 |
-| 0.60 | 0.362 | 0.350 | 0.551 | 0.759 | 0.651 |
+| tt | 0.214 V | 0.412 V | 0.536 V | 1.10 | 0.69 |
+| ss | below 0 V | 0.211 V | 0.374 V | over 1.17 | 0.91 |
+| ff | 0.430 V | 0.580 V | 0.654 V | 0.83 | 0.41 |
 
-At 1.62 V and -40 C the ring still ran at 0.27 MHz at VB = 0.5 V. The slow edge is
-t_rise; at 0.40 V, 27 C and 1.8 V it is 78 ns against 14 ns for the fast edge.
+No single slope suits every corner. ss wants more than 1 V a volt below 1.8 V, and ff
+wants 0.4 V a volt above it, because ff trims at a higher VB where the cell is more
+sensitive to its overdrive. We chose α = 0.636 (six units against eleven), which leaves
+tt within the supply row and splits the miss between ss at 1.62 V and ff at 1.98 V. G
+(0.955) sets the code step at VB to 8 mV, and the offset (-VREF) with the string's
+placement puts code 0 at 0.17 V, so that ss at 1.62 V still trims near 0.1 V, above
+A2's floor of about 13 mV.
 
-Drift grows with VB, because the overdrive shrinks. Over temperature it is -8% and +1%
-at VB = 0 but -23% and +13% at 0.40 V. Over supply it is -27% and +23% at VB = 0 and
--32% and +32% at 0.40 V.
+The same sweep at 1.8 V over temperature (run sweep_t, same commit):
 
-The process spread set the span. At 27 C and 1.8 V a single cell at ss runs at about
-0.65 times tt and at ff about 1.35 times tt (scratch cell runs), so ff at equal VB is
-twice as fast as ss. The DAC must move VB by about 0.5 V between codes 4 and 59 to
-reach 1 MHz at both ends. We placed 10 mV a code from 10 mV (1 unit below T0 and 56
-units above T63, `make rstring`). C_X was then sized so that ss reaches 1.16 MHz at
-VB = 50 mV (code 4) and ff falls to 0.85 MHz at 0.60 V (code 59), both with about 15%
-of margin (scratch cell runs). The dac bench at tt reads VB from 13 mV at code 0 to
-639 mV at code 63, with steps of 8.4 to 10.0 mV.
+| VB (V) | tt -40 C | tt 27 C | tt 85 C | ss -40 C | ss 27 C | ss 85 C | ff -40 C | ff 27 C | ff 85 C |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.00 | 1.714 | 1.865 | 1.884 | 1.213 | 1.402 | 1.441 | 2.271 | 2.368 | 2.415 |
+| 0.10 | 1.474 | 1.651 | 1.714 | 1.004 | 1.208 | 1.282 | 2.011 | 2.149 | 2.240 |
+| 0.20 | 1.236 | 1.437 | 1.537 | 0.800 | 1.020 | 1.123 | 1.747 | 1.922 | 2.051 |
+| 0.30 | 1.006 | 1.229 | 1.356 | 0.607 | 0.841 | 0.963 | 1.485 | 1.691 | 1.849 |
+| 0.40 | 0.788 | 1.025 | 1.165 | 0.429 | 0.668 | 0.799 | 1.230 | 1.460 | 1.628 |
+| 0.50 | 0.582 | 0.816 | 0.949 | 0.268 | 0.492 | 0.614 | 0.985 | 1.220 | 1.372 |
+| 0.60 | 0.374 | 0.576 | 0.689 | - | 0.292 | 0.397 | 0.736 | 0.943 | 1.061 |
 
-The step between adjacent codes at tt is about 2.0% near the trimmed code: the clock
-bench measured 1.0105 MHz at code 38 and 0.9905 MHz at code 39 with the cell of 9209c09,
-and the ring sweep at commit 397d6c2 (with the well capacitor) falls by 9.4% from
-VB = 0.35 to 0.40 V, about 1.9% a code. That is under the 3% budget. In the sign-off run
-at commit 397d6c2 the clock bench trims tt to code 39, 0.9922 MHz, -0.78%.
+At the VB that gives 1 MHz at 27 C the table reads -23.7% and +14.0% at tt, -22.2% and
++10.5% at ss, and -21.4% and +12.4% at ff, close to what the clock bench finds at the
+trimmed codes (-23.7% and +13.9% at tt). The temperature row (25%) is met everywhere,
+though not the design target of 20% at -40 C. The cold side is set by |Vtp| rising by
+about 1.9 mV/K against the overdrive left at the trip point, which the VDD-referenced
+bias does not change.
+
+### Kickback on VB
+
+Each pass gate's channel and overlap couple X to VB. An edge at X kicks about 70 fC onto
+VB, and the cells of the ring and of the active line switch twice a period. With 7.2 pF
+of Cdec VB moved by 10 mV at each edge, more than half a code step. Cdec is now 23 pF, and
+the clock bench reads 2.9 mV at tt and 3.2 mV at ff (row vb_ripple, at most 3.9 mV, runs
+c23_ff and cpu_tt at commit 26871de). The larger Cdec slows A2's loop, and the bias_loop
+bench reads 69 to 78 degrees of phase margin over the corners and codes 0 and 63.
+
+### Stepping the tap select
+
+S1 and S2 are meant to be static. The select_step bench steps them between 00 and 11 at
+six points of the ring cycle at tt. The smallest gap in the cycles around a step was
+72.9 ns, so no step made the phases overlap (run sel_tt at commit ca94829). A step can
+cut a phase pulse short, though: the shortest pulse was 12.9 ns, when the step moved the tap while a line was passing
+its falling edge. A switched-capacitor stage clocked by such a runt may not settle, so
+the tap should be changed only while the ADC is idle.
 
 ## Trend against the published cell
 
@@ -129,16 +183,15 @@ square-law curve for |Vtp| = 0.44 V. The steeper paper trend would give 16 to 34
 
 ## Supply drift
 
-The supply row is unmet. At the trimmed code the frequency moves by about 30% over 1.62
-to 1.98 V, twice the 15% limit. Three restoring stages were tried (the table above), and
-the best of them still drifts by +/-26% at low VB.
-
-The sweep shows what a fix needs: at 1.98 V the ring is back at 1 MHz only with VB
-about 0.16 V higher, and at 1.62 V with VB about 0.2 V lower. So VB would have to rise
-by about 0.9 V for each volt of VDD. A passive tap on the string cannot give that. The
-next step is a bias referenced to VDD, for example a follower that adds a scaled
-(VDD - k VREF) to the DAC's output, or a string hung from VDD. That change reaches into
-tp_bias and gets its own review.
+The supply row is met at tt and missed at ss and ff by under 1 percentage point (the
+sign-off run's figures are in the README). The sweep above shows why: the slope that
+holds 1 MHz is 1.1 to 1.2 V a volt for ss below 1.8 V and 0.4 V a volt for ff above
+it. We tried three ways to close it, each recorded in the failure notes: restoring
+stages in the cell with VB on ground (best +/-26%), the VDD-referenced bias with α swept
+in scratch runs of tp_bias and the ring (no value with all three corners inside 15%),
+and α = 0.636 in the whole circuit. The row stays on the pending list with its best
+figures. A slope that follows the corner, for example from a replica cell that sets
+VB's dependence on VDD, is the next step.
 
 ## Layout
 
@@ -325,6 +378,11 @@ The gap is 7.5% of the period at tt, as it is on the schematics (70.8 ns of 938 
 ## Simulation settings
 
 Every run uses trtol = 1 (`[spice]` in the sign-off configuration). At the default of 7
-the ring period was 8% short at a 4 ns step. The clock bench trims with six to eight
-trials of 5.5 us and one run of 13 us at the row's conditions, long enough for two whole
-cycles after 3 us at 0.4 MHz (ss, -40 C, 1.62 V).
+the ring period was 8% short at a 4 ns step.
+
+The clock bench looks for the code nearest 1 MHz with a secant search on ln f against
+the code. Each trial starts from the operating point with the ring held, runs until two
+CK periods can be measured, and moves one end of the bracket. Three or four trials
+usually bracket the target. The final run at the row's supply and temperature stops once
+CK has two whole periods and each phase three rises after settling. At tt, 27 C and
+1.8 V a run takes 1.5 CPU-minutes (run cpu_tt at commit 26871de, 87 s of user time).
