@@ -1,10 +1,10 @@
 # Design notes
 
-These notes explain how the delay cell and the DAC span were chosen. Figures marked
-"ring bench" come from `benches/ring.sp` run through `signoff sim` on the schematic
-(tt process, with `--at temp=T --at vdd=V`) with the cell of commit 9209c09. Figures marked "scratch" come from exploratory decks of single cells
-or single stages that are not part of the project. They were run at tt unless noted and
-are kept only as the record of what was tried.
+These notes explain how the delay cell, the bias and the DAC span were chosen, and how the
+blocks are drawn. Each figure names the bench and the commit that gave it. Benches run
+through `signoff sim` on the schematic unless a figure says extracted. Figures marked
+"scratch" come from exploratory decks of single cells or stages that are not part of the
+project, run at tt unless noted and kept only as the record of what was tried.
 
 ## Delay cell
 
