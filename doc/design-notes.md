@@ -18,7 +18,7 @@ pulled up by the pass gate and by the keeper, and OUT falls within about 15 ns.
 |---|---|---|
 | MPASS, pfet_01v8_lvt | 0.84 / 4 | sets t_rise with C_X; LVT so X falls below the trip point at ss and -40 C |
 | MWIN, MWX, pfet_01v8_lvt | 0.42 / 0.5 | well switches: the well follows IN until X trips (gate on MID), then X |
-| CX, cap_mim_m3_1 | 4 x 4 | about 35 fF of MIM on X |
+| CX, cap_mim_m3_1 | 3.6 x 3.6 | about 29 fF of MIM on X, sized with the string to place the trim window |
 | CWELL, cap_mim_m3_1 | 3 x 3 | holds the well to X while IN falls, before MWX turns on |
 | MKEEP, nfet_01v8 | 1 / 0.15 | returns X to IN once OUT is high |
 | MLIM, pfet_01v8 | 0.42 / 16 | limits the trip stage's pull-up current |
