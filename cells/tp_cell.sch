@@ -66,10 +66,10 @@ C {lab_pin.sym} 20 180 0 1 {name=l10 lab=WELL}
 C {lab_pin.sym} 20 120 0 1 {name=l11 lab=X}
 C {lab_pin.sym} 20 150 0 1 {name=l12 lab=WELL}
 T {well switches: WELL follows IN from a rising edge until X trips (MID low), then X, so neither p+ junction of the pass gate is forward biased} -60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=3.6 L=3.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 250 -70 0 1 {name=l14 lab=VSS}
-T {C_X about 29 fF of MIM beside about 35 fF of trip-stage gate oxide, both stable over temperature} 200 -40 0 0 0.2 0.2 {}
+T {C_X about 10 fF of MIM beside about 31 fF of trip-stage gate oxide, both stable over temperature} 200 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -300 0 0 {name=CWELL W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 -330 0 1 {name=l51 lab=WELL}
 C {lab_pin.sym} 250 -270 0 1 {name=l52 lab=X}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 570 -150 0 1 {name=l26 lab=VDD}
 T {wide LVT switch, off while X is high, so no static current} 490 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 50 0 0 {name=MTRIPN
 L=1
-W=4
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -151,7 +151,7 @@ C {lab_pin.sym} 570 80 0 1 {name=l29 lab=FOOT}
 C {lab_pin.sym} 570 50 0 1 {name=l30 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 550 200 0 0 {name=MFOOT
 L=1
-W=4
+W=3.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,7 +169,7 @@ C {lab_pin.sym} 570 230 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 570 200 0 1 {name=l34 lab=VSS}
 T {diode foot lifts the trip near 1.2 V with a small negative tempco} 490 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -150 0 0 {name=MMIDP
-L=1
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -187,7 +187,7 @@ C {lab_pin.sym} 870 -120 0 1 {name=l36 lab=MID}
 C {lab_pin.sym} 870 -180 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 870 -150 0 1 {name=l38 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 850 50 0 0 {name=MMIDN
-L=1
+L=0.5
 W=0.42
 nf=1
 mult=1

@@ -7,17 +7,17 @@ set size(MWX)    {0.42 0.5}
 set size(MKEEP)  {1 0.15}
 set size(MLIM)   {0.42 16}
 set size(MTRIPP) {2 0.5}
-set size(MTRIPN) {4 1}
-set size(MFOOT)  {4 1}
-set size(MMIDP)  {0.42 1}
-set size(MMIDN)  {0.42 1}
+set size(MTRIPN) {3.5 1}
+set size(MFOOT)  {3.5 1}
+set size(MMIDP)  {0.42 0.5}
+set size(MMIDN)  {0.42 0.5}
 set size(MOUTP)  {1 0.15}
 set size(MOUTN)  {0.42 0.15}
 set size(INVP)   {1 1}
 set size(INVN)   {0.5 1}
 
 # MIM sides in um
-set cx_side    3.6
+set cx_side    2
 set cwell_side 3
 
 # grid in um; guard rings are kept apart, since two that overlap put their contacts too close
@@ -249,13 +249,13 @@ proc draw_cell {dummy} {
             MKEEP  nfet_01v8     {IN OUT X}       0 far far 0
             MFOOT  nfet_01v8     {VSS FOOT FOOT}  0 near near 0
             MTRIPN nfet_01v8     {FOOT X TRIP}    1 far near 0
-            MMIDN  nfet_01v8     {VSS TRIP MID}   1 far near 0
+            MMIDN  nfet_01v8     {VSS TRIP MID}   1 far near -0.05
             MOUTN  nfet_01v8     {VSS MID OUT}    1 far far 0
         }
         p {
             MLIM   pfet_01v8     {VDD VSS LIM}    1 far far 0
             MTRIPP pfet_01v8_lvt {LIM X TRIP}     1 far near -0.05
-            MMIDP  pfet_01v8     {VDD TRIP MID}   1 far near 0
+            MMIDP  pfet_01v8     {VDD TRIP MID}   1 far near -0.05
             MOUTP  pfet_01v8     {VDD MID OUT}    1 far far 0
         }
     }

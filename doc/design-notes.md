@@ -18,13 +18,13 @@ pulled up by the pass gate and by the keeper, and OUT falls within about 15 ns.
 |---|---|---|
 | MPASS, pfet_01v8_lvt | 0.84 / 4 | sets t_rise with C_X; LVT so X falls below the trip point at ss and -40 C |
 | MWIN, MWX, pfet_01v8_lvt | 0.42 / 0.5 | well switches: the well follows IN until X trips (gate on MID), then X |
-| CX, cap_mim_m3_1 | 4 x 4 | about 35 fF of MIM on X |
+| CX, cap_mim_m3_1 | 2 x 2 | about 10 fF of MIM on X, the kit's smallest |
 | CWELL, cap_mim_m3_1 | 3 x 3 | holds the well to X while IN falls, before MWX turns on |
 | MKEEP, nfet_01v8 | 1 / 0.15 | returns X to IN once OUT is high |
 | MLIM, pfet_01v8 | 0.42 / 16 | limits the trip stage's pull-up current |
 | MTRIPP, pfet_01v8_lvt | 2 / 0.5 | trip stage pull-up, off while X is high |
-| MTRIPN, MFOOT, nfet_01v8 | 4 / 1 | trip stage pull-down over a diode foot, DC trip point near 1.2 V |
-| MMIDP, MMIDN | 0.42 / 1 | long channels keep the crowbar short while TRIP slews |
+| MTRIPN, MFOOT, nfet_01v8 | 3.5 / 1 | trip stage pull-down over a diode foot, DC trip point near 1.2 V |
+| MMIDP, MMIDN | 0.42 / 0.5 | longer than minimum, to keep the crowbar short while TRIP slews |
 | MOUTP, MOUTN | 1 / 0.15, 0.42 / 0.15 | drive the next cell's C_X through its pass gate |
 
 Three choices differ from the plan.
@@ -40,7 +40,7 @@ Three choices differ from the plan.
 - The restoring stage starts with a trip stage instead of a skewed inverter. The plain
   inverter's trip point (about 0.8 V) left the pass gate with almost no overdrive.
 
-The trip stage's input gates add about 35 fF to X, as much as the MIM. A stage of the
+The trip stage's input gates add about 31 fF to X, three times the MIM. A stage of the
 same ratio at a quarter of the area drifted more, so we kept it. Gate oxide is as stable
 over temperature as the MIM, and the junctions on X are about a fifth of the node.
 
@@ -146,7 +146,7 @@ The delay cell is drawn by `layout/tp_cell.tcl` from the kit's Magic device gene
 each transistor in its own guard ring. The pass gate and its two well switches sit in
 their own n-well at the left of the lower row, next to the NMOS of the trip stage, the
 keeper and the inverters. The upper row holds the VDD-well PMOS, with the 16 um long
-pull-up limit taking most of its length. C_X (3.6 x 3.6 um) and the well MIM (3 x 3 um)
+pull-up limit taking most of its length. C_X (2 x 2 um) and the well MIM (3 x 3 um)
 sit in cap_mim_m3_1 over the lower row. Sources and drains are taken down or up in metal 2
 to metal 3 tracks below and above the rows, gates to the tracks between them, and a net on
 more than one channel is joined by a metal 2 spine at its own column. The script stops
@@ -163,9 +163,9 @@ every terminal on its own rail, so LVS drops it as a shorted dummy.
 
 | Cell | Size | Area |
 |---|---|---|
-| tp_cell | 30.1 x 19.4 um | 590 um2 |
-| tp_inv | 4.7 x 19.4 um | 93 um2 |
-| tp_ring | 448.6 x 29.3 um | 12 912 um2 |
+| tp_cell | 29.6 x 19.6 um | 580 um2 |
+| tp_inv | 4.7 x 19.6 um | 93 um2 |
+| tp_ring | 442.1 x 28.8 um | 12 725 um2 |
 
 `layout/tp_ring.tcl` places the eleven stages in one row in the order 1 11 2 10 3 9 4 8
 5 7 6, each followed by its tap inverter and with a dummy at each end, so the return
@@ -251,6 +251,57 @@ below 1 MHz even at VB = 0.17 V, near code 0, so trim_range cannot hold at ss on
 drawn ring until the window moves down or the cell gets faster. The row `ring_runs` only
 asks for 0.2 MHz at every corner, enough for two whole cycles in the bench's 20 us. The
 1 MHz target is judged by trim_range on the whole circuit.
+
+### Cell sized for the drawn ring
+
+The whole circuit must trim to 1 MHz at every corner between codes 4 and 59, with about
+10% to spare at each end. At 27 C and 1.8 V that asks the extracted ring for at least
+1.10 MHz at ss with VB = 0.20 V (code 4), at most 0.90 MHz at ff with VB = 0.64 V
+(code 59), and 1.0 to 1.15 MHz at tt with VB = 0.42 V. The drawn ring of commit 6287cff
+was about 35% too slow for that, and it also needs the ss figure to stay at least 1.22
+times the ff one.
+
+Shrinking C_X alone was not enough. At the kit's smallest MIM (2 x 2 um) the ring gained
+12% at ss and 14% at ff, and extending that trend to no C_X at all gives only about 20%. The two ends also
+moved apart in the wrong direction. Whatever shortens the slow fall of X (less
+capacitance on X, a wider pass gate, a shorter pull-up limit) helps ff at VB = 0.64 V
+more than ss at 0.20 V, presumably because ff spends more of its period in the tail near
+VB + |Vtp|. A faster middle inverter does the opposite, since its delay does not depend
+on VB and is a larger share of the period at ss. The chosen cell therefore takes three
+changes: C_X at 2 x 2 um, the middle inverter at L = 0.5 um (less load on TRIP and more
+drive on MID), and the trip stage's NMOS and diode foot both at W = 3.5 um, which keeps
+their ratio and takes 4 fF of gate off X.
+
+Each row below is the ring_period bench at 27 C and 1.8 V, run with `signoff sim
+signoff/tp_ring.toml ring_period --corner C --at temp=27 --at vdd=1.8 --at vbias=V`,
+with `--schematic` for the schematic columns. Candidates were run from scratch
+configurations on commit 6287cff with only the listed sizes changed, the first row is
+taken from the table above, and the last row was rerun on the committed cell.
+
+| Change | Extracted ss (MHz) | Extracted ff (MHz) | Extracted tt (MHz) | Schematic ss (MHz) | Schematic ff (MHz) | Schematic tt (MHz) |
+|---|---|---|---|---|---|---|
+| none, C_X 3.6 x 3.6 um | 0.823 | 0.667 | 0.813 | 1.021 | 0.817 | 0.985 |
+| C_X 2.4 x 2.4 um | 0.899 | 0.739 | 0.882 | 1.132 | 0.908 | 1.077 |
+| C_X 2 x 2 um | 0.922 | 0.759 | 0.902 | 1.166 | 0.934 | 1.104 |
+| C_X 2 x 2 um, middle inverter L 0.5 um | 0.999 | 0.793 | 0.962 | 1.254 | 0.973 | 1.170 |
+| the same, MLIM L 11 um | 1.114 | 0.909 | 1.089 | 1.431 | 1.130 | 1.351 |
+| the same, MTRIPN and MFOOT W 3.5 um (chosen) | 1.105 | 0.894 | 1.070 | 1.428 | 1.121 | 1.334 |
+
+The chosen cell meets all three targets, with little room at either end (0.5% at ss,
+0.7% at ff). Other third changes on top of the fourth row fell short on the extracted
+ring: MLIM at L = 12 um gave 1.084 MHz at ss, MPASS at W = 1.0 um gave 1.062 MHz at ss,
+and the well MIM at 2 x 2 um or the middle inverter at W = 0.84 um gained nothing. A
+middle inverter at L = 0.15 um would raise the ss to ff ratio further but needs a new
+route for MID, since its source and drain risers no longer clear the gate riser.
+
+With these sizes `signoff run signoff/tp_cell.toml` and `signoff run
+signoff/tp_ring.toml` pass. The cell bench on the extracted cell at tt reads t_rise
+68.1 ns, t_fall 13.4 ns and 0.27 pC a period (85.0 ns, 20.3 ns and 0.30 pC before), and
+the largest junction forward bias is 216, 143 and 239 mV at tt, ss and ff. On the
+supply-tracking bias the extracted ring runs at 0.303 MHz at ss, -40 C and 1.62 V and at
+1.643 MHz at ff, 85 C and 1.98 V (0.219 and 1.229 MHz before). The whole circuit's rows
+in `signoff/twophase.toml`, trim_range and the drift rows among them, have not been run
+with these sizes yet.
 
 ## Simulation settings
 
