@@ -262,8 +262,8 @@ was about 35% too slow for that, and it also needs the ss figure to stay at leas
 times the ff one.
 
 Shrinking C_X alone was not enough. At the kit's smallest MIM (2 x 2 um) the ring gained
-12% at ss and 14% at ff, and extending that trend to no C_X at all gives only about 20%. The two ends also
-moved apart in the wrong direction. Whatever shortens the slow fall of X (less
+12% at ss and 14% at ff, and extending that trend to no C_X at all gives only about
+20%. The two ends also moved apart in the wrong direction. Whatever shortens the slow fall of X (less
 capacitance on X, a wider pass gate, a shorter pull-up limit) helps ff at VB = 0.64 V
 more than ss at 0.20 V, presumably because ff spends more of its period in the tail near
 VB + |Vtp|. A faster middle inverter does the opposite, since its delay does not depend
@@ -299,9 +299,15 @@ signoff/tp_ring.toml` pass. The cell bench on the extracted cell at tt reads t_r
 68.1 ns, t_fall 13.4 ns and 0.27 pC a period (85.0 ns, 20.3 ns and 0.30 pC before), and
 the largest junction forward bias is 216, 143 and 239 mV at tt, ss and ff. On the
 supply-tracking bias the extracted ring runs at 0.303 MHz at ss, -40 C and 1.62 V and at
-1.643 MHz at ff, 85 C and 1.98 V (0.219 and 1.229 MHz before). The whole circuit's rows
-in `signoff/twophase.toml`, trim_range and the drift rows among them, have not been run
-with these sizes yet.
+1.643 MHz at ff, 85 C and 1.98 V (0.219 and 1.229 MHz before). The clock bench on the
+whole circuit with the extracted cell (`signoff sim signoff/twophase.toml clock --corner
+C --samples 0 --at temp=27 --at vdd=1.8`) trims ss to code 10 (+0.63%), tt to code 35
+(+0.24%) and ff to code 55 (-0.38%), so trim_range holds at 27 C and 1.8 V with 6 codes
+to spare at the low end and 4 at the high end. The cell of commit 6287cff trimmed tt to
+code 16 and ff to code 42 on the same bench. The row vb_ripple is missed with either
+cell, at 9.0 mV (tt) and 10.7 mV (ff) now against 8.1 and 10.3 mV before, where 5 mV is
+allowed. The drift rows at the other supplies and temperatures have not been run with
+these sizes yet.
 
 ## Simulation settings
 
