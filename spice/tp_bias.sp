@@ -52,11 +52,12 @@ xrminus4 rminus_3 VSS VSS sky130_fd_pr__res_high_po_0p35 L=150 mult=1
 vdiffloop MINUS DIFFIN dc 0
 xdiff PLUS DIFFIN VB IBIAS VDD VSS tp_opamp
 
-* Cdec, about 23 pF in four plates, to VDD so a supply step moves VB with
+* Cdec, about 36 pF in five plates, to VDD so a supply step moves VB with
 * VDD. The pass gates kick about 70 fC onto VB at each edge, which left 10 mV
-* of ripple on 7.2 pF. The kit's MIM model ignores mult, hence four instances.
-xdecouple1 VB VDD sky130_fd_pr__cap_mim_m3_1 W=54 L=54
-xdecouple2 VB VDD sky130_fd_pr__cap_mim_m3_1 W=54 L=54
-xdecouple3 VB VDD sky130_fd_pr__cap_mim_m3_1 W=54 L=54
-xdecouple4 VB VDD sky130_fd_pr__cap_mim_m3_1 W=54 L=54
+* of ripple on 7.2 pF. The kit's MIM model ignores mult, hence five instances.
+xdecouple1 VB VDD sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+xdecouple2 VB VDD sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+xdecouple3 VB VDD sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+xdecouple4 VB VDD sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+xdecouple5 VB VDD sky130_fd_pr__cap_mim_m3_1 W=60 L=60
 .ends tp_bias
