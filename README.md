@@ -13,7 +13,7 @@ latch with two delay lines of the same cells makes the two phases.
  VREF 1.2 V ─┐                  IBIAS 1 uA (one diode, mirrored to A1 and A2)
              v                        v
  CODE[5:0] ─> tp_dac ─VDAC─> A1 follower ─VDACB─> A2 difference stage ──> VB
-              string, 8 mV                        VB = 0.636 VDD            ║ Cdec 23 pF
+              string, 8 mV                        VB = 0.636 VDD            ║ Cdec 36 pF
               a code, NMOS tree                        + 0.955 VDACB - VREF ║ to VDD
                                                                             │
                                   ┌─────────────────────────────────────────┤

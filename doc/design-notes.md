@@ -85,7 +85,7 @@ A2 is a second tp_opamp. Its non-inverting input sees VDD, VDACB and VSS through
 units. Every unit is the same 150 um res_high_po resistor, so the ratios hold over
 temperature. The legs to VSS keep A2's inputs between 0.36 and 0.57 V at every code and
 corner (`plus_v` in the bias_loop bench), inside the range of its PMOS pair. Both op-amps
-mirror their tails from one IBIAS diode. Cdec (23 pF, four MIM plates) goes from VB to
+mirror their tails from one IBIAS diode. Cdec (36 pF, five MIM plates) goes from VB to
 VDD, so that a supply step moves VB with VDD before A2 can follow.
 
 The string runs from 0.172 V at code 0 to 0.675 V at code 63 at tt, 1.8 V, with steps of
@@ -148,10 +148,12 @@ bias does not change.
 
 Each pass gate's channel and overlap couple X to VB. An edge at X kicks about 70 fC onto
 VB, and the cells of the ring and of the active line switch twice a period. With 7.2 pF
-of Cdec VB moved by 10 mV at each edge, more than half a code step. Cdec is now 23 pF, and
-the clock bench reads 2.9 mV at tt and 3.2 mV at ff (row vb_ripple, at most 3.9 mV, runs
-c23_ff and cpu_tt at commit 26871de). The larger Cdec slows A2's loop, and the bias_loop
-bench reads 69 to 78 degrees of phase margin over the corners and codes 0 and 63.
+of Cdec VB moved by 10 mV at each edge, more than half a code step. On the schematic
+cell 23 pF brought that to 2.9 mV at tt and 3.2 mV at ff (runs cpu_tt and c23_ff at commit
+26871de), but the drawn and resized cell read 4.4 mV at ff and 1.98 V. Cdec is now 36 pF
+in five plates, and the clock bench reads 3.52 mV there (run c36_ff, row vb_ripple, at
+most 3.9 mV). The larger Cdec slows A2's loop, and the bias_loop bench reads 61.5 to
+71.5 degrees of phase margin over the corners at codes 0 and 63 (run c36_loop).
 
 ### Stepping the tap select
 

@@ -98,14 +98,38 @@ With α = 0.636 the schematic holds the supply row at tt (-13.8% and +3.1% at 1.
 23 pF Cdec). A steeper slope helps ss and hurts ff, because ff trims at a higher VB
 where the cell is more sensitive to its overdrive. Sweeping α in scratch runs gave no
 value with all three corners inside 15%. The row stays on the pending list with its
-figures. A slope that follows the corner (for example a VB slope set by a replica cell)
-is the next step.
+figures. On the drawn and resized cell the spread grew: -15.8% at ss, 1.62 V and -20.4%
+at ff, 1.98 V (runs ext_lo and c36_ff), because ff now trims at code 55, high on the
+steep part of its curve. A slope that follows the corner (for example a VB slope set by a
+replica cell) is the next step.
 
 ## The drawn cell is slower than its schematic
 
-The extracted ring runs 17 to 22% slower than the schematic ring, all of it from wiring
+The extracted ring ran 17 to 22% slower than the schematic ring, all of it from wiring
 capacitance on X and the well, TRIP and MID (about 26 fF more on X alone). At ss, 27 C
-and 1.8 V the drawn ring reaches only 0.82 MHz at code 4, so trim_range at ss would
-fail on the drawn cell. The layout section of the design notes has the breakdown. The
-rows marked extracted are judged on the schematic until the cell is resized for its
-own wiring.
+and 1.8 V the drawn ring reached only 0.82 MHz at code 4, so ss could not trim. C_X alone
+could not win it back, since the kit's smallest MIM (2 um a side) gained only 12 to 14%.
+The cell now has C_X at 2 um, the middle inverter at L = 0.5 um and the trip stage's NMOS
+and foot at W = 3.5 um. The extracted ring reaches 1.105 MHz at ss with VB = 0.20 V and
+0.894 MHz at ff with 0.64 V, and the whole circuit trims ss to code 10, tt to 35 and ff
+to 55. The candidates are in the layout section of the design notes.
+
+## The resized cell drifts more when cold
+
+The faster cell trims at a higher VB, so less overdrive is left at the trip point and the
+rise of |Vtp| at -40 C weighs more. On the extracted circuit temp_drift reads -26.5% at
+tt and -25.6% at ss against the 25% limit (clock bench, runs ext_ttcold and ext_cold).
+Two other third changes were tried in place of the narrower trip stage, each on the
+extracted circuit at -40 C: MLIM at L = 11 um with the trip stage at W = 4 um gave
+-27.3% at tt and -26.2% at ss, and C_X at 2.4 um gave -25.9% and -24.5%. None clears tt,
+so the row stays on the pending list. Raising the trip point with VB, as the design
+review asked, is the fix still open.
+
+## 23 pF of Cdec was not enough for the drawn cell
+
+On the drawn cell vb_ripple read 4.4 mV at ff and 1.98 V with 23 pF (run ext_hi), against
+3.2 mV on the schematic cell. We did not separate how much of that is the wiring and how
+much the higher VB at which the new cell trims.
+29 pF gave 3.89 mV, too close to the row's 3.9 mV, and Cdec is now 36 pF in five plates:
+3.52 mV at ff, 1.98 V (run c36_ff). The bias loop's phase margin fell to 61.5 degrees at
+ff, code 63, from 69 degrees with 23 pF.
