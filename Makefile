@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rstring test signoff check main sim trend clean
+.PHONY: all netlists rstring test signoff check main sim trend crossings clean
 
 all: netlists
 
@@ -49,6 +49,49 @@ trend: netlists
 	signoff sim $(CONFIG) ring --corner tt
 	tclsh meas/trend.tcl $(RING_LOG) --vtp $(VTP) --output doc/plots/ring_trend.png \
 	    --label "ring bench, schematic, tt 27 C 1.8 V, $$(git describe --always --dirty)"
+
+# Crossings: each block's shortest bench once at corners that the sign-off does not
+# run, outside CI. Every run is kept going when one misses a row, and the target
+# fails at the end if any run faulted or missed.
+CROSS_CONFIG := benches/crossings.toml
+CROSS := $(BUILD)/crossings
+CROSS_CORNERS := ss_high_vdd ff_low_vdd sf fs ss_low_rc ff_high_rc
+CROSS_CLOCK := sf fs ss_low_rc ff_high_rc
+CROSS_BENCHES := ring dac bias_loop noc cell startup
+
+# supply and temperature of each corner, as in its entry in the configuration
+ss_high_vdd_at := vdd=1.98 temp=-40
+ff_low_vdd_at := vdd=1.62 temp=85
+sf_at := vdd=1.8 temp=27
+fs_at := vdd=1.8 temp=27
+ss_low_rc_at := vdd=1.62 temp=-40
+ff_high_rc_at := vdd=1.98 temp=85
+
+# The startup and clock rows also ask for 27 C and 1.8 V, so both benches are pinned
+# to the corner's own point, and startup to the reset code.
+startup_at = $($(1)_at) code=4
+clock_at = $($(1)_at)
+
+CROSS_RUNS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(corner)/$(bench))) \
+    $(foreach corner,$(CROSS_CLOCK),$(corner)/clock)
+
+define cross_run
+cross-$(1)/$(2): netlists
+	@mkdir -p $(CROSS)/$(1)
+	@echo "signoff sim $(CROSS_CONFIG) $(2) --corner $(1)$(foreach point,$(strip $(call $(2)_at,$(1))), --at $(point))"
+	@signoff sim $(CROSS_CONFIG) $(2) --corner $(1) --samples 0 -j 1 \
+	    $(foreach point,$(call $(2)_at,$(1)),--at $(point)) \
+	    --out $(CROSS)/$(1)/$(2) > $(CROSS)/$(1)/$(2).log 2>&1; \
+	    echo $$$$? > $(CROSS)/$(1)/$(2).status
+endef
+$(foreach run,$(CROSS_RUNS),$(eval $(call cross_run,$(word 1,$(subst /, ,$(run))),$(word 2,$(subst /, ,$(run))))))
+
+crossings: $(addprefix cross-,$(CROSS_RUNS))
+	@failed=0; for run in $(CROSS_RUNS); do \
+	    echo "== $$run (exit $$(cat $(CROSS)/$$run.status))"; \
+	    grep -v '^Not a sign-off' $(CROSS)/$$run.log; \
+	    test "$$(cat $(CROSS)/$$run.status)" = 0 || failed=1; \
+	done > $(CROSS)/summary.txt; cat $(CROSS)/summary.txt; exit $$failed
 
 clean:
 	rm -rf $(BUILD)
