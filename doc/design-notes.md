@@ -146,3 +146,145 @@ Every run uses trtol = 1 (`[spice]` in the sign-off configuration). At the defau
 the ring period was 8% short at a 4 ns step. The clock bench trims with six to eight
 trials of 5.5 us and one run of 13 us at the row's conditions, long enough for two whole
 cycles after 3 us at 0.4 MHz (ss, -40 C, 1.62 V).
+
+## Crossings
+
+The sign-off corners pair slow transistors with low supply and cold, and fast transistors
+with high supply and heat. We also ran each block's shortest testbench once at the
+crossings that the specification's ranges allow, outside CI, with `make crossings` at
+commit a15d602 (schematic, one run each, no mismatch). The corners come from a scratch
+configuration that includes the sign-off one.
+
+| Corner | Process | VDD (V) | Temp (C) | R and C | IBIAS (uA) |
+|---|---|---|---|---|---|
+| ss_high_vdd | ss | 1.98 | -40 | high | 0.8 |
+| ff_low_vdd | ff | 1.62 | 85 | low | 1.2 |
+| sf | sf | 1.8 | 27 | typical | 1.0 |
+| fs | fs | 1.8 | 27 | typical | 1.0 |
+| ss_low_rc | ss | 1.62 | -40 | low | 0.8 |
+| ff_high_rc | ff | 1.98 | 85 | high | 1.2 |
+
+The startup bench ran at each corner's own supply and temperature at the reset code 4.
+The clock bench ran at sf, fs, ss_low_rc and ff_high_rc. It trims at 27 C and 1.8 V as
+always, and then checks the trimmed clock at the corner's own point. Note that with the
+point pinned, `signoff sim` judges every row of a bench at that point. So the start-up
+row was judged at code 4 alone (code 59 was not run), and the drift rows were judged at
+a point that moves supply and temperature together, which neither row asks for.
+
+Every block kept working at every crossing, and the DAC, bias loop, non-overlap core,
+cell and start-up met their rows. The trim range is missed at sf and fs, and the ring
+bench lost its slowest points at three corners.
+
+### Ring
+
+The ring bench sweeps VB from 0 to 0.65 V in 50 mV steps over a 14 us window. It has no
+row of its own.
+
+| Corner | f at VB = 0 (MHz) | at 0.30 V | at 0.60 V | at 0.65 V | t_rise / t_fall at VB = 0 (ns) | Run |
+|---|---|---|---|---|---|---|
+| ss_high_vdd | 1.766 | 0.988 | 0.302 | none | 41.5 / 10.0 | void |
+| ff_low_vdd | 1.952 | 1.476 | 0.832 | 0.690 | 33.9 / 12.6 | complete |
+| sf | 1.191 | 0.655 | none | none | 65.3 / 11.1 | void |
+| fs | 2.692 | 1.964 | 1.250 | 1.128 | 22.5 / 11.3 | complete |
+| ss_low_rc | 0.635 | 0.299 | none | none | 68.0 / 75.3 | void |
+| ff_high_rc | 2.713 | 2.105 | 1.184 | 0.998 | 28.2 / 5.3 | complete |
+
+Three runs were voided because the fourth CK rise fell after the window, at 0.65 V for
+ss_high_vdd, from 0.55 V for sf and from 0.40 V for ss_low_rc. The last whole figures
+are 0.302 MHz at 0.60 V, 0.236 MHz at 0.50 V and 0.241 MHz at 0.35 V. A scratch copy
+of the bench with a 60 us window, run from 0.50 to 0.65 V at sf and ss_low_rc, found the
+ring still running but slow. At sf it gave 145 kHz at 0.55 V and 79 kHz at 0.60 V, with a
+slow edge of 2.4 us at 0.65 V. At ss_low_rc it gave 93 kHz at 0.50 V and 56 kHz at 0.55
+V, and a slow edge of 3.0 us at 0.60 V. At 0.65 V no CK edge came within 60 us there,
+which lies beyond the 0.560 V that the DAC gives at code 63 on 1.62 V. At ss_low_rc the
+fast edge at VB = 0 takes 75 ns, against 5 to 13 ns at the other crossings.
+
+### DAC and bias loop
+
+VB follows the supply through tp_bias, so the DAC's range moves with VDD and not with
+process. The row `dac_monotonic` asks for a step of at least 5 mV and `bias_stability`
+for at least 60 degrees of phase margin at codes 0 and 63.
+
+| Corner | VB at code 0 / 32 / 63 (V) | Step min / max (mV) | IDD (uA) | dac_monotonic |
+|---|---|---|---|---|
+| ss_high_vdd | 0.287 / 0.542 / 0.789 | 7.97 / 7.98 | 7.19 | met |
+| ff_low_vdd | 0.059 / 0.313 / 0.560 | 7.69 / 7.97 | 9.84 | met |
+| sf | 0.172 / 0.428 / 0.675 | 7.97 / 7.97 | 8.56 | met |
+| fs | 0.172 / 0.427 / 0.674 | 7.96 / 7.97 | 8.45 | met |
+| ss_low_rc | 0.059 / 0.314 / 0.560 | 7.89 / 7.97 | 7.26 | met |
+| ff_high_rc | 0.286 / 0.542 / 0.789 | 7.97 / 7.98 | 9.79 | met |
+
+| Corner | A1 / A2 margin, code 0 (deg) | A1 / A2 margin, code 63 (deg) | A2 loop gain, code 0 / 63 (dB) | bias_stability |
+|---|---|---|---|---|
+| ss_high_vdd | 107.6 / 72.0 | 102.6 / 67.9 | 54.2 / 53.8 | met |
+| ff_low_vdd | 102.6 / 83.6 | 98.8 / 71.2 | 27.5 / 54.0 | met |
+| sf | 105.5 / 73.5 | 101.4 / 70.2 | 53.0 / 54.5 | met |
+| fs | 104.3 / 73.9 | 100.3 / 70.5 | 51.9 / 53.8 | met |
+| ss_low_rc | 99.5 / 77.3 | 92.3 / 68.7 | 37.2 / 52.4 | met |
+| ff_high_rc | 111.8 / 74.0 | 108.7 / 71.6 | 55.0 / 55.8 | met |
+
+The lowest margin is 67.9 degrees at ss_high_vdd, code 63. At 1.62 V and code 0 the A2
+loop gain drops to 27.5 dB (ff_low_vdd) and 37.2 dB (ss_low_rc), since VB sits at 59 mV
+there. The steps at those corners still hold within 0.3 mV of the rest.
+
+### Non-overlap core
+
+The noc bench clocks the core from its own ring on a VB that tracks the supply (0.42 V
+at 1.8 V, 0.636 V a volt). Gaps are given for the shortest tap (tap 0) and the longest
+(tap 3), on the edge from phi1 to phi2 and back. The rows ask for at least 10 ns at
+every tap (`noc_taps`) and no overlap (`noc_overlap`).
+
+| Corner | Period (ns) | Tap 0 gap (ns) | Tap 3 gap (ns) | Overlap (ns) | IDD (uA) | noc_taps, noc_overlap |
+|---|---|---|---|---|---|---|
+| ss_high_vdd | 2187 | 184.5 / 183.0 | 727.6 / 717.0 | 0 | 4.41 | met, met |
+| ff_low_vdd | 682 | 47.7 / 47.5 | 189.2 / 187.7 | 0 | 11.8 | met, met |
+| sf | 2445 | 208.5 / 206.7 | 821.3 / 808.3 | 0 | 3.70 | met, met |
+| fs | 597 | 40.1 / 39.9 | 158.4 / 156.6 | 0 | 14.0 | met, met |
+| ss_low_rc | 3422 | 229.6 / 227.4 | 893.9 / 882.8 | 0 | 1.80 | met, met |
+| ff_high_rc | 702 | 56.9 / 56.8 | 228.6 / 227.9 | 0 | 17.9 | met, met |
+
+### Delay cell and start-up
+
+The cell bench drives one loaded cell at 1 MHz with VB = 0.38 V. The row `cell_junction`
+holds the largest forward bias of the pass gate's junctions below 300 mV. The charge row
+(`cell_charge`, at most 0.8 pC) belongs to tt alone and is listed as printed. The startup
+bench counts full-swing ring cycles after a supply ramp at code 4, and
+`startup_corners` asks for at least 3.
+
+| Corner | t_rise / t_fall (ns) | Charge (pC) | Junction (mV) | cell_junction | Start-up cycles | startup_corners |
+|---|---|---|---|---|---|---|
+| ss_high_vdd | 101.2 / 12.5 | 0.229 | 271.8 | met | 15 | met |
+| ff_low_vdd | 54.2 / 16.8 | 0.249 | 183.4 | met | 25 | met |
+| sf | 166.1 / 13.7 | 0.239 | 186.9 | met | 12 | met |
+| fs | 39.0 / 15.2 | 0.226 | 272.3 | met | 31 | met |
+| ss_low_rc | 315.2 / 90.6 | 0.143 | 232.7 | met | 14 | met |
+| ff_high_rc | 42.0 / 6.8 | 0.366 | 199.1 | met | 29 | met |
+
+The junction figure comes closest to its limit at ss_high_vdd and fs, about 28 mV under
+it.
+
+### Clock
+
+The clock bench trims the whole circuit at 27 C and 1.8 V and then runs it at the
+trimmed code on the shortest tap at the corner's own point. The rows are `trim_range`
+(within 2% of 1.000 MHz), `gap` (at least 10 ns) and `vb_ripple` (at most 3.9 mV).
+
+| Corner | Trials | Code | Trim error (%) | Run at | f (MHz) | Drift (%) | Gap (ns) | VB ripple (mV) | IDD (uA) | trim_range | gap | vb_ripple |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf | 2 | 4 | -17.42 | 27 C, 1.8 V | 0.826 | 0.0 | 97.2 | 2.73 | 15.7 | missed | met | met |
+| fs | 3 | 59 | +14.72 | 27 C, 1.8 V | 1.147 | 0.0 | 62.1 | 2.92 | 18.2 | missed | met | met |
+| ss_low_rc | 4 | 8 | +0.25 | -40 C, 1.62 V | 0.505 | -49.6 | 102.7 | 2.43 | 10.5 | met | met | met |
+| ff_high_rc | 5 | 49 | -0.16 | 85 C, 1.98 V | 0.900 | -9.9 | 93.7 | 3.19 | 22.5 | met | met | met |
+
+The skewed corners spread the ring much further than ss and ff do. Code 32 runs at 0.391
+MHz at sf and 1.656 MHz at fs, a ratio of 4.2 against about 2 between ss and ff in the
+scratch cell runs above, so the search runs off the range at both ends. At sf the
+ring bench puts 1 MHz near VB = 0.10 V, about 13 codes below code 4 (0.204 V). At fs the
+trials fell by about 1.7% a code from code 57, which puts 1 MHz about 8 codes past code
+59 and beyond code 63 (0.674 V). Both are on the pending list. The gap and the VB
+ripple hold with margin at every crossing.
+
+The drift figures at ss_low_rc and ff_high_rc move supply and temperature together, so
+they are not the drift rows, which take one at a time. At -40 C and 1.62 V the trimmed
+clock runs at half its trimmed frequency. That point lies inside the specification's
+ranges, and it is on the pending list as well to keep it in view.
