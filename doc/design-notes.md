@@ -391,9 +391,13 @@ CK has two whole periods and each phase three rises after settling. At tt, 27 C 
 
 The sign-off corners pair slow transistors with low supply and cold, and fast transistors
 with high supply and heat. We also ran each block's shortest testbench once at the
-crossings that the specification's ranges allow, outside CI, with `make crossings` at
-commit a15d602 (schematic, one run each, no mismatch). The corners come from a scratch
-configuration that includes the sign-off one.
+crossings that the specification's ranges allow, outside CI, with `make crossings` (one
+run each on the schematic, no mismatch). The corners come from a scratch configuration
+that includes the sign-off one. The first run was at commit a15d602. Once the estimated
+wire loads had come out of the ring, the delay line and the core, the ring, noc, startup
+and clock runs were repeated at commit 7e4a90e through the same make targets
+(cross-CORNER/BENCH), and their figures below are from that run. The DAC, bias-loop and
+cell benches use none of those blocks, so their figures are from the first run.
 
 | Corner | Process | VDD (V) | Temp (C) | R and C | IBIAS (uA) |
 |---|---|---|---|---|---|
@@ -422,22 +426,27 @@ row of its own.
 
 | Corner | f at VB = 0 (MHz) | at 0.30 V | at 0.60 V | at 0.65 V | t_rise / t_fall at VB = 0 (ns) | Run |
 |---|---|---|---|---|---|---|
-| ss_high_vdd | 1.766 | 0.988 | 0.302 | none | 41.5 / 10.0 | void |
-| ff_low_vdd | 1.952 | 1.476 | 0.832 | 0.690 | 33.9 / 12.6 | complete |
-| sf | 1.191 | 0.655 | none | none | 65.3 / 11.1 | void |
-| fs | 2.692 | 1.964 | 1.250 | 1.128 | 22.5 / 11.3 | complete |
-| ss_low_rc | 0.635 | 0.299 | none | none | 68.0 / 75.3 | void |
-| ff_high_rc | 2.713 | 2.105 | 1.184 | 0.998 | 28.2 / 5.3 | complete |
+| ss_high_vdd | 1.767 | 0.989 | 0.302 | none | 41.5 / 9.9 | void |
+| ff_low_vdd | 1.954 | 1.477 | 0.832 | 0.690 | 33.9 / 12.6 | complete |
+| sf | 1.192 | 0.656 | none | none | 65.3 / 11.0 | void |
+| fs | 2.697 | 1.966 | 1.251 | 1.129 | 22.5 / 11.2 | complete |
+| ss_low_rc | 0.635 | 0.299 | none | none | 68.0 / 75.1 | void |
+| ff_high_rc | 2.716 | 2.106 | 1.184 | 0.998 | 28.2 / 5.3 | complete |
 
 Three runs were voided because the fourth CK rise fell after the window, at 0.65 V for
 ss_high_vdd, from 0.55 V for sf and from 0.40 V for ss_low_rc. The last whole figures
-are 0.302 MHz at 0.60 V, 0.236 MHz at 0.50 V and 0.241 MHz at 0.35 V. A scratch copy
-of the bench with a 60 us window, run from 0.50 to 0.65 V at sf and ss_low_rc, found the
-ring still running but slow. At sf it gave 145 kHz at 0.55 V and 79 kHz at 0.60 V, with a
-slow edge of 2.4 us at 0.65 V. At ss_low_rc it gave 93 kHz at 0.50 V and 56 kHz at 0.55
-V, and a slow edge of 3.0 us at 0.60 V. At 0.65 V no CK edge came within 60 us there,
-which lies beyond the 0.560 V that the DAC gives at code 63 on 1.62 V. At ss_low_rc the
-fast edge at VB = 0 takes 75 ns, against 5 to 13 ns at the other crossings.
+are 0.302 MHz at 0.60 V, 0.236 MHz at 0.50 V and 0.242 MHz at 0.35 V. A scratch copy of the
+bench with a 60 us window, run from 0.50 to 0.65 V at sf and ss_low_rc at commit
+a15d602, found the ring still running but slow. At sf it gave 145 kHz at 0.55 V and 79
+kHz at 0.60 V, with a slow edge of 2.4 us at 0.65 V. At ss_low_rc it gave 93 kHz at 0.50
+V and 56 kHz at 0.55 V, and a slow edge of 3.0 us at 0.60 V. At 0.65 V no CK edge came
+within 60 us there, which lies beyond the 0.560 V that the DAC gives at code 63 on 1.62
+V. At ss_low_rc the fast edge at VB = 0 takes 75 ns, against 5 to 13 ns at the other
+crossings.
+
+At 27 C and 1.8 V the ring is slower at sf than at ss and faster at fs than at ff. At
+VB = 0.30 V it runs at 0.656 MHz at sf and 1.966 MHz at fs, against 0.841 and 1.691
+MHz at ss and ff in the ring sweep above (which still had the wire loads).
 
 ### DAC and bias loop
 
@@ -476,12 +485,12 @@ every tap (`noc_taps`) and no overlap (`noc_overlap`).
 
 | Corner | Period (ns) | Tap 0 gap (ns) | Tap 3 gap (ns) | Overlap (ns) | IDD (uA) | noc_taps, noc_overlap |
 |---|---|---|---|---|---|---|
-| ss_high_vdd | 2187 | 184.5 / 183.0 | 727.6 / 717.0 | 0 | 4.41 | met, met |
-| ff_low_vdd | 682 | 47.7 / 47.5 | 189.2 / 187.7 | 0 | 11.8 | met, met |
-| sf | 2445 | 208.5 / 206.7 | 821.3 / 808.3 | 0 | 3.70 | met, met |
-| fs | 597 | 40.1 / 39.9 | 158.4 / 156.6 | 0 | 14.0 | met, met |
-| ss_low_rc | 3422 | 229.6 / 227.4 | 893.9 / 882.8 | 0 | 1.80 | met, met |
-| ff_high_rc | 702 | 56.9 / 56.8 | 228.6 / 227.9 | 0 | 17.9 | met, met |
+| ss_high_vdd | 2186 | 184.2 / 182.7 | 727.4 / 716.7 | 0 | 4.31 | met, met |
+| ff_low_vdd | 682 | 47.2 / 47.1 | 188.8 / 187.3 | 0 | 11.6 | met, met |
+| sf | 2443 | 208.2 / 206.4 | 820.9 / 807.9 | 0 | 3.62 | met, met |
+| fs | 597 | 39.7 / 39.5 | 158.1 / 156.2 | 0 | 13.7 | met, met |
+| ss_low_rc | 3419 | 229.0 / 226.9 | 893.5 / 882.3 | 0 | 1.75 | met, met |
+| ff_high_rc | 701 | 56.6 / 56.5 | 228.2 / 227.5 | 0 | 17.6 | met, met |
 
 ### Delay cell and start-up
 
@@ -511,18 +520,16 @@ trimmed code on the shortest tap at the corner's own point. The rows are `trim_r
 
 | Corner | Trials | Code | Trim error (%) | Run at | f (MHz) | Drift (%) | Gap (ns) | VB ripple (mV) | IDD (uA) | trim_range | gap | vb_ripple |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf | 2 | 4 | -17.42 | 27 C, 1.8 V | 0.826 | 0.0 | 97.2 | 2.73 | 15.7 | missed | met | met |
-| fs | 3 | 59 | +14.72 | 27 C, 1.8 V | 1.147 | 0.0 | 62.1 | 2.92 | 18.2 | missed | met | met |
-| ss_low_rc | 4 | 8 | +0.25 | -40 C, 1.62 V | 0.505 | -49.6 | 102.7 | 2.43 | 10.5 | met | met | met |
-| ff_high_rc | 5 | 49 | -0.16 | 85 C, 1.98 V | 0.900 | -9.9 | 93.7 | 3.19 | 22.5 | met | met | met |
+| sf | 2 | 4 | -17.29 | 27 C, 1.8 V | 0.826 | -0.1 | 95.3 | 2.72 | 15.5 | missed | met | met |
+| fs | 3 | 59 | +14.82 | 27 C, 1.8 V | 1.148 | 0.0 | 61.2 | 2.91 | 17.9 | missed | met | met |
+| ss_low_rc | 4 | 8 | +0.22 | -40 C, 1.62 V | 0.505 | -49.6 | 100.6 | 2.39 | 10.4 | met | met | met |
+| ff_high_rc | 4 | 49 | +0.07 | 85 C, 1.98 V | 0.901 | -10.0 | 92.5 | 3.18 | 22.3 | met | met | met |
 
-The skewed corners spread the ring much further than ss and ff do. Code 32 runs at 0.391
-MHz at sf and 1.656 MHz at fs, a ratio of 4.2 against about 2 between ss and ff in the
-scratch cell runs above, so the search runs off the range at both ends. At sf the
-ring bench puts 1 MHz near VB = 0.10 V, about 13 codes below code 4 (0.204 V). At fs the
-trials fell by about 1.7% a code from code 57, which puts 1 MHz about 8 codes past code
-59 and beyond code 63 (0.674 V). Both are on the pending list. The gap and the VB
-ripple hold with margin at every crossing.
+Code 32 runs at 0.392 MHz at sf and 1.658 MHz at fs, so the search runs off the range at
+both ends. At sf the ring bench puts 1 MHz near VB = 0.10 V, about 13 codes below code 4
+(0.204 V). At fs the trials fell by about 1.7% a code from code 57, which puts 1 MHz about
+8 codes past code 59 and beyond code 63 (0.674 V). Both are on the pending list. The gap
+and the VB ripple hold with margin at every crossing.
 
 The drift figures at ss_low_rc and ff_high_rc move supply and temperature together, so
 they are not the drift rows, which take one at a time. At -40 C and 1.62 V the trimmed
