@@ -442,3 +442,152 @@ CK periods can be measured, and moves one end of the bracket. Three or four tria
 usually bracket the target. The final run at the row's supply and temperature stops once
 CK has two whole periods and each phase three rises after settling. At tt, 27 C and
 1.8 V a run takes 1.5 CPU-minutes (run cpu_tt at commit 26871de, 87 s of user time).
+
+## Crossings
+
+The sign-off corners pair slow transistors with low supply and cold, and fast transistors
+with high supply and heat. We also ran each block's shortest testbench once at the
+crossings that the specification's ranges allow, outside CI, with `make crossings` (one
+run each on the schematic, no mismatch). The corners come from a scratch configuration
+that includes the sign-off one. The first run was at commit a15d602. Once the estimated
+wire loads had come out of the ring, the delay line and the core, the ring, noc, startup
+and clock runs were repeated at commit 7e4a90e through the same make targets
+(cross-CORNER/BENCH), and their figures below are from that run. The DAC, bias-loop and
+cell benches use none of those blocks, so their figures are from the first run.
+
+| Corner | Process | VDD (V) | Temp (C) | R and C | IBIAS (uA) |
+|---|---|---|---|---|---|
+| ss_high_vdd | ss | 1.98 | -40 | high | 0.8 |
+| ff_low_vdd | ff | 1.62 | 85 | low | 1.2 |
+| sf | sf | 1.8 | 27 | typical | 1.0 |
+| fs | fs | 1.8 | 27 | typical | 1.0 |
+| ss_low_rc | ss | 1.62 | -40 | low | 0.8 |
+| ff_high_rc | ff | 1.98 | 85 | high | 1.2 |
+
+The startup bench ran at each corner's own supply and temperature at the reset code 4.
+The clock bench ran at sf, fs, ss_low_rc and ff_high_rc. It trims at 27 C and 1.8 V as
+always, and then checks the trimmed clock at the corner's own point. Note that with the
+point pinned, `signoff sim` judges every row of a bench at that point. So the start-up
+row was judged at code 4 alone (code 59 was not run), and the drift rows were judged at
+a point that moves supply and temperature together, which neither row asks for.
+
+Every block kept working at every crossing, and the DAC, bias loop, non-overlap core,
+cell and start-up met their rows. The trim range is missed at sf and fs, and the ring
+bench lost its slowest points at three corners.
+
+### Ring
+
+The ring bench sweeps VB from 0 to 0.65 V in 50 mV steps over a 14 us window. It has no
+row of its own.
+
+| Corner | f at VB = 0 (MHz) | at 0.30 V | at 0.60 V | at 0.65 V | t_rise / t_fall at VB = 0 (ns) | Run |
+|---|---|---|---|---|---|---|
+| ss_high_vdd | 1.767 | 0.989 | 0.302 | none | 41.5 / 9.9 | void |
+| ff_low_vdd | 1.954 | 1.477 | 0.832 | 0.690 | 33.9 / 12.6 | complete |
+| sf | 1.192 | 0.656 | none | none | 65.3 / 11.0 | void |
+| fs | 2.697 | 1.966 | 1.251 | 1.129 | 22.5 / 11.2 | complete |
+| ss_low_rc | 0.635 | 0.299 | none | none | 68.0 / 75.1 | void |
+| ff_high_rc | 2.716 | 2.106 | 1.184 | 0.998 | 28.2 / 5.3 | complete |
+
+Three runs were voided because the fourth CK rise fell after the window, at 0.65 V for
+ss_high_vdd, from 0.55 V for sf and from 0.40 V for ss_low_rc. The last whole figures
+are 0.302 MHz at 0.60 V, 0.236 MHz at 0.50 V and 0.242 MHz at 0.35 V. A scratch copy of the
+bench with a 60 us window, run from 0.50 to 0.65 V at sf and ss_low_rc at commit
+a15d602, found the ring still running but slow. At sf it gave 145 kHz at 0.55 V and 79
+kHz at 0.60 V, with a slow edge of 2.4 us at 0.65 V. At ss_low_rc it gave 93 kHz at 0.50
+V and 56 kHz at 0.55 V, and a slow edge of 3.0 us at 0.60 V. At 0.65 V no CK edge came
+within 60 us there, which lies beyond the 0.560 V that the DAC gives at code 63 on 1.62
+V. At ss_low_rc the fast edge at VB = 0 takes 75 ns, against 5 to 13 ns at the other
+crossings.
+
+At 27 C and 1.8 V the ring is slower at sf than at ss and faster at fs than at ff. At
+VB = 0.30 V it runs at 0.656 MHz at sf and 1.966 MHz at fs, against 0.841 and 1.691
+MHz at ss and ff in the ring sweep above (which still had the wire loads).
+
+### DAC and bias loop
+
+VB follows the supply through tp_bias, so the DAC's range moves with VDD and not with
+process. The row `dac_monotonic` asks for a step of at least 5 mV and `bias_stability`
+for at least 60 degrees of phase margin at codes 0 and 63.
+
+| Corner | VB at code 0 / 32 / 63 (V) | Step min / max (mV) | IDD (uA) | dac_monotonic |
+|---|---|---|---|---|
+| ss_high_vdd | 0.287 / 0.542 / 0.789 | 7.97 / 7.98 | 7.19 | met |
+| ff_low_vdd | 0.059 / 0.313 / 0.560 | 7.69 / 7.97 | 9.84 | met |
+| sf | 0.172 / 0.428 / 0.675 | 7.97 / 7.97 | 8.56 | met |
+| fs | 0.172 / 0.427 / 0.674 | 7.96 / 7.97 | 8.45 | met |
+| ss_low_rc | 0.059 / 0.314 / 0.560 | 7.89 / 7.97 | 7.26 | met |
+| ff_high_rc | 0.286 / 0.542 / 0.789 | 7.97 / 7.98 | 9.79 | met |
+
+| Corner | A1 / A2 margin, code 0 (deg) | A1 / A2 margin, code 63 (deg) | A2 loop gain, code 0 / 63 (dB) | bias_stability |
+|---|---|---|---|---|
+| ss_high_vdd | 107.6 / 72.0 | 102.6 / 67.9 | 54.2 / 53.8 | met |
+| ff_low_vdd | 102.6 / 83.6 | 98.8 / 71.2 | 27.5 / 54.0 | met |
+| sf | 105.5 / 73.5 | 101.4 / 70.2 | 53.0 / 54.5 | met |
+| fs | 104.3 / 73.9 | 100.3 / 70.5 | 51.9 / 53.8 | met |
+| ss_low_rc | 99.5 / 77.3 | 92.3 / 68.7 | 37.2 / 52.4 | met |
+| ff_high_rc | 111.8 / 74.0 | 108.7 / 71.6 | 55.0 / 55.8 | met |
+
+The lowest margin is 67.9 degrees at ss_high_vdd, code 63. At 1.62 V and code 0 the A2
+loop gain drops to 27.5 dB (ff_low_vdd) and 37.2 dB (ss_low_rc), since VB sits at 59 mV
+there. The steps at those corners still hold within 0.3 mV of the rest.
+
+### Non-overlap core
+
+The noc bench clocks the core from its own ring on a VB that tracks the supply (0.42 V
+at 1.8 V, 0.636 V a volt). Gaps are given for the shortest tap (tap 0) and the longest
+(tap 3), on the edge from phi1 to phi2 and back. The rows ask for at least 10 ns at
+every tap (`noc_taps`) and no overlap (`noc_overlap`).
+
+| Corner | Period (ns) | Tap 0 gap (ns) | Tap 3 gap (ns) | Overlap (ns) | IDD (uA) | noc_taps, noc_overlap |
+|---|---|---|---|---|---|---|
+| ss_high_vdd | 2186 | 184.2 / 182.7 | 727.4 / 716.7 | 0 | 4.31 | met, met |
+| ff_low_vdd | 682 | 47.2 / 47.1 | 188.8 / 187.3 | 0 | 11.6 | met, met |
+| sf | 2443 | 208.2 / 206.4 | 820.9 / 807.9 | 0 | 3.62 | met, met |
+| fs | 597 | 39.7 / 39.5 | 158.1 / 156.2 | 0 | 13.7 | met, met |
+| ss_low_rc | 3419 | 229.0 / 226.9 | 893.5 / 882.3 | 0 | 1.75 | met, met |
+| ff_high_rc | 701 | 56.6 / 56.5 | 228.2 / 227.5 | 0 | 17.6 | met, met |
+
+### Delay cell and start-up
+
+The cell bench drives one loaded cell at 1 MHz with VB = 0.38 V. The row `cell_junction`
+holds the largest forward bias of the pass gate's junctions below 300 mV. The charge row
+(`cell_charge`, at most 0.8 pC) belongs to tt alone and is listed as printed. The startup
+bench counts full-swing ring cycles after a supply ramp at code 4, and
+`startup_corners` asks for at least 3.
+
+| Corner | t_rise / t_fall (ns) | Charge (pC) | Junction (mV) | cell_junction | Start-up cycles | startup_corners |
+|---|---|---|---|---|---|---|
+| ss_high_vdd | 101.2 / 12.5 | 0.229 | 271.8 | met | 15 | met |
+| ff_low_vdd | 54.2 / 16.8 | 0.249 | 183.4 | met | 25 | met |
+| sf | 166.1 / 13.7 | 0.239 | 186.9 | met | 12 | met |
+| fs | 39.0 / 15.2 | 0.226 | 272.3 | met | 31 | met |
+| ss_low_rc | 315.2 / 90.6 | 0.143 | 232.7 | met | 14 | met |
+| ff_high_rc | 42.0 / 6.8 | 0.366 | 199.1 | met | 29 | met |
+
+The junction figure comes closest to its limit at ss_high_vdd and fs, about 28 mV under
+it.
+
+### Clock
+
+The clock bench trims the whole circuit at 27 C and 1.8 V and then runs it at the
+trimmed code on the shortest tap at the corner's own point. The rows are `trim_range`
+(within 2% of 1.000 MHz), `gap` (at least 10 ns) and `vb_ripple` (at most 3.9 mV).
+
+| Corner | Trials | Code | Trim error (%) | Run at | f (MHz) | Drift (%) | Gap (ns) | VB ripple (mV) | IDD (uA) | trim_range | gap | vb_ripple |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf | 2 | 4 | -17.29 | 27 C, 1.8 V | 0.826 | -0.1 | 95.3 | 2.72 | 15.5 | missed | met | met |
+| fs | 3 | 59 | +14.82 | 27 C, 1.8 V | 1.148 | 0.0 | 61.2 | 2.91 | 17.9 | missed | met | met |
+| ss_low_rc | 4 | 8 | +0.22 | -40 C, 1.62 V | 0.505 | -49.6 | 100.6 | 2.39 | 10.4 | met | met | met |
+| ff_high_rc | 4 | 49 | +0.07 | 85 C, 1.98 V | 0.901 | -10.0 | 92.5 | 3.18 | 22.3 | met | met | met |
+
+Code 32 runs at 0.392 MHz at sf and 1.658 MHz at fs, so the search runs off the range at
+both ends. At sf the ring bench puts 1 MHz near VB = 0.10 V, about 13 codes below code 4
+(0.204 V). At fs the trials fell by about 1.7% a code from code 57, which puts 1 MHz about
+8 codes past code 59 and beyond code 63 (0.674 V). Both are on the pending list. The gap
+and the VB ripple hold with margin at every crossing.
+
+The drift figures at ss_low_rc and ff_high_rc move supply and temperature together, so
+they are not the drift rows, which take one at a time. At -40 C and 1.62 V the trimmed
+clock runs at half its trimmed frequency. That point lies inside the specification's
+ranges, and it is on the pending list as well to keep it in view.
