@@ -109,7 +109,7 @@ CROSS_RUNS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES)
     $(foreach corner,$(CROSS_CLOCK),$(corner)/clock)
 
 define cross_run
-cross-$(1)/$(2): netlists
+cross-$(1)/$(2): netlists layout
 	@mkdir -p $(CROSS)/$(1)
 	@echo "signoff sim $(CROSS_CONFIG) $(2) --corner $(1)$(foreach point,$(strip $(call $(2)_at,$(1))), --at $(point))"
 	@signoff sim $(CROSS_CONFIG) $(2) --corner $(1) --samples 0 -j 1 \
