@@ -6,21 +6,7 @@ snap internal
 set pitch 0.7
 set half  0.17
 
-proc um {value} {
-    return "[expr {round($value / 0.005)}]i"
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc via2 {x y} {
-    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    paint via2
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - $::half}] [expr {$y - $::half}] [expr {$x + $::half}] [expr {$y + $::half}]
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 # places a cell with its lower left corner at x and returns its width
 proc place {cell x} {
