@@ -112,31 +112,34 @@ covers it. Rows whose part is not built yet say so, and their check is in
      - With VB hung from VDD, ss trims near VB = 0.12 to 0.17 V at 1.8 V and would
        need VB at or below 0 V at 1.62 V, under A2's floor near 13 mV.
      - serious
-     - The window was moved up: C_X from 4 um to 3.6 um a side and the string at
-       8 mV a code from about 0.17 V at 1.8 V. ss trims at code 5, near 0.1 V at
-       1.62 V.
+     - The window was moved up: the string at 8 mV a code from about 0.17 V at
+       1.8 V and a faster cell (C_X at 3.6 um a side on the schematic, then 2 um with
+       the middle inverter and trip stage resized for the drawn wiring). The drawn
+       circuit trims ss to code 10, near 0.15 V at 1.62 V.
      - Ring sweep at ss and 1.62 V in the design notes; ``clock`` bench, row
-       ``supply_drift`` at ss. The row misses at ss (-16.0%) and is on the pending
-       list.
+       ``supply_drift`` at ss. The row misses at ss (-15.8% on the drawn circuit)
+       and is on the pending list.
    * - R13
      - More C_X moves the window down, and a stronger pass gate lifts the window
        only by cutting the overdrive at the trip point, which breaks the
        temperature row at -40 C.
      - serious
      - The window was moved up by a smaller C_X and a higher string, with the pass
-       gate and trip stage unchanged, so the overdrive at the trip point is kept.
-       The trip point itself was not raised.
+       gate unchanged. The trip point itself was not raised, and the cell resized
+       for its drawn wiring trims at a higher VB with less overdrive at the trip
+       point.
      - Ring sweep at -40, 27 and 85 C at each corner in the design notes; row
-       ``temp_drift`` (worst -23.7% at tt, -40 C, inside 25% but outside the design
-       target of 20%).
+       ``temp_drift``: -23.7% at tt, -40 C on the schematic cell, and -26.5% on the
+       drawn circuit, which misses the 25% limit and is on the pending list with the
+       three sizings tried.
    * - R14
      - At ss's own supply and temperature code 0 asks for about -0.07 V, so A2 sits
        in triode, its loop gain never crosses 0 dB and the DAC step near code 0 is
        lost.
      - serious
      - As R12. Code 0 now gives 58 mV at ss, -40 C and 1.62 V.
-     - ``bias_loop`` at codes 0 and 63 at every corner (row ``bias_stability``,
-       78 degrees at ss code 0) and the ``dac`` bench (row ``dac_monotonic``).
+     - ``bias_loop`` at codes 0 and 63 at every corner (row ``bias_stability``) and
+       the ``dac`` bench (row ``dac_monotonic``, 7.92 mV at ss).
    * - R15
      - With two-input dividers A2's input common mode (0.66 to 0.87 V) is above
        its PMOS pair's range at ss, -40 C and 1.62 V.
@@ -150,7 +153,8 @@ covers it. Rows whose part is not built yet say so, and their check is in
        CPU-minutes.
      - serious
      - A secant trim search on short trials from a settled start, and a final run
-       stopped after two settled cycles: 1.5 CPU-minutes a run at tt.
+       stopped after two settled cycles: 1.5 CPU-minutes a run at tt on the
+       schematic and 1.7 on the drawn circuit.
      - The clock bench's title line, and the CPU time of ``.ci/run`` in the README.
    * - R17
      - A1 and A2 each with their own bias diode would split the one IBIAS pin.
