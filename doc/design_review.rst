@@ -115,7 +115,7 @@ covers it. Rows whose part is not built yet say so, and their check is in
      - The window was moved up: the string at 8 mV a code from about 0.17 V at
        1.8 V and a faster cell (C_X at 3.6 um a side on the schematic, then 2 um with
        the middle inverter and trip stage resized for the drawn wiring). The drawn
-       circuit trims ss to code 10, near 0.15 V at 1.62 V.
+       circuit trims ss to code 10, near 0.14 V at 1.62 V.
      - Ring sweep at ss and 1.62 V in the design notes; ``clock`` bench, row
        ``supply_drift`` at ss. The row misses at ss (-15.8% on the drawn circuit)
        and is on the pending list.
