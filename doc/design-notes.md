@@ -431,6 +431,22 @@ C --samples 0 --at temp=27 --at vdd=1.8`) trims ss to code 10 (+0.63%), tt to co
 to spare at the low end and 4 at the high end. The cell of commit 6287cff trimmed tt to
 code 16 and ff to code 42 on the same bench.
 
+The sign-off configuration now names every drawn cell and block, so the whole circuit
+runs on the extracted ring, lines and core. On it the clock bench at the drift points
+(runs ext_ttcold, ext_cold, ext_lo and ext_hi at the tree of commit d4cdaa8, with Cdec
+still at 23 pF) read:
+
+| Corner | -40 C, 1.8 V | 27 C, 1.62 V | 27 C, 1.98 V |
+|---|---|---|---|
+| tt, code 35 | -26.5% | -12.7% | not run |
+| ss, code 10 | -25.6% | -15.8% | +10.1% |
+| ff, code 55 | -22.8% | -3.1% | -20.3% |
+
+The resized cell trims higher on VB than the schematic cell did, so it has less
+overdrive left at the trip point. The cold drift at tt and ss now misses the 25% limit,
+and ff at 1.98 V moved from -15.7% to -20.3%. Both rows are on the pending list, and the
+failure notes list the two other sizings tried for the cold drift.
+
 ## Simulation settings
 
 Every run uses trtol = 1 (`[spice]` in the sign-off configuration). At the default of 7
