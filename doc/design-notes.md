@@ -433,8 +433,8 @@ code 16 and ff to code 42 on the same bench.
 
 The sign-off configuration now names every drawn cell and block, so the whole circuit
 runs on the extracted ring, lines and core. On it the clock bench at the drift points
-(runs ext_ttcold, ext_cold, ext_lo and ext_hi at the tree of commit d4cdaa8, with Cdec
-still at 23 pF) read:
+(runs ext_ttcold, ext_cold, ext_lo and ext_hi on commit fd5382c with the layout keys of
+commit d4cdaa8 and Cdec still at 23 pF) read:
 
 | Corner | -40 C, 1.8 V | 27 C, 1.62 V | 27 C, 1.98 V |
 |---|---|---|---|
