@@ -94,38 +94,43 @@ The string runs from 0.172 V at code 0 to 0.675 V at code 63 at tt, 1.8 V, with 
 
 ### Ring sweep
 
-The ring bench swept VB at 27 C over the three supplies at each corner, on the cell of
-commit 26871de with C_X of 3.6 um (run sweep_v, `signoff sim signoff/twophase.toml ring
---corner tt,ss,ff --at vdd=1.62,1.8,1.98 --at temp=27`). Frequency in MHz, where a dash marks a run with fewer
-than four CK rises in its 14 us:
+The ring bench swept VB at 27 C over the three supplies at each corner, on the drawn ring
+of the final cell (run xsweep_v at commit 90607be, `signoff sim signoff/twophase.toml ring
+--corner tt,ss,ff --at vdd=1.62,1.8,1.98 --at temp=27`). Frequency in MHz, where a dash
+marks a run with fewer than four CK rises in its 14 us:
 
 | VB (V) | tt 1.62 V | tt 1.8 V | tt 1.98 V | ss 1.62 V | ss 1.8 V | ss 1.98 V | ff 1.62 V | ff 1.8 V | ff 1.98 V |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.00 | 1.352 | 1.865 | 2.306 | 0.982 | 1.402 | 1.780 | 1.757 | 2.368 | 2.875 |
-| 0.10 | 1.189 | 1.651 | 2.068 | 0.834 | 1.208 | 1.565 | 1.594 | 2.149 | 2.629 |
-| 0.20 | 1.023 | 1.437 | 1.830 | 0.688 | 1.020 | 1.354 | 1.419 | 1.922 | 2.373 |
-| 0.30 | 0.858 | 1.229 | 1.596 | 0.549 | 0.841 | 1.150 | 1.238 | 1.691 | 2.115 |
-| 0.40 | 0.699 | 1.025 | 1.361 | 0.416 | 0.668 | 0.947 | 1.056 | 1.460 | 1.851 |
-| 0.50 | 0.539 | 0.816 | 1.105 | 0.286 | 0.492 | 0.724 | 0.871 | 1.220 | 1.560 |
-| 0.60 | 0.364 | 0.576 | 0.798 | - | 0.292 | 0.464 | 0.666 | 0.943 | 1.209 |
+| 0.00 | 1.471 | 2.015 | 2.494 | 1.064 | 1.516 | 1.931 | 1.915 | 2.555 | 3.103 |
+| 0.10 | 1.295 | 1.785 | 2.237 | 0.904 | 1.307 | 1.698 | 1.739 | 2.321 | 2.837 |
+| 0.20 | 1.116 | 1.557 | 1.981 | 0.747 | 1.105 | 1.470 | 1.549 | 2.077 | 2.563 |
+| 0.30 | 0.938 | 1.333 | 1.729 | 0.597 | 0.912 | 1.249 | 1.354 | 1.831 | 2.286 |
+| 0.40 | 0.765 | 1.114 | 1.475 | 0.453 | 0.726 | 1.029 | 1.157 | 1.584 | 2.000 |
+| 0.50 | 0.592 | 0.890 | 1.201 | 0.313 | 0.537 | 0.793 | 0.956 | 1.326 | 1.687 |
+| 0.60 | 0.404 | 0.635 | 0.876 | - | 0.327 | 0.519 | 0.735 | 1.029 | 1.311 |
 
 VB for 1 MHz, read from the table, and the slope of VB against VDD that would hold 1 MHz:
 
 | Corner | 1.62 V | 1.8 V | 1.98 V | slope below 1.8 V | slope above 1.8 V |
 |---|---|---|---|---|---|
-| tt | 0.214 V | 0.412 V | 0.536 V | 1.10 | 0.69 |
-| ss | below 0 V | 0.211 V | 0.374 V | over 1.17 | 0.91 |
-| ff | 0.430 V | 0.580 V | 0.654 V | 0.83 | 0.41 |
+| tt | 0.265 V | 0.452 V | 0.563 V | 1.04 | 0.62 |
+| ss | 0.040 V | 0.254 V | 0.413 V | 1.19 | 0.88 |
+| ff | 0.478 V | 0.609 V | about 0.68 V | 0.72 | about 0.4 |
+
+(At ff and 1.98 V the ring still runs at 1.10 MHz at VB = 0.65 V, the end of the sweep.)
 
 No single slope suits every corner. ss wants more than 1 V a volt below 1.8 V, and ff
-wants 0.4 V a volt above it, because ff trims at a higher VB where the cell is more
-sensitive to its overdrive. We chose α = 0.636 (six units against eleven), which leaves
-tt within the supply row and splits the miss between ss at 1.62 V and ff at 1.98 V. G
+wants about 0.4 V a volt above it, because ff trims at a higher VB where the cell is more
+sensitive to its overdrive. We chose α = 0.636 (six units against eleven) from the same
+sweep on the schematic cell of commit 26871de (C_X 3.6 um), which gave much the same
+slopes (1.10 and 0.69 at tt, over 1.17 and 0.91 at ss, 0.83 and 0.41 at ff). It holds tt
+within the supply row and splits the miss between ss at 1.62 V and ff at 1.98 V. G
 (0.955) sets the code step at VB to 8 mV, and the offset (-VREF) with the string's
-placement puts code 0 at 0.17 V, so that ss at 1.62 V still trims near 0.1 V, above
-A2's floor of about 13 mV.
+placement puts code 0 at 0.17 V, so that ss at 1.62 V still trims above A2's floor of
+about 13 mV.
 
-The same sweep at 1.8 V over temperature (run sweep_t, same commit):
+The same sweep at 1.8 V over temperature, on the schematic cell of commit 26871de (run
+sweep_t):
 
 | VB (V) | tt -40 C | tt 27 C | tt 85 C | ss -40 C | ss 27 C | ss 85 C | ff -40 C | ff 27 C | ff 85 C |
 |---|---|---|---|---|---|---|---|---|---|
