@@ -144,8 +144,9 @@ sweep_t):
 
 At the VB that gives 1 MHz at 27 C the table reads -23.7% and +14.0% at tt, -22.2% and
 +10.5% at ss, and -21.4% and +12.4% at ff, close to what the clock bench finds at the
-trimmed codes (-23.7% and +13.9% at tt). The temperature row (25%) is met everywhere,
-though not the design target of 20% at -40 C. The cold side is set by |Vtp| rising by
+trimmed codes (-23.7% and +13.9% at tt). On that cell the temperature row (25%) was met
+everywhere, though not the design target of 20% at -40 C. The drawn circuit misses it at
+-40 C (the cell sized for the drawn ring, in the layout section). The cold side is set by |Vtp| rising by
 about 1.9 mV/K against the overdrive left at the trip point, which the VDD-referenced
 bias does not change.
 
