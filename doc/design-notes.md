@@ -613,3 +613,31 @@ The drift figures at ss_low_rc and ff_high_rc move supply and temperature togeth
 they are not the drift rows, which take one at a time. At -40 C and 1.62 V the trimmed
 clock runs at half its trimmed frequency. That point lies inside the specification's
 ranges, and it is on the pending list as well to keep it in view.
+
+### Rerun on the final circuit
+
+The whole `make crossings` run was repeated at commit 76609ac, with the cell resized for
+its drawn wiring, Cdec at 36 pF and every drawn block simulated from its extracted layout.
+The tables above are from the earlier circuit. On the final one:
+
+| Corner | Ring f at VB = 0 / 0.3 / 0.6 V (MHz) | DAC min step (mV) | Phase margin (deg) | noc gap (ns) | Cell junction (mV) | Start-up cycles, code 4 |
+|---|---|---|---|---|---|---|
+| ss_high_vdd | 1.892 / 1.060 / 0.331 (void at 0.65 V) | 7.96 | 59.97 (missed) | 169.9 | 222.4 | 17 |
+| ff_low_vdd | 2.111 / 1.609 / 0.918 | 7.71 | 63.7 | 44.8 | 227.6 | 27 |
+| sf | 1.278 / 0.704 / none (void from 0.55 V) | 7.97 | 62.5 | 190.3 | 183.7 | 12 |
+| fs | 2.903 / 2.148 / 1.393 | 7.96 | 62.9 | 37.4 | 305.1 (missed) | 33 |
+| ss_low_rc | 0.672 / 0.317 / none (void from 0.40 V) | 7.89 | 61.1 | 223.0 | 177.7 | 12 |
+| ff_high_rc | 3.013 / 2.341 / 1.338 | 7.97 | 63.8 | 51.3 | 236.3 | 32 |
+
+| Clock | Code | Trim error | Run at | f (MHz) | Gap (ns) | VB ripple (mV) | IDD (uA) |
+|---|---|---|---|---|---|---|---|
+| sf | 4 | -11.5% (missed) | 27 C, 1.8 V | 0.885 | 90.1 | 2.98 | 17.4 |
+| fs | 59 | +28.2% (missed) | 27 C, 1.8 V | 1.282 | 56.8 | 3.01 | 21.0 |
+| ss_low_rc | 12 | -0.53% | -40 C, 1.62 V | 0.497 | 115.0 | 2.42 | 11.0 |
+| ff_high_rc | 54 | -0.46% | 85 C, 1.98 V | 0.871 | 98.5 | 3.20 | 24.6 |
+
+The resized cell moved sf closer (-11.5% in place of -17.3%) and fs further out (+28.2% in
+place of +14.8%), since it was sized to keep ss and ff apart at 27 C and 1.8 V, and the
+skewed corners do not follow ss and ff. Two rows that held before now miss by a little:
+the bias loop's phase margin at ss_high_vdd (59.97 degrees, from the larger Cdec) and the
+cell's junction bias at fs (305 mV, against 300). Every miss is on the pending list.
