@@ -129,26 +129,26 @@ within the supply row and splits the miss between ss at 1.62 V and ff at 1.98 V.
 placement puts code 0 at 0.17 V, so that ss at 1.62 V still trims above A2's floor of
 about 13 mV.
 
-The same sweep at 1.8 V over temperature, on the schematic cell of commit 26871de (run
-sweep_t):
+The same sweep at 1.8 V over temperature, on the drawn ring of the final cell (run
+xsweep_t, same commit):
 
 | VB (V) | tt -40 C | tt 27 C | tt 85 C | ss -40 C | ss 27 C | ss 85 C | ff -40 C | ff 27 C | ff 85 C |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.00 | 1.714 | 1.865 | 1.884 | 1.213 | 1.402 | 1.441 | 2.271 | 2.368 | 2.415 |
-| 0.10 | 1.474 | 1.651 | 1.714 | 1.004 | 1.208 | 1.282 | 2.011 | 2.149 | 2.240 |
-| 0.20 | 1.236 | 1.437 | 1.537 | 0.800 | 1.020 | 1.123 | 1.747 | 1.922 | 2.051 |
-| 0.30 | 1.006 | 1.229 | 1.356 | 0.607 | 0.841 | 0.963 | 1.485 | 1.691 | 1.849 |
-| 0.40 | 0.788 | 1.025 | 1.165 | 0.429 | 0.668 | 0.799 | 1.230 | 1.460 | 1.628 |
-| 0.50 | 0.582 | 0.816 | 0.949 | 0.268 | 0.492 | 0.614 | 0.985 | 1.220 | 1.372 |
-| 0.60 | 0.374 | 0.576 | 0.689 | - | 0.292 | 0.397 | 0.736 | 0.943 | 1.061 |
+| 0.00 | 1.849 | 2.015 | 2.050 | 1.296 | 1.516 | 1.573 | 2.467 | 2.555 | 2.614 |
+| 0.10 | 1.590 | 1.785 | 1.867 | 1.073 | 1.307 | 1.401 | 2.185 | 2.321 | 2.428 |
+| 0.20 | 1.335 | 1.557 | 1.677 | 0.856 | 1.105 | 1.228 | 1.897 | 2.077 | 2.227 |
+| 0.30 | 1.088 | 1.333 | 1.481 | 0.650 | 0.912 | 1.055 | 1.612 | 1.831 | 2.010 |
+| 0.40 | 0.852 | 1.114 | 1.275 | 0.460 | 0.726 | 0.878 | 1.337 | 1.584 | 1.770 |
+| 0.50 | 0.629 | 0.890 | 1.044 | 0.288 | 0.537 | 0.681 | 1.070 | 1.326 | 1.492 |
+| 0.60 | 0.406 | 0.635 | 0.768 | - | 0.327 | 0.451 | 0.800 | 1.029 | 1.160 |
 
-At the VB that gives 1 MHz at 27 C the table reads -23.7% and +14.0% at tt, -22.2% and
-+10.5% at ss, and -21.4% and +12.4% at ff, close to what the clock bench finds at the
-trimmed codes (-23.7% and +13.9% at tt). On that cell the temperature row (25%) was met
-everywhere, though not the design target of 20% at -40 C. The drawn circuit misses it at
--40 C (the cell sized for the drawn ring, in the layout section). The cold side is set by |Vtp| rising by
-about 1.9 mV/K against the overdrive left at the trip point, which the VDD-referenced
-bias does not change.
+At the VB that gives 1 MHz at 27 C the table reads -26.4% and +16.0% at tt, -25.7% and
++13.5% at ss, and -22.5% and +12.9% at ff, close to what the clock bench finds at the
+trimmed codes (-26.5% at tt and -25.6% at ss at -40 C). The cold side misses the 25%
+limit at tt and ss. The schematic cell of commit 26871de, which trimmed lower on VB, read
+-23.7%, -22.2% and -21.4% on the same sweep (run sweep_t). The cold side is set by |Vtp|
+rising by about 1.9 mV/K against the overdrive left at the trip point, which the
+VDD-referenced bias does not change.
 
 ### Kickback on VB
 
