@@ -1,4 +1,4 @@
-* clock: tp_clkgen trimmed at 27 C and 1.8 V, then run whole at the row's supply and temperature on the shortest tap (1.5 CPU-minutes a run at tt, 27 C, 1.8 V)
+* clock: tp_clkgen trimmed at 27 C and 1.8 V, then run whole at the row's supply and temperature on the shortest tap (1.7 CPU-minutes a run at tt, 27 C, 1.8 V, on the drawn blocks)
 
 .include clkgen.inc
 

@@ -25,44 +25,59 @@ latch with two delay lines of the same cells makes the two phases.
 
 ## Results
 
-Every figure below is from the transistor schematics (no block is drawn yet), simulated
-in ngspice by `signoff run signoff/twophase.toml` at the commit named in the last column.
-The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V) and ff (85 C, 1.98 V), with the
-trim done at 27 C and 1.8 V on each corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 474edb2
+(2026-12-25): `signoff run signoff/twophase.toml`, which ended SIGNOFF OPEN. The ring,
+the delay lines, the non-overlap core and their cells are simulated from their extracted
+layouts. The bias (tp_bias with its op-amps, DAC string and switch tree) is not drawn yet
+and is simulated from its schematics. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62
+V) and ff (85 C, 1.98 V), with the trim done at 27 C and 1.8 V on each corner. The rows
+from cell_junction down are our own. The whole of `.ci/run` took 106 CPU-minutes (6348 s
+user, 33 s system) and 18.3 minutes on 8 cores.
 
-| Row | Limit | Worst figure | Where | Status | Run |
+| Row | What | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|---|
-| whole circuit at typical: trimmed frequency against 1.000 MHz | ≥ -2 and ≤ 2 % | -0.7808 % | tt temp=27 vdd=1.8 | met on the schematic | signoff run at 397d6c2, schematic |
-| best code of 4 to 59 against 1.000 MHz at 27 C, 1.8 V (extracted) | ≥ -2 and ≤ 2 % | -0.7808 % (range -0.7808 to 0.129) | tt temp=27 vdd=1.8 | met on the schematic | signoff run at 397d6c2, schematic |
-| non-overlap gap, both edges, shortest tap, trimmed code (extracted) | ≥ 10 ns | 60.47 ns (range 60.47 to 146.3) | ff | met on the schematic | signoff run at 397d6c2, schematic |
-| non-overlap gap in every mismatch sample at typical (extracted) | ≥ 10 ns | 70.9 ns (range 70.9 to 75.07) | tt sample 6 | met on the schematic | signoff run at 397d6c2, schematic |
-| frequency at the trimmed code against its value at 27 C, 1.8 V | ≥ -25 and ≤ 25 % | -22.89 % (range -22.89 to 13.45) | tt temp=-40 vdd=1.8 | met on the schematic | signoff run at 397d6c2, schematic |
-| frequency at the trimmed code against its value at 1.8 V, 27 C | ≥ -15 and ≤ 15 % | 32.94 % (range -32.29 to 32.94) | tt temp=27 vdd=1.98 | missed on the schematic (pending) | signoff run at 397d6c2, schematic |
-| VDD current at the trimmed code with both 1 pF phase loads | ≤ 60 uA | 12.61 uA | tt temp=27 vdd=1.8 | met on the schematic | signoff run at 397d6c2, schematic |
-| temp_drift_stretch | ≥ -12 and ≤ 12 % | -22.89 % (range -22.89 to 13.45) | tt temp=-40 vdd=1.8 | missed on the schematic (stretch) | signoff run at 397d6c2, schematic |
-| supply_drift_stretch | ≥ -5 and ≤ 5 % | 32.94 % (range -32.29 to 32.94) | tt temp=27 vdd=1.98 | missed on the schematic (stretch) | signoff run at 397d6c2, schematic |
-| full-swing ring cycles in the bench's window after a supply ramp, codes 4 and 59 (extracted) | ≥ 3 | 5 (range 5 to 33) | ss code=59 temp=27 vdd=1.8 | met on the schematic | signoff run at 397d6c2, schematic |
-| full-swing ring cycles after a supply ramp at the reset code 4, at each corner's own supply and temperature (extracted) | ≥ 3 | 9 (range 9 to 40) | ss code=4 | met on the schematic | signoff run at 397d6c2, schematic |
-| phase margin of the bias buffer loop with its decoupled line and pass-gate load | ≥ 60 deg | 75.2 deg (range 75.2 to 141) | ff code=63 | met on the schematic | signoff run at 397d6c2, schematic |
-| real-number model against the transistor ring at four codes | ≥ -3 and ≤ 3 % | not measured | - | not built yet (pending) | - |
-| codes between the search's result and the code nearest 1.000 MHz (model) | ≤ 0 | not measured | - | not built yet (pending) | - |
-| trim_bench | ≤ 0 | not measured | - | not built yet (pending) | - |
-| trim_reset | ≤ 0 | not measured | - | not built yet (pending) | - |
-| trim_routed | ≤ 0 | not measured | - | not built yet (pending) | - |
-| trim_setup | ≥ 0 ns | not measured | - | not built yet (pending) | - |
-| trim_hold | ≥ 0 ns | not measured | - | not built yet (pending) | - |
-| largest forward bias of either pass-gate junction against its switched well | ≤ 300 mV | 258.2 mV (range 209 to 258.2) | ss | met on the schematic | signoff run at 397d6c2, schematic |
-| supply charge of one loaded cell per 1 MHz period | ≤ 0.8 pC | 0.2317 pC | tt | met on the schematic | signoff run at 397d6c2, schematic |
-| non-overlap gap at every one of the four taps | ≥ 10 ns | 73.66 ns | tt | met on the schematic | signoff run at 397d6c2, schematic |
-| time with both phases above 10% VDD, at any tap | ≤ 0 ns | 0 ns | tt | met on the schematic | signoff run at 397d6c2, schematic |
-| smallest step of VB between adjacent codes on the buffered line (half of the 10 mV step) | ≥ 5 mV | 6.29 mV (range 6.29 to 9.237) | ff | met on the schematic | signoff run at 397d6c2, schematic |
+| main_tt | whole circuit at typical, trimmed frequency against 1.000 MHz | ≥ -2 and ≤ 2 % | -0.03 % | tt 27 C 1.8 V | met |
+| trim_range | best code of 4 to 59 against 1.000 MHz at 27 C, 1.8 V | ≥ -2 and ≤ 2 % | -0.63 % (range -0.63 to 0.29) | ff | met |
+| gap | non-overlap gap, shortest tap, trimmed code | ≥ 10 ns | 78.0 ns (range 78.0 to 110) | tt | met |
+| gap_mismatch | gap in every one of 10 mismatch samples at typical | ≥ 10 ns | 74.1 ns (range 74.1 to 82.1) | tt sample 2 | met |
+| temp_drift | frequency at the trimmed code, -40 and 85 C against 27 C | ≥ -25 and ≤ 25 % | -26.46 % (range -26.46 to 16.14) | tt -40 C | missed (pending) |
+| supply_drift | frequency at the trimmed code, 1.62 and 1.98 V against 1.8 V | ≥ -15 and ≤ 15 % | -20.37 % (range -20.37 to 10.06) | ff 1.98 V | missed (pending) |
+| idd | VDD current at the trimmed code with both 1 pF loads | ≤ 60 uA | 18.3 uA | tt 27 C 1.8 V | met |
+| startup | full-swing cycles after a supply ramp, codes 4 and 59 | ≥ 3 | 5 (range 5 to 30) | ss code 59 | met |
+| startup_corners | the same at code 4 at each corner's own supply and temperature | ≥ 3 | 13 (range 13 to 33) | ss | met |
+| bias_stability | phase margin of A1 and A2, codes 0 and 63 | ≥ 60 deg | 61.5 deg (range 61.5 to 71.5) | ff code 63 | met |
+| model_agreement, trim_search, trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | real-number model, trim logic and its flow | see the specification | not measured | - | not built yet (pending) |
+| cell_junction | largest forward bias of a pass-gate junction | ≤ 300 mV | 244 mV (range 185 to 244) | ff | met |
+| cell_charge | supply charge of one loaded cell a period | ≤ 0.8 pC | 0.256 pC | tt | met |
+| noc_taps | non-overlap gap at every tap, core on its own ring | ≥ 10 ns | 50.0 ns (range 50.0 to 227.6) | ff | met |
+| noc_overlap | time with both phases above 10% VDD, any tap | ≤ 0 ns | 0 ns | all | met |
+| select_step | smallest gap around a step of S1 and S2 while running | ≥ 10 ns | 68.6 ns | tt | met |
+| dac_monotonic | smallest VB step between adjacent codes | ≥ 5 mV | 7.92 mV (range 7.92 to 7.97) | ss | met |
+| vb_ripple | VB kickback from the pass gates | ≤ 3.9 mV | 3.62 mV (range 2.11 to 3.62) | ff | met |
 
-These figures were copied from the sign-off report of `.ci/run` on a fresh clone of
-commit 397d6c2 (2026-12-25; the sign-off took 5863 s on 8 cores). The stretch rows are
-goals beyond the limits and are reported, not judged.
+The two drift rows are missed and are on `signoff/pending` with the attempts made; the
+design notes and `doc/failures.md` give the reasons. The crossing corners, run outside
+CI by `make crossings`, are in the design notes, and their misses are on the pending
+list too.
 
-The full list of rows, with the measured figure of each, is in `signoff/pending` for
-the unmet ones and in the sign-off report (`build/signoff/twophase/report.json`).
+| Block | Area | Wiring (extracted) |
+|---|---|---|
+| tp_cell | 580 um2 | 68 fF |
+| tp_inv | 93 um2 | 8 fF |
+| tp_ring | 12 725 um2 | 974 fF |
+| tp_mux4 | 426 um2 | 62 fF |
+| tp_dline | 5 161 um2 | 472 fF |
+| tp_nor2 | 131 um2 | 15 fF |
+| tp_drv | 181 um2 | 22 fF |
+| tp_noc | 17 042 um2 | 1 108 fF |
+
+Areas and wiring are from the layout configurations in the same CI run
+(`signoff/tp_cell.toml`, `tp_ring.toml`, `tp_dline.toml`, `tp_noc.toml`, each SIGNOFF
+PASS). tp_bias is not drawn, so the whole block has no area yet.
+
+![Drawn ring](doc/plots/tp_ring_layout.png)
+
+![Drawn non-overlap core](doc/plots/tp_noc_layout.png)
 
 ## Use
 

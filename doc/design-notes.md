@@ -344,10 +344,10 @@ device on alternate sides. LVS merges the two fingers back into one device.
 | Block | Size | Area | Wiring |
 |---|---|---|---|
 | tp_mux4 | 21.9 x 19.4 um | 426 um2 | 62 fF |
-| tp_dline | 221.7 x 23.6 um | 5 232 um2 | 486 fF |
+| tp_dline | 218.7 x 23.6 um | 5 161 um2 | 472 fF |
 | tp_nor2 | 6.8 x 19.4 um | 131 um2 | 15 fF |
 | tp_drv | 9.3 x 19.4 um | 181 um2 | 22 fF |
-| tp_noc | 235.5 x 73.3 um | 17 262 um2 | 1136 fF |
+| tp_noc | 232.5 x 73.3 um | 17 042 um2 | 1108 fF |
 
 As with the ring, the estimated wire loads of both netlists (5 fF on each tap in
 `spice/tp_dline.sp`, 10 fF on late1, late2, PHI1 and PHI2 and 3 fF on CKB in
@@ -463,7 +463,8 @@ the code. Each trial starts from the operating point with the ring held, runs un
 CK periods can be measured, and moves one end of the bracket. Three or four trials
 usually bracket the target. The final run at the row's supply and temperature stops once
 CK has two whole periods and each phase three rises after settling. At tt, 27 C and
-1.8 V a run takes 1.5 CPU-minutes (run cpu_tt at commit 26871de, 87 s of user time).
+1.8 V a run takes 1.5 CPU-minutes on the schematic (run cpu_tt at commit 26871de, 87 s of
+user time) and 1.7 on the drawn blocks (run ext_tt, 99 s).
 
 ## Crossings
 
