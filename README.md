@@ -94,6 +94,11 @@ sign-off, as CI runs them:
 
     make check
 
+Each block's shortest bench at the crossing corners (slow and cold at high supply, fast
+and hot at low supply, sf, fs, and passives against transistors), outside CI:
+
+    make crossings
+
 `make check` needs `signoff`, the project's tested sign-off command, which judges the
 benches against the locked limits and prints a verdict as its last line. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
