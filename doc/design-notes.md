@@ -246,8 +246,9 @@ does the same for the ring and runs the ring_period bench on the extracted ring.
 
 The ring's netlist, `spice/tp_ring.sp`, now holds only devices, since LVS refuses ideal
 elements. Its estimated wire loads (2 fF on each stage net and 20 fF on VB) were dropped.
-We checked what that costs the whole-circuit benches, which simulate this netlist on the
-extracted cells until the ring has its own layout key in `signoff/twophase.toml`. On the
+We checked what that cost the whole-circuit benches while they still simulated this
+netlist on the extracted cells (the ring now has its own layout key in
+`signoff/twophase.toml`, so they run the extracted ring). On the
 ring_period bench at tt (scratch configurations at commit c06a8f4), the schematic ring on
 extracted cells ran at 0.8031 MHz with the estimated loads and 0.8035 MHz without them,
 and the extracted ring at 0.8016 MHz. The ring's own wiring is therefore worth about 0.2%
@@ -309,7 +310,8 @@ C`, with and without `--schematic`, commit 5394850; the last rows add `--at temp
 
 The drawn ring runs 17 to 22% slower than the schematic. At ss, 27 C and 1.8 V it stays
 below 1 MHz even at VB = 0.17 V, near code 0, so trim_range cannot hold at ss on the
-drawn ring until the window moves down or the cell gets faster. The row `ring_runs` only
+drawn ring until the window moves down or the cell gets faster. The cell was then resized
+(below). The row `ring_runs` only
 asks for 0.2 MHz at every corner, enough for two whole cycles in the bench's 20 us. The
 1 MHz target is judged by trim_range on the whole circuit.
 
@@ -352,9 +354,8 @@ device on alternate sides. LVS merges the two fingers back into one device.
 As with the ring, the estimated wire loads of both netlists (5 fF on each tap in
 `spice/tp_dline.sp`, 10 fF on late1, late2, PHI1 and PHI2 and 3 fF on CKB in
 `spice/tp_noc.sp`) were dropped, because LVS refuses ideal elements and the extracted
-layouts carry their own wiring. Until the core has its layout key in
-`signoff/twophase.toml`, the whole-circuit benches simulate these netlists on the
-extracted leaf cells without those loads. On the non-overlap bench at tt with every block
+layouts carry their own wiring. The whole-circuit benches now run the extracted line and
+core through their layout keys in `signoff/twophase.toml`. On the non-overlap bench at tt with every block
 from its schematic, the shortest gap was 71.2 ns with the estimated loads and 70.8 ns
 without them, at the same 938 ns period (`--schematic` runs, the first from a scratch
 configuration under build/ that names the two netlists of commit c06a8f4). The estimate
