@@ -71,16 +71,16 @@ signoff-layout: netlists layout
 check: netlists test signoff-layout signoff
 
 # the whole circuit at typical, 27 C and 1.8 V, without the mismatch samples
-main: netlists
+main: netlists layout
 	signoff sim $(CONFIG) clock --corner tt --samples 0 --at temp=27 --at vdd=1.8
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # delay against VB beside Table II of Todani, Mal and Maji; |Vtp| of the pass gate at tt
 VTP ?= 0.44
 RING_LOG = $(BUILD)/signoff/twophase.sim.ring/spec/ring/tt/run.log
-trend: netlists
+trend: netlists layout
 	signoff sim $(CONFIG) ring --corner tt
 	tclsh meas/trend.tcl $(RING_LOG) --vtp $(VTP) --output doc/plots/ring_trend.png \
 	    --label "ring bench, schematic, tt 27 C 1.8 V, $$(git describe --always --dirty)"
