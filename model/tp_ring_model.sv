@@ -18,29 +18,42 @@ module tp_ring_model #(
     real fall_point [0:MAX_POINTS-1];
     int  points;
 
+    // Lines that start with # are notes. +tables=PATH names another table file
+    // at run time.
+    function automatic string next_line(input int file);
+        string line;
+        do begin
+            if ($fgets(line, file) == 0) return "";
+        end while (line.len() == 0 || line[0] == "#" || line == "\n");
+        return line;
+    endfunction
+
     initial begin
-        int  file;
-        int  code_count;
-        real vb;
-        real rise;
-        real fall;
+        string path;
+        int    file;
+        int    code_count;
+        real   vb;
+        real   rise;
+        real   fall;
 
-        file = $fopen(TABLES, "r");
-        if (file == 0) $fatal(1, "tp_ring_model: cannot open %s", TABLES);
+        path = TABLES;
+        void'($value$plusargs("tables=%s", path));
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "tp_ring_model: cannot open %s", path);
 
-        if ($fscanf(file, "codes %d\n", code_count) != 1 || code_count != 64)
-            $fatal(1, "tp_ring_model: %s has no 64-code VB table", TABLES);
+        if ($sscanf(next_line(file), "codes %d", code_count) != 1 || code_count != 64)
+            $fatal(1, "tp_ring_model: %s has no 64-code VB table", path);
         for (int index = 0; index < 64; index++)
-            if ($fscanf(file, "%f\n", vb_at_code[index]) != 1)
-                $fatal(1, "tp_ring_model: VB of code %0d missing in %s", index, TABLES);
+            if ($sscanf(next_line(file), "%f", vb_at_code[index]) != 1)
+                $fatal(1, "tp_ring_model: VB of code %0d missing in %s", index, path);
 
-        if ($fscanf(file, "points %d\n", points) != 1 || points < 2 || points > MAX_POINTS)
-            $fatal(1, "tp_ring_model: %s has no edge table", TABLES);
+        if ($sscanf(next_line(file), "points %d", points) != 1 || points < 2 || points > MAX_POINTS)
+            $fatal(1, "tp_ring_model: %s has no edge table", path);
         for (int index = 0; index < points; index++) begin
-            if ($fscanf(file, "%f %f %f\n", vb, rise, fall) != 3 || rise <= 0.0 || fall <= 0.0)
-                $fatal(1, "tp_ring_model: edge point %0d missing in %s", index, TABLES);
+            if ($sscanf(next_line(file), "%f %f %f", vb, rise, fall) != 3 || rise <= 0.0 || fall <= 0.0)
+                $fatal(1, "tp_ring_model: edge point %0d missing in %s", index, path);
             if (index > 0 && vb <= vb_point[index-1])
-                $fatal(1, "tp_ring_model: edge table of %s not rising in VB", TABLES);
+                $fatal(1, "tp_ring_model: edge table of %s not rising in VB", path);
             vb_point[index]   = vb;
             rise_point[index] = rise;
             fall_point[index] = fall;
@@ -49,7 +62,7 @@ module tp_ring_model #(
     end
 
     // An edge time grows near exponentially with VB, so it is interpolated in its
-    // logarithm. VB outside the table is held at the nearest end.
+    // logarithm. VB below the table is held at its first point.
     function automatic real edge_at(input real vb, input bit rising);
         int  low;
         real share;
@@ -70,6 +83,11 @@ module tp_ring_model #(
         return vb_at_code[value];
     endfunction
 
+    // Above the table's last VB the cell no longer trips and the ring stands.
+    function automatic bit running(input logic [5:0] value);
+        return vb_of(value) <= vb_point[points-1];
+    endfunction
+
     function automatic real t_rise_ns(input logic [5:0] value);
         return edge_at(vb_of(value), 1'b1);
     endfunction
@@ -84,7 +102,7 @@ module tp_ring_model #(
     endfunction
 
     function automatic real f_mhz(input logic [5:0] value);
-        return 1.0e3 / period_ns(value);
+        return running(value) ? 1.0e3 / period_ns(value) : 0.0;
     endfunction
 
     // CK is high while the slow edge passes (STAGES + 1) / 2 stages
@@ -92,6 +110,7 @@ module tp_ring_model #(
         ck = 1'b0;
         #1;
         forever begin
+            while (!running(code)) @(code);
             ck = 1'b1;
             #((STAGES + 1) / 2 * t_rise_ns(code) + (STAGES - 1) / 2 * t_fall_ns(code));
             ck = 1'b0;
