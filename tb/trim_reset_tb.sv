@@ -1,0 +1,189 @@
+// trim_reset_tb: no unknown output of tp_trim from reset on
+//
+// Four copies of tp_trim share REFCLK (32.768 kHz), rst_n and start; each has its
+// own ring clock, a plain clock near 1 MHz where it runs:
+//   running   the ring runs from power-up
+//   stalled0  the ring never runs, CK held low
+//   stalled1  the ring never runs, CK held high
+//   late      the ring is held low until 2 ms after reset lets go, then runs
+// rst_n is unknown for the first 5 ns (power-up) and low from then on for ten
+// REFCLK cycles. From 6 ns to the end, code, done and err of every copy are
+// checked for x or z at every change of them and at both edges of REFCLK and
+// of each ring clock, through these phases:
+//   reset       rst_n low, ten REFCLK cycles
+//   released    rst_n high, 50 REFCLK cycles, start low
+//   search      a start edge and the search to done (the stalled rings end on
+//               code 0 with err), or a time-out of 2500 REFCLK cycles
+//   re-reset    rst_n low again 3 windows into a second search, ten cycles
+//   re-search   released, a third start, and the search to done
+// Each unknown sample counts one. The last line is "unknown_outputs = N".
+
+`timescale 1ns / 1ps
+
+module trim_reset_tb;
+
+    localparam int    COPIES = 4;
+    localparam real   T_REF_NS  = 1.0e9 / 32768.0;
+    localparam real   T_RING_NS = 997.0;          // near 1 MHz, no fixed ratio to REFCLK
+    string NAMES [COPIES];
+    initial begin
+        NAMES[0] = "running";
+        NAMES[1] = "stalled0";
+        NAMES[2] = "stalled1";
+        NAMES[3] = "late";
+    end
+
+    logic clk_ref = 1'b0;
+    always #(T_REF_NS / 2.0) clk_ref = ~clk_ref;
+
+    logic ring_free = 1'b0;
+    always #(T_RING_NS / 2.0) ring_free = ~ring_free;
+
+    logic late_run = 1'b0;
+
+    wire [COPIES-1:0] clk_ring;
+    assign clk_ring[0] = ring_free;
+    assign clk_ring[1] = 1'b0;
+    assign clk_ring[2] = 1'b1;
+    assign clk_ring[3] = ring_free & late_run;
+
+    logic rst_n;                   // unknown until 5 ns
+    logic start = 1'b0;
+
+    wire [6*COPIES-1:0] codes;
+    wire [COPIES-1:0]   dones;
+    wire [COPIES-1:0]   errs;
+
+    genvar copy;
+    generate
+        for (copy = 0; copy < COPIES; copy++) begin : copies
+            tp_trim dut (
+                .clk_ring(clk_ring[copy]),
+                .clk_ref (clk_ref),
+                .rst_n   (rst_n),
+                .start   (start),
+                .code    (codes[6*copy +: 6]),
+                .done    (dones[copy]),
+                .err     (errs[copy])
+            );
+        end
+    endgenerate
+
+    // ---- checks -------------------------------------------------------------
+
+    localparam int PHASES = 5;
+    string PHASE_NAMES [PHASES];
+    initial begin
+        PHASE_NAMES[0] = "reset";
+        PHASE_NAMES[1] = "released";
+        PHASE_NAMES[2] = "search";
+        PHASE_NAMES[3] = "re-reset";
+        PHASE_NAMES[4] = "re-search";
+    end
+
+    bit    checking = 1'b0;
+    int    phase    = 0;
+    int    unknown_outputs = 0;
+    int    unknown_at [COPIES][PHASES];
+    int    samples = 0;
+
+    function automatic bit unknown(input int index);
+        return (^{codes[6*index +: 6], dones[index], errs[index]}) === 1'bx;
+    endfunction
+
+    always @(codes or dones or errs or clk_ref or clk_ring)
+        if (checking) begin
+            samples++;
+            for (int index = 0; index < COPIES; index++)
+                if (unknown(index)) begin
+                    if (unknown_at[index][phase] == 0)
+                        $display("unknown: %s in phase %s at %0t ps: code %b done %b err %b",
+                                 NAMES[index], PHASE_NAMES[phase], $time,
+                                 codes[6*index +: 6], dones[index], errs[index]);
+                    unknown_at[index][phase]++;
+                    unknown_outputs++;
+                end
+        end
+
+    // ---- sequence -----------------------------------------------------------
+
+    task automatic pulse_start();
+        @(posedge clk_ref);
+        #(T_REF_NS / 3.0);
+        start = 1'b1;
+        repeat (4) @(posedge clk_ref);
+        start = 1'b0;
+    endtask
+
+    // until every copy is done, or a time-out longer than any search
+    task automatic wait_done(output int cycles);
+        cycles = 0;
+        while (dones !== {COPIES{1'b1}} && cycles < 2500) begin
+            @(posedge clk_ref);
+            cycles++;
+        end
+    endtask
+
+    initial begin
+        int cycles;
+        string line;
+
+        foreach (unknown_at[index, step]) unknown_at[index][step] = 0;
+
+        #5;
+        rst_n = 1'b0;
+        #1;
+        checking = 1'b1;
+
+        phase = 0;
+        repeat (10) @(posedge clk_ref);
+        #(T_REF_NS / 3.0);
+        rst_n = 1'b1;
+
+        phase = 1;
+        fork
+            begin
+                #(2.0e6);
+                late_run = 1'b1;
+            end
+        join_none
+        repeat (50) @(posedge clk_ref);
+
+        phase = 2;
+        pulse_start();
+        wait_done(cycles);
+        $display("search: copies done %b after %0d REFCLK cycles, codes %0d %0d %0d %0d, err %b",
+                 dones, cycles, codes[5:0], codes[11:6], codes[17:12], codes[23:18], errs);
+
+        phase = 3;
+        pulse_start();
+        repeat (3 * 256) @(posedge clk_ref);
+        #(T_REF_NS / 5.0);
+        rst_n = 1'b0;
+        repeat (10) @(posedge clk_ref);
+        $display("re-reset: codes %0d %0d %0d %0d, done %b, err %b",
+                 codes[5:0], codes[11:6], codes[17:12], codes[23:18], dones, errs);
+        #(T_REF_NS / 3.0);
+        rst_n = 1'b1;
+
+        phase = 4;
+        repeat (10) @(posedge clk_ref);
+        pulse_start();
+        wait_done(cycles);
+        $display("re-search: copies done %b after %0d REFCLK cycles, codes %0d %0d %0d %0d, err %b",
+                 dones, cycles, codes[5:0], codes[11:6], codes[17:12], codes[23:18], errs);
+        repeat (10) @(posedge clk_ref);
+        checking = 1'b0;
+
+        for (int index = 0; index < COPIES; index++) begin
+            line = "";
+            for (int step = 0; step < PHASES; step++)
+                line = {line, $sformatf(" %s %0d", PHASE_NAMES[step], unknown_at[index][step])};
+            $display("copy %s: unknown samples by phase:%s", NAMES[index], line);
+        end
+        $display("samples checked: %0d", samples);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
