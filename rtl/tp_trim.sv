@@ -221,11 +221,12 @@ module tp_trim #(
                 end
 
                 // the nearer of CODE and CODE + 1, the lower on a tie; at 63 the ring
-                // is still faster than the target and CODE + 1 does not exist
+                // is still faster than the target and CODE + 1 does not exist. A count
+                // of zero at CODE + 1 saw no clock, and is never the nearer.
                 FINISH: begin
                     if (!have_high) begin
                         err <= 1'b1;
-                    end else if (!err && shortfall_high < excess_low) begin
+                    end else if (!err && count_high != '0 && shortfall_high < excess_low) begin
                         code <= code + 6'd1;
                     end
                     done  <= 1'b1;
