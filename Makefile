@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings flow clean
+.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings model-table flow clean
 
 all: netlists
 
@@ -127,6 +127,11 @@ crossings: $(addprefix cross-,$(CROSS_RUNS))
 	    grep -v '^Not a sign-off' $(CROSS)/$$run.log; \
 	    test "$$(cat $(CROSS)/$$run.status)" = 0 || failed=1; \
 	done > $(CROSS)/summary.txt; cat $(CROSS)/summary.txt; exit $$failed
+
+# the typical table of the ring model that trim_rtl reads, from the model bench
+model-table: netlists layout
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_table
+	cp $(BUILD)/model_table/spec/model/tt/model.tab tests/cases/model_tt.tab
 
 # the trim logic through the stock OpenROAD flow, routed and timed at slow and fast (build/flow/)
 flow:

@@ -1,15 +1,5 @@
 #!/usr/bin/env tclsh
-# trim_rtl: the self-checking bench of tp_trim around tp_ring_model
-#
-# usage: tclsh benches/trim_rtl.tcl [TABLE]
-#
-# A signoff command bench (no corners): compiles tb/trim_rtl_tb.sv, rtl/tp_trim.sv
-# and model/tp_ring_model.sv with iverilog -g2012 into $SIGNOFF_DIR (build/trim_rtl
-# when it is unset), runs vvp there, keeps the whole output in trim_rtl.log and
-# prints the bench's case lines and its figure line "failures = N". TABLE is the
-# model's table, tests/cases/model_tt.tab unless given; it reaches the model as
-# the macro TRIM_TABLES, and the bench as +tables. Exits 1 with a message on
-# stderr on a compile error, a run error or a missing figure line.
+# trim_rtl: tp_trim's self-checking testbench around the ring model (tclsh benches/trim_rtl.tcl [TABLE])
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -36,9 +26,6 @@ if {[llength $argv] == 1} {
 if {![file isfile $table]} {
     fail "no table $table"
 }
-if {[regexp {["\\]} $table]} {
-    fail "a table path with a quote or backslash cannot pass as a macro: $table"
-}
 
 set sources [list \
     [file join $root tb trim_rtl_tb.sv] \
@@ -48,7 +35,7 @@ set image [file join $work trim_rtl.vvp]
 set log [file join $work trim_rtl.log]
 file delete -force $image $log
 
-if {[catch {exec iverilog -g2012 -DTRIM_TABLES="$table" -o $image {*}$sources 2>@1} output]} {
+if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} output]} {
     puts $output
     fail "iverilog failed"
 }

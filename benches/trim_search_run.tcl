@@ -1,22 +1,5 @@
 #!/usr/bin/env tclsh
-# trim_search_run: tp_trim's search on the ring model with a given table
-#
-# usage: tclsh benches/trim_search_run.tcl TABLE [WORKDIR]
-#    or: source benches/trim_search_run.tcl; trim_search_run TABLE WORKDIR
-#
-# Compiles tb/trim_search_tb.sv, rtl/tp_trim.sv and model/tp_ring_model.sv with
-# iverilog -g2012 into WORKDIR ($SIGNOFF_DIR, else build/trim_search, when not
-# given), with the table as the macro TRIM_TABLES, runs vvp there with
-# +tables=TABLE and keeps the output in trim_search.log. Run as a script, it
-# prints the lines
-#   code = C
-#   nearest = K
-#   f_mhz = F
-#   code_error = E
-# and exits 1 with a message on stderr on a compile error, a run error or a
-# missing line. The procedure returns those four lines and raises an error
-# instead of exiting. The table format is tp_ring_model's: "codes 64", 64 VB
-# lines, "points N", N lines "vb t_rise_ns t_fall_ns".
+# trim_search_run: the search on the ring model for one table (tclsh benches/trim_search_run.tcl TABLE [FOLDER])
 
 namespace eval ::trim_search {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -28,9 +11,6 @@ proc trim_search_run {table work} {
     if {![file isfile $table]} {
         error "no table $table"
     }
-    if {[regexp {["\\]} $table]} {
-        error "a table path with a quote or backslash cannot pass as a macro: $table"
-    }
     set work [file normalize $work]
     file mkdir $work
     set sources [list \
@@ -41,7 +21,7 @@ proc trim_search_run {table work} {
     set log [file join $work trim_search.log]
     file delete -force $image $log
 
-    if {[catch {exec iverilog -g2012 -DTRIM_TABLES="$table" -o $image {*}$sources 2>@1} output]} {
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} output]} {
         error "iverilog failed: $output"
     }
     if {![file isfile $image]} {

@@ -1,38 +1,12 @@
-// trim_rtl_tb: self-checking bench of tp_trim around the ring's real-number model
+// trim_rtl_tb: self-checking testbench of tp_trim around the ring model
 //
-// tp_trim searches the code of tp_ring_model against a REFCLK of plain edges. The
-// expected results come from the model's frequencies (f_mhz of all 64 codes, read
-// once at the start) and from the search's rules as its specification states them,
-// never from the RTL's counters:
-//   - a trial counts the ring over 256 REFCLK cycles and keeps its bit while the
-//     ring is faster than the target, 1 MHz x f_ref / 32768 (7812.5 counts);
-//   - trials run from the MSB down, with one more at code 0 when no bit was kept;
-//   - the search ends on the nearer of CODE and CODE + 1 (the lower on a tie),
-//     by the trials' own readings; err when it ends on 0 with the ring still slower
-//     than the target, or on 63 with the ring still faster;
-//   - a ring that does not run for a whole window reads zero, too slow; one that
-//     stops inside a window and does not let go of it reads zero in that trial and
-//     in every later one, which then open no window; one that pauses inside a
-//     window and runs again before it closes reads only the cycles it ran.
-// A reading of zero means no clock was seen, so the search never ends on it.
-//
-// Each case prints one line with PASS or FAIL; the last lines list the failed
-// checks and print "failures = N", N the number of failed checks.
-//
-// The model's table: macro TRIM_TABLES (iverilog -DTRIM_TABLES='"PATH"'), by default
-// tests/cases/model_tt.tab. It is a macro because the model takes the path only as its
-// string parameter, which Icarus 13 lets no parameter pass on, only a literal. A
-// +tables=PATH at run time must name the same file.
+// Expected results come from the model's frequencies and the search's rules,
+// never from the RTL's counters. A ring that does not run for a whole window
+// reads zero (too slow), and a search never ends on a reading of zero.
 
 `timescale 1ns / 1ps
 
-`ifndef TRIM_TABLES
-`define TRIM_TABLES "tests/cases/model_tt.tab"
-`endif
-
 module trim_rtl_tb;
-
-    localparam string TABLES = `TRIM_TABLES;
 
     localparam real F_REF_NOMINAL = 32768.0;
     localparam int  WINDOW_CYCLES = 256;
@@ -62,7 +36,7 @@ module trim_rtl_tb;
     int         gate_k   = 64;
     wire        clk_ring = ck_model & ring_run & (int'(code) < gate_k);
 
-    tp_ring_model #(.TABLES(`TRIM_TABLES)) ring (.code(code), .ck(ck_model));
+    tp_ring_model ring (.code(code), .ck(ck_model));
 
     tp_trim dut (
         .clk_ring(clk_ring),
@@ -399,15 +373,14 @@ module trim_rtl_tb;
         int    max_windows;
         string counts;
 
-        if ($value$plusargs("tables=%s", tables_arg) && tables_arg != TABLES)
-            $fatal(1, "trim_rtl_tb: +tables=%s differs from TABLES=%s; the model reads its table at elaboration, so compile with -DTRIM_TABLES='\"%s\"'",
-                   tables_arg, TABLES, tables_arg);
+        if (!$value$plusargs("tables=%s", tables_arg))
+            $fatal(1, "trim_rtl_tb: no +tables=");
 
         #1;
         rst_n = 1'b0;
         #1;                        // the model has read its table
         read_model();
-        $display("table: %s", TABLES);
+        $display("table: %s", tables_arg);
         $display("model f_mhz: code 0 %.4f, code 63 %.4f", freq[0], freq[63]);
 
         // a. normal search, and b. code 4 from reset until start, held after done

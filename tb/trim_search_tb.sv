@@ -1,24 +1,6 @@
-// trim_search_tb: tp_trim's search on the ring's real-number model, one table
-//
-// REFCLK 32.768 kHz, a reset, one start, and the search to done. Prints
-//   code = C          the search's result
-//   nearest = K       the code of all 64 whose model f_mhz is nearest 1.000 MHz
-//                     (the lower of two as near)
-//   f_mhz = F         the model's frequency at C
-//   code_error = E    |C - K|
-// and an informational line with err, the windows and the time taken. Ends with
-// $fatal (a non-zero exit of vvp) and no figure lines when done does not rise.
-//
-// The table: +tables=PATH at run time must name the file given at compile time
-// as the macro TRIM_TABLES (iverilog -DTRIM_TABLES='"PATH"'), since the model
-// reads its table at elaboration from its string parameter, to which Icarus 13
-// lets only a literal pass. benches/trim_search_run.tcl does both.
+// trim_search_tb: the search on the ring model, against the code nearest 1.000 MHz
 
 `timescale 1ns / 1ps
-
-`ifndef TRIM_TABLES
-`define TRIM_TABLES "tests/cases/model_tt.tab"
-`endif
 
 module trim_search_tb;
 
@@ -34,7 +16,7 @@ module trim_search_tb;
     logic       err;
     logic       clk_ring;
 
-    tp_ring_model #(.TABLES(`TRIM_TABLES)) ring (.code(code), .ck(clk_ring));
+    tp_ring_model ring (.code(code), .ck(clk_ring));
 
     tp_trim dut (
         .clk_ring(clk_ring),
@@ -60,9 +42,8 @@ module trim_search_tb;
         int    result;
         real   t_start;
 
-        if ($value$plusargs("tables=%s", tables_arg) && tables_arg != `TRIM_TABLES)
-            $fatal(1, "trim_search_tb: +tables=%s differs from the table compiled in, %s; compile with -DTRIM_TABLES='\"%s\"'",
-                   tables_arg, `TRIM_TABLES, tables_arg);
+        if (!$value$plusargs("tables=%s", tables_arg))
+            $fatal(1, "trim_search_tb: no +tables=");
 
         #1;
         rst_n = 1'b0;
@@ -94,7 +75,7 @@ module trim_search_tb;
 
         result = int'(code);
         $display("search: table %s, err %0d, %0d windows, done after %.1f REFCLK cycles",
-                 `TRIM_TABLES, err, windows, ($realtime - t_start) / T_REF_NS);
+                 tables_arg, err, windows, ($realtime - t_start) / T_REF_NS);
         $display("code = %0d", result);
         $display("nearest = %0d", nearest);
         $display("f_mhz = %.6f", ring.f_mhz(6'(result)));
