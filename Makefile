@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings model-table flow clean
+.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings curves model-table flow clean
 
 all: netlists
 
@@ -127,6 +127,36 @@ crossings: $(addprefix cross-,$(CROSS_RUNS))
 	    grep -v '^Not a sign-off' $(CROSS)/$$run.log; \
 	    test "$$(cat $(CROSS)/$$run.status)" = 0 || failed=1; \
 	done > $(CROSS)/summary.txt; cat $(CROSS)/summary.txt; exit $$failed
+
+# Datasheet curves, outside CI: the model's frequency at every code from tables
+# made at each corner, temperature and supply, and the noc bench's gap at every
+# tap at each corner. Pictures in doc/plots.
+CURVES := $(BUILD)/curves
+CURVE_CORNERS := tt ss ff
+CURVE_POINTS := t-40_v1.8 t-10_v1.8 t27_v1.8 t55_v1.8 t85_v1.8 t27_v1.62 t27_v1.71 t27_v1.89 t27_v1.98
+CURVE_FILES := $(foreach corner,$(CURVE_CORNERS),$(foreach point,$(CURVE_POINTS),$(CURVES)/$(corner)/$(point).txt))
+NOC_LOGS := $(foreach corner,$(CURVE_CORNERS),$(CURVES)/noc_$(corner).log)
+
+$(CURVES)/curves.toml:
+	@mkdir -p $(CURVES)
+	printf '%s\n' 'include = "signoff/twophase.toml"' '[[bench]]' 'name = "model_curve"' \
+	    'command = "tclsh benches/model_curve.tcl"' \
+	    'cell = ["tp_cell", "tp_inv", "tp_rstring", "tp_dsw", "tp_opamp"]' > $@
+
+$(CURVES)/%.txt: $(CURVES)/curves.toml netlists layout
+	@mkdir -p $(dir $@)
+	$(eval corner := $(word 1,$(subst /, ,$*)))
+	$(eval point := $(subst _v, ,$(patsubst t%,%,$(notdir $*))))
+	signoff sim $(CURVES)/curves.toml model_curve --corner $(corner) -j 1 --samples 0 \
+	    --at temp=$(word 1,$(point)) --at vdd=$(word 2,$(point)) --out $(CURVES)/run_$(corner)_$(notdir $*) > $(CURVES)/run_$(corner)_$(notdir $*).log
+	cp $$(find $(CURVES)/run_$(corner)_$(notdir $*)/spec/model_curve -name curve.txt) $@
+
+$(CURVES)/noc_%.log: netlists layout
+	@mkdir -p $(CURVES)
+	signoff sim $(CONFIG) noc --corner $* -j 1 --out $(CURVES)/run_noc_$* > $@
+
+curves: $(CURVE_FILES) $(NOC_LOGS)
+	tclsh meas/curves.tcl $(CURVES) --label "model and noc bench, $$(git describe --always --dirty)"
 
 # the typical table of the ring model that trim_rtl reads, from the model bench
 model-table: netlists layout

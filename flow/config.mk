@@ -20,8 +20,12 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # hold is repaired past zero to leave room for the 5% derate of the timing script
-export HOLD_SLACK_MARGIN  = 0.1
+export HOLD_SLACK_MARGIN  = 0.25
 export SETUP_SLACK_MARGIN = 0.1
+
+# Two router threads on every machine, since the detailed router's passes
+# depend on the thread count and this count is the one that was run.
+export NUM_CORES = 2
 
 # a small core at low utilisation, which routes cleanly
 export CORE_UTILIZATION = 30

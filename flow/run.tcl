@@ -1,11 +1,4 @@
-# Runs the trim logic tp_trim through the stock OpenROAD flow (ORFS, sky130hd) and
-# times the routed design at the slow and the fast corner, one session each.
-#
-#   tclsh flow/run.tcl          from anywhere; works in build/flow/ of the project
-#
-# Prints route_violations, setup_slack_ns and hold_slack_ns (worst of both corners,
-# 5% derate, parasitics from the route) as 'name = number' lines, and each corner's
-# slacks besides. Exits 1 when a flow step fails or a figure can't be read.
+# trim_flow: tp_trim through the stock OpenROAD flow, then timed at slow and fast
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -46,7 +39,6 @@ set corners [list slow $lib/sky130_fd_sc_hd__ss_100C_1v60.lib fast $lib/sky130_f
 file delete -force $work
 file mkdir $work
 
-# NUM_CORES follows the environment, else nproc (the flow's Makefile)
 puts "flow: ORFS on flow/config.mk, log in $work/flow.log"
 if {[catch {exec make -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=$work \
                  finish > $work/flow.log 2>@1} message]} {

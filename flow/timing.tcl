@@ -1,6 +1,4 @@
-# Times the routed tp_trim at one corner, in its own openroad session:
-#   openroad -no_init -exit flow/timing.tcl, with env TIMING_CORNER, TIMING_LIB, TIMING_RESULTS
-# Prints CORNER_setup_slack_ns and CORNER_hold_slack_ns (5% derate, parasitics from the route).
+# Routed tp_trim at one corner (TIMING_CORNER, TIMING_LIB, TIMING_RESULTS), 5% derate
 
 set corner  $::env(TIMING_CORNER)
 set results $::env(TIMING_RESULTS)
