@@ -71,7 +71,8 @@ proc curve {corner temp vdd} {
     return $frequencies
 }
 
-# FOLDER/noc_CORNER.log holds the noc bench's gap12_tapN_ns and gap21_tapN_ns
+# FOLDER/noc_CORNER.log holds the noc bench's gap12_tapN_ns and gap21_tapN_ns,
+# as the bench prints them or as signoff sim sums them up (name=value)
 proc gaps {corner} {
     global folder
     set path [file join $folder noc_$corner.log]
@@ -79,7 +80,7 @@ proc gaps {corner} {
     set result {}
     for {set tap 0} {$tap < 4} {incr tap} {
         foreach edge {12 21} {
-            if {![regexp -line "gap${edge}_tap${tap}_ns = (\\S+)" $text -> value] || ![is_number $value]} {
+            if {![regexp "gap${edge}_tap${tap}_ns ?= ?(\[-+0-9.eE\]+)" $text -> value] || ![is_number $value]} {
                 fail "$path: no gap${edge}_tap${tap}_ns"
             }
             lappend result $value
@@ -175,7 +176,7 @@ foreach corner $corners {
 }
 plot [file join $output drift_temperature.png] \
     "Drift at the trimmed code against temperature, 1.8 V (model)" "temperature (C)" "f against 27 C (%)" \
-    "set key bottom right\nset yrange \[-30:30\]\nplot \$tt with linespoints pointtype 7 title 'tt, code $code(tt)', \$ss with linespoints pointtype 5 title 'ss, code $code(ss)', \$ff with linespoints pointtype 9 title 'ff, code $code(ff)', 25 with lines dashtype 2 title 'limit', -25 with lines dashtype 2 notitle\n" \
+    "set key top left\nset yrange \[-30:30\]\nplot \$tt with linespoints pointtype 7 title 'tt, code $code(tt)', \$ss with linespoints pointtype 5 title 'ss, code $code(ss)', \$ff with linespoints pointtype 9 title 'ff, code $code(ff)', 25 with lines dashtype 2 title 'limit', -25 with lines dashtype 2 notitle\n" \
     $data
 
 set data ""
@@ -184,7 +185,7 @@ foreach corner $corners {
 }
 plot [file join $output drift_supply.png] \
     "Drift at the trimmed code against supply, 27 C (model)" "VDD (V)" "f against 1.8 V (%)" \
-    "set key bottom right\nset yrange \[-25:25\]\nplot \$tt with linespoints pointtype 7 title 'tt, code $code(tt)', \$ss with linespoints pointtype 5 title 'ss, code $code(ss)', \$ff with linespoints pointtype 9 title 'ff, code $code(ff)', 15 with lines dashtype 2 title 'limit', -15 with lines dashtype 2 notitle\n" \
+    "set key top left\nset yrange \[-25:25\]\nplot \$tt with linespoints pointtype 7 title 'tt, code $code(tt)', \$ss with linespoints pointtype 5 title 'ss, code $code(ss)', \$ff with linespoints pointtype 9 title 'ff, code $code(ff)', 15 with lines dashtype 2 title 'limit', -15 with lines dashtype 2 notitle\n" \
     $data
 
 set data ""
