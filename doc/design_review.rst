@@ -61,7 +61,11 @@ covers it. Rows whose part is not built yet say so, and their check is in
      - serious
      - The CK side acknowledges each window, and an unacknowledged window counts
        zero.
-     - ``trim_rtl`` cases with the ring clock stopped. Waits for the trim logic.
+     - ``trim_rtl`` cases c1 and c2 (ring stopped from a code upward), d1 to d4
+       (ring stopped or paused inside a window), row ``trim_bench``; planted fault
+       ``trim_count_without_ack``. Covered now. Case c2 found that a zero count at
+       CODE+1 could still be picked as the nearer, and the search now never ends
+       on a count of zero.
    * - R7
      - A three-stage phase driver inverts and locks both phases high.
      - serious
@@ -71,20 +75,23 @@ covers it. Rows whose part is not built yet say so, and their check is in
      - Changing S2 S1 while a phase is high shows the other latch gate a stale low,
        so one gap shrinks to near zero.
      - minor
-     - S1 and S2 are static, and the datasheet will say so.
-     - A bench stepping the selects mid-cycle. Not built yet.
+     - S1 and S2 are static, and the datasheet says so.
+     - ``select_step`` bench, row ``select_step`` at tt. Covered now.
    * - R9
      - The search needed eight windows and could step past code 63.
      - minor
      - Counts from the bit trials are reused, so seven windows suffice, and CODE+1
        is clamped at 63.
-     - ``trim_rtl``. Waits for the trim logic.
+     - ``trim_rtl`` cases e (target beyond code 63, no wrap to 0), f (target below
+       code 0, seven windows) and g (windows of every search), and the time at
+       which done rises in case a. Covered now.
    * - R10
      - The model took the DAC's voltage ahead of the follower, so the follower's
        offset was missing.
      - minor
      - The model's table is VB on the buffered line from a ``tp_bias`` run.
-     - ``model`` bench. Waits for the model.
+     - ``model`` bench at four codes a corner, row ``model_agreement`` (within 1 %
+       at tt, ss and ff in its first runs). Covered now.
    * - R11
      - Crowbar current while X crosses the trip point can exceed the budget.
      - minor

@@ -133,3 +133,31 @@ much the higher VB at which the new cell trims.
 29 pF gave 3.89 mV, too close to the row's 3.9 mV, and Cdec is now 36 pF in five plates:
 3.52 mV at ff, 1.98 V (run c36_ff). The bias loop's phase margin fell to 61.5 degrees at
 ff, code 63, from 69 degrees with 23 pF.
+
+## The first model ran 6 % slow at the fast codes
+
+The model's first cell table came from the cell bench as it was: the cell driven
+through two inverters at 1 MHz, with VB through 10 kOhm. Against the extracted ring on
+tp_bias at tt it read -6.1 % at code 4 and -4.6 % at code 20, though +0.3 % at code 59.
+Two things differed from a ring stage. The input edge came from a small inverter, which
+charges C_X through the pass gate more slowly than a cell's output stage (t_fall 12.8
+against 10.95 ns in the ring at VB = 0.204 V), and the input period was 1 us where the
+ring runs at 0.65 us, and the slow edge depends on how long X sat high (t_rise 50.0
+against 47.8 ns). The table's cell is now driven by another cell and loaded like a ring
+stage, first at 1 MHz and then again at the ring period that those first edges give.
+The model then read within 0.4 % at tt and ff and 0.9 % at ss.
+
+## Icarus passed no parameter into the model's table path
+
+A testbench that handed its own string parameter to the model's `TABLES` parameter
+stopped Icarus 13 at elaboration ("Unable to bind variable"); only a literal passed.
+The model now also reads `+tables=PATH` at run time, and the testbenches give the table
+that way.
+
+## A zero count at CODE+1 could be picked as the nearer
+
+trim_rtl's case c2 stops the ring from code 32 up, with a target (0.578 MHz) that the
+ring at code 31 (1.445 MHz) misses by more than twice. The zero count at code 32 was
+then nearer the target than code 31's, and the search ended on code 32, where the ring
+does not run, with err low. The final choice now never moves to CODE+1 when its count
+is zero.

@@ -1,0 +1,102 @@
+# Error budget of the trimmed frequency
+
+tp_clkgen is trimmed once, at 27 C and 1.8 V, by tp_trim counting the ring against
+REFCLK. Everything that is constant at that point (process, mismatch, op-amp offsets,
+the kickback on VB) is taken out by the trim, down to half a code step. What is left is
+the code step itself, the count's resolution and REFCLK's own error, and then whatever
+moves after the trim: supply, temperature, the drift of the offsets, and noise. This
+page puts a number on each and checks the sum against the rows of the specification
+that it feeds.
+
+The figures come from four sources, named in each line:
+
+- **CI 474edb2**: the whole-circuit clock bench in `.ci/run` on a clean clone of
+  474edb2, on the extracted ring, delay lines and core (the README's results).
+- **make curves 411b8e9**: the real-number model, with its tables made from tp_bias
+  and one loaded cell at each corner, temperature and supply (`make curves`).
+- **bias_offsets 411b8e9**: tp_bias's operating point at code 35, from
+  `benches/bias_offsets.sp` through `signoff sim` at tt, ss and ff (-40, 27 and
+  85 C), and in ten fixed-seed mismatch samples at tt.
+- **make noise**: the .noise estimate of period jitter (see the last section).
+
+## After the trim, at 27 C and 1.8 V
+
+| Source | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Code step at the trimmed code (35, 10, 55) | 1.84 % | 1.58 % | 2.86 % | make curves 411b8e9 |
+| Half a step, the worst trim residual | ±0.92 % | ±0.79 % | ±1.43 % | make curves 411b8e9 |
+| Count resolution, one count in 7812.5 | ±0.013 % | ±0.013 % | ±0.013 % | tp_trim |
+| REFCLK error, passed on one for one | REFCLK's own | | | user's crystal |
+| Trim residual measured on transistors | -0.03 % | +0.29 % | -0.63 % | CI 474edb2, trim_range |
+| Trim residual in 10 mismatch samples | -0.78 to +0.78 % | | | CI 474edb2, gap_mismatch runs |
+
+The rows main_tt and trim_range allow ±2 %. The budget's worst case is ff, at 1.43 %
+plus the count and the crystal, so the row holds with about 0.5 % to spare for a
+crystal of a few hundred ppm. The transistor figures sit inside the half steps at
+every corner, as they must, and so do the ten mismatch samples.
+
+The trim search itself ends on the code nearest 1.000 MHz at every corner on the model
+(trim_search, code_error 0 at codes 35, 10 and 55), so the residual is the step and not
+the search.
+
+## Removed by the trim
+
+| Source | Before trim | Its drift after trim | Run |
+|---|---|---|---|
+| A1 offset, systematic | -0.055 mV | -0.041 to -0.066 mV over -40 to 85 C (0.006 % of f) | bias_offsets 411b8e9, tt |
+| A2 output error, systematic | +0.057 mV | +0.089 to +0.034 mV over -40 to 85 C (0.013 % of f) | bias_offsets 411b8e9, tt |
+| A1 offset, mismatch | sigma 8.2 mV (-16.6 to +8.5 mV) | not simulated | bias_offsets 411b8e9, 10 samples |
+| A2 output error, mismatch | sigma 16.3 mV (-31.3 to +31.7 mV) | not simulated | bias_offsets 411b8e9, 10 samples |
+| VB at code 35, all mismatch together | sigma 14 mV (0.423 to 0.472 V) | | bias_offsets 411b8e9, 10 samples |
+| Trimmed code in the mismatch samples | 33 to 38 (35 nominal) | | CI 474edb2, clock bench samples |
+| Kickback on VB | 3.0 mV peak, the same every cycle | none | CI 474edb2, vb_ripple |
+
+The ring moves by 0.23 % of f for every mV of VB at tt's trimmed code (1.84 % for the
+7.97 mV step), 0.20 %/mV at ss and 0.36 %/mV at ff. Untrimmed, the op-amps' mismatch
+alone would therefore move f by about 3 % (one sigma), which is why the trim window of
+56 codes has room for it. The drift of the systematic offsets over the whole
+temperature range is below 0.03 mV, a few hundredths of a percent of f, so the
+offsets play no part after the trim. Their mismatch share drifts with temperature
+too, but the mismatch samples were run at 27 C only, so that drift is not measured
+here. It is inside the temp_drift row's transistor figures only for the nominal
+device.
+
+The kickback ripple is periodic and identical in every cycle, so it shifts the
+period and the trim takes it out with the rest. The vb_ripple row keeps it under half a
+code step so that it can't move a code's frequency by more than the step.
+
+## Over supply and temperature
+
+These are the drift rows themselves. The model's figures (make curves 411b8e9) follow
+the whole circuit's (CI 474edb2) to within 0.3 % at every point where both were run,
+so the model's curves in the datasheet can be read between the corners.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| supply_drift, 1.62 V | ±15 % | -12.5 % | -15.6 % | -2.8 % | make curves 411b8e9 |
+| supply_drift, 1.98 V | ±15 % | -1.0 % | +10.1 % | -20.4 % | make curves 411b8e9 |
+| supply_drift, worst on transistors | ±15 % | inside | -15.8 % | -20.4 % | CI 474edb2 |
+| temp_drift, -40 C | ±25 % | -26.6 % | -25.5 % | -22.5 % | make curves 411b8e9 |
+| temp_drift, 85 C | ±25 % | +15.9 % | +13.6 % | +13.0 % | make curves 411b8e9 |
+| temp_drift, worst on transistors | ±25 % | -26.5 % | -25.6 % | inside | CI 474edb2 |
+
+Supply and temperature dominate the budget by an order of magnitude, and both rows
+are missed at some corner (signoff/pending holds them with three attempts each). The
+supply curve bends in opposite directions at the two ends of the code range: at ss's
+low code the ring speeds up with VDD, at ff's high code it slows down, because VB's
+fixed slope of 0.636 V/V is too little for the first and too much for the second.
+The design notes discuss the fixes still open.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so
+the period jitter is an estimate from .noise at operating points.
+
+## Sum against the rows
+
+| Row | Limit | Budget | Measured | Status |
+|---|---|---|---|---|
+| main_tt, trim_range | ±2 % | ±1.43 % worst (ff half step) plus count and crystal | -0.63 to +0.29 % | holds |
+| supply_drift | ±15 % | drift alone: -15.8 % (ss) and -20.4 % (ff) | the same | missed |
+| temp_drift | ±25 % | drift alone: -26.5 % (tt) | the same | missed |
+| model_agreement | ±3 % | model against the ring at four codes | within 1 % | holds |
