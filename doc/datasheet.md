@@ -1,0 +1,168 @@
+# tp_clkgen datasheet
+
+tp_clkgen is a trimmed 1.000 MHz two-phase non-overlapping clock for switched-capacitor
+circuits, built from SKY130 1.8 V devices. An eleven-stage ring of pass-gate delay cells
+makes the clock. The pass gates' gate bias VB, set by a 6-bit code, sets the frequency,
+and the on-chip trim logic tp_trim searches that code against a 32.768 kHz reference.
+A NOR latch with two delay lines of the same cells turns the ring clock into two
+phases that never overlap, with a gap that scales with the period.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Supply | 1.62 to 1.98 V | |
+| Temperature | -40 to 85 C | |
+| Frequency after trim | 1.000 MHz, within ±0.63 % at tt, ss and ff | 27 C, 1.8 V |
+| Non-overlap gap, shortest tap | 78 ns or more | every corner, trimmed |
+| Phase duty | PHI1 45 %, PHI2 39 % | tt, trimmed |
+| Supply current | 18.3 uA | tt, 27 C, 1.8 V, two 1 pF loads |
+| Trim time | 47.9 ms typical, 55.9 ms at most | 32.768 kHz REFCLK |
+| Phase load | 1 pF each | |
+
+Figures are from the whole circuit in ngspice with the ring, the delay lines, the
+non-overlap core and their cells extracted from layout and the bias from its
+schematics, unless a line says model. The runs are named in the results section.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | input | 1.2 V reference for the DAC string, about 1.7 uA |
+| IBIAS | input | 1 uA bias current, drawn out of the pin |
+| CODE5 to CODE0 | input | trim code from tp_trim, frequency falls as the code rises |
+| S2, S1 | input | gap tap select, 00 shortest, static while running |
+| PHI1, PHI2 | output | non-overlapping phases, each for a 1 pF switch load |
+| CKO | output | ring clock, to tp_trim's clk_ring |
+
+tp_trim is synthesised logic on the sky130hd cells:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ring | input | CKO |
+| clk_ref | input | 32.768 kHz reference clock |
+| rst_n | input | asynchronous reset, low active, released through a synchroniser in each clock domain |
+| start | input | a rising edge starts a search, synchronised to clk_ref |
+| code[5:0] | output | to CODE5 to CODE0, 4 after reset |
+| done | output | high once the search has ended, until the next start |
+| err | output | the target lies beyond the code range (see below) |
+
+## Operation
+
+The ring runs whenever VDD is up. Each cell passes a rising input in a few ns and a
+falling input slowly, as the LVT pass gate pulls its internal node down toward
+VB + |Vtp|. A higher code gives a higher VB, less overdrive on the pass gate and a
+slower ring. VB is made by the DAC, a follower and a difference stage as
+VB = 0.636 VDD + 0.955 VDAC - VREF, so it rises with the supply, with 36 pF of
+decoupling to VDD. One code step is 8 mV of VB and about 1.6 to 2.9 % of the frequency
+at the codes that trim to 1 MHz.
+
+PHI1 rises only after PHI2 has fallen and the delay line fed from PHI2 has passed the
+fall, and the other way round. The gap is one slow cell edge for each line section
+selected by S2 S1, about 8 % of the period at 00, and it follows the period over
+process, supply and temperature. CK is high for about 6/11 of a period, so PHI1 is
+high for about 45 % of it and PHI2 for about 39 %.
+
+## Trim procedure
+
+1. Hold rst_n low while VDD comes up. CODE is 4, the lowest code at which the ring is
+   sure to start, and the phases run at that code (about 1.1 to 2.1 MHz).
+2. Release rst_n, then give start a rising edge. tp_trim searches from the MSB down.
+   For each bit it sets the bit, waits at least one REFCLK period for VB, counts CKO
+   over 256 REFCLK cycles (7.8125 ms) and keeps the bit while the count is above
+   7812.5, that is while the ring is faster than 1.000 MHz.
+3. The search ends on whichever of CODE and CODE+1 is nearer 1.000 MHz by the counts
+   already taken, the lower on a tie. done rises, and CODE holds until the next start.
+   A search takes six windows, or seven when no bit is kept (1569.7 and 1830.7 REFCLK
+   cycles in the trim_rtl testbench, 47.9 and 55.9 ms).
+4. err is set when the search ends on code 0 with the ring still slower than the
+   target, or on code 63 with it still faster. Neither happens at tt, ss or ff with a
+   32.768 kHz reference (model: codes 35, 10 and 55).
+
+The phases keep running during the search, at the trial codes. The frequency then
+steps between about 0.4 and 1.6 MHz at tt, so the ADC should stay idle until done.
+A ring that stops at a trial code (at the slow corner, cold and at low supply, the top
+codes run below 0.2 MHz) counts zero and reads as too slow, and the search goes on.
+The frequency scales with REFCLK: the target is 1 MHz x f_REFCLK / 32768 Hz, and the
+count resolution is one count in 7812.5 (0.013 %).
+
+Change S1 and S2 only while the ADC is idle. A step while running never made the
+phases overlap, but it can cut one phase pulse short (12.9 ns at tt).
+
+## Wake-up
+
+From a 2 us supply ramp with the reference and bias current coming up together, the
+ring gives at least three full-swing cycles within 16 us at codes 4 and 59 at 27 C and
+1.8 V and at code 4 at each corner's own supply and temperature (at least 5 and 13
+cycles, startup and startup_corners, CI 474edb2). The phases follow the ring from the
+first cycle. After that the trim takes 48 to 56 ms.
+
+## Results
+
+From `.ci/run` on a clean clone of commit 474edb2 (whole circuit, extracted ring, lines
+and core, schematic bias), with the trim done at 27 C and 1.8 V on each corner.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| main_tt | ±2 % | -0.03 % | tt | met |
+| trim_range | ±2 % | -0.63 % (range -0.63 to 0.29) | ff | met |
+| gap | ≥ 10 ns | 78.0 ns (range 78.0 to 110) | tt | met |
+| gap_mismatch | ≥ 10 ns | 74.1 ns, 10 samples | tt | met |
+| temp_drift | ±25 % | -26.46 % (range -26.46 to 16.14) | tt, -40 C | missed |
+| supply_drift | ±15 % | -20.37 % (range -20.37 to 10.06) | ff, 1.98 V | missed |
+| idd | ≤ 60 uA | 18.3 uA | tt | met |
+| startup | ≥ 3 cycles | 5 | ss, code 59 | met |
+| startup_corners | ≥ 3 cycles | 13 | ss | met |
+| bias_stability | ≥ 60 deg | 61.5 deg | ff, code 63 | met |
+
+The model and the trim logic came after that run. Their figures, from `signoff sim`
+at commit 411b8e9 (model and trim_model at tt, ss and ff, the logic benches and the
+flow once), are:
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| model_agreement | ±3 % | 0.36 % (tt), 0.94 % (ss), 0.40 % (ff) | model against the extracted ring on the schematic bias |
+| trim_search | 0 codes | 0 at tt, ss and ff (codes 35, 10, 55) | model |
+| trim_bench | 0 failures | 0 | tp_trim around the model, Icarus |
+| trim_reset | 0 unknown outputs | 0 | tp_trim, Icarus |
+| trim_routed | 0 violations | 0 | tp_trim through the OpenROAD flow, sky130hd |
+| trim_setup | ≥ 0 ns | 45.6 ns | slow and fast corners, 5 % derate |
+| trim_hold | ≥ 0 ns | 0.19 ns | slow and fast corners, 5 % derate |
+
+The two drift rows are missed at the corners shown, and the error budget
+(`doc/error-budget.md`) sets out why.
+
+## Curves
+
+![Frequency against code](plots/f_code.png)
+
+Frequency against code at 27 C and 1.8 V (model, make curves at 411b8e9). The dashed
+lines mark codes 4 and 59, between which every corner reaches 1.000 MHz.
+
+![Drift against temperature](plots/drift_temperature.png)
+
+![Drift against supply](plots/drift_supply.png)
+
+Drift at each corner's trimmed code against temperature at 1.8 V and against supply at
+27 C (model, make curves at 411b8e9). The model follows the whole circuit's drift rows
+within 0.3 % at the points where both were run.
+
+![Gap at every tap](plots/gap_taps.png)
+
+The smaller gap of the two edges at each tap, with the core clocked by its own ring at
+a fixed bias at each corner's own supply and temperature (noc bench, extracted core,
+make curves at 411b8e9).
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| tp_ring | 12 725 um2 | layout |
+| tp_noc (two tp_dline, latch, drivers) | 17 042 um2 | layout |
+| tp_trim | 20 546 um2 die, 6 905 um2 of cells | OpenROAD flow, 411b8e9 |
+| tp_bias | not drawn; its Cdec alone is 18 000 um2 of MIM | estimate |
+
+![Drawn ring](plots/tp_ring_layout.png)
+
+![Drawn non-overlap core](plots/tp_noc_layout.png)
+
+Layout areas are from the layout configurations in CI 474edb2.
