@@ -99,12 +99,27 @@ and hot at low supply, sf, fs, and passives against transistors), outside CI:
 
     make crossings
 
+The trim logic through the stock OpenROAD flow (also run by the sign-off as trim_flow):
+
+    make flow
+
+The datasheet's curves, from the model at each corner, temperature and supply and the
+non-overlap bench at each corner, outside CI (pictures in doc/plots):
+
+    make curves
+
+The typical model table that the trim logic's testbench reads, from the model bench:
+
+    make model-table
+
 `make check` needs `signoff`, the project's tested sign-off command, which judges the
 benches against the locked limits and prints a verdict as its last line. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
-pending list. It also needs ngspice, xschem, the sky130A kit under `$PDK_ROOT`, and
-tclsh with tcllib, and Magic and KLayout for the layouts. `make trend` also needs gnuplot,
-and `make layout-plots` the klayout Python module.
+pending list. It also needs ngspice, xschem, the sky130A kit under `$PDK_ROOT`, tclsh
+with tcllib, Magic and KLayout for the layouts, Icarus Verilog for the model and the trim
+logic, and Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) for the flow. `make
+trend` and `make curves` also need gnuplot, and `make layout-plots` the klayout Python
+module.
 
 ## Pins
 
@@ -118,6 +133,10 @@ and `make layout-plots` the klayout Python module.
 | PHI1, PHI2 | output | non-overlapping phases, each for a 1 pF switch load |
 | CKO | output | ring clock for the trim logic |
 
+The trim logic tp_trim (rtl/tp_trim.sv) takes CKO on clk_ring and a 32.768 kHz REFCLK on
+clk_ref, and drives CODE5 to CODE0. The datasheet (`doc/datasheet.md`) gives its ports,
+the trim procedure and its timing.
+
 ## Repository
 
 | Folder | Contents |
@@ -125,11 +144,16 @@ and `make layout-plots` the klayout Python module.
 | cells | xschem leaf cells |
 | spice | hand-written SPICE above the leaves (tp_bias, tp_dac, tp_ring, tp_dline, tp_noc, tp_clkgen) |
 | layout | one Magic Tcl script a drawn block |
-| benches | ngspice decks |
+| benches | ngspice decks, and the Tcl command benches of the model and the trim logic |
 | meas | Tcl measurement and plotting scripts, and the KLayout script of the layout pictures |
+| rtl | tp_trim, the trim search in SystemVerilog |
+| model | tp_ring_model, the real-number model of the bias and the ring |
+| tb | SystemVerilog testbenches of the model and the trim logic |
+| flow | OpenROAD flow configuration, constraints and scripts of tp_trim |
 | signoff | sign-off configuration, locked limits and the pending list |
-| doc | design notes, design review, failure notes, plots |
+| doc | datasheet, error budget, design notes, design review, failure notes, plots |
 | tests | tcltest suites with their cases and fixtures, and the planted faults |
 
-Design notes are in `doc/design-notes.md`, the review table in `doc/design_review.rst`
-and the failures met on the way in `doc/failures.md`.
+The datasheet is `doc/datasheet.md` and the error budget `doc/error-budget.md`. Design
+notes are in `doc/design-notes.md`, the review table in `doc/design_review.rst` and the
+failures met on the way in `doc/failures.md`.

@@ -454,6 +454,74 @@ overdrive left at the trip point. The cold drift at tt and ss now misses the 25%
 and ff at 1.98 V moved from -15.7% to -20.3%. Both rows are on the pending list, and the
 failure notes list the two other sizings tried for the cold drift.
 
+## Real-number model
+
+The model (`model/tp_ring_model.sv`) is two tables and one equation. The first table is
+VB at each of the 64 codes, from tp_bias's operating point at the corner's own supply
+and temperature, so the op-amps' offsets and the divider's VDD term are in it. The
+second is one loaded cell's slow and fast edge, t_rise and t_fall, at 14 values of VB
+spread over the codes' span. The ring's frequency is then
+
+    f = 1 / (11 (t_rise(VB(CODE)) + t_fall(VB(CODE))))
+
+with both edges interpolated in their logarithm, since t_rise grows nearly
+exponentially with VB. CK is high for six slow and five fast edges. Above the last VB at
+which the cell trips the model ring stands, as the real one does at ss, -40 C and
+1.62 V for the top codes.
+
+The cell in the edge table is driven by another cell and loads the next cell and a tap
+inverter, as a ring stage does, and it is driven at the ring's own period at that VB
+(first at 1 MHz, then again at the period those edges give). Both mattered: the first
+table, from the cell bench's inverter drive at 1 MHz, ran 6 % slow at code 4 (failure
+notes). The model bench (`benches/model.tcl`) makes both tables through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the cell is the extracted one, and compares
+the model with the extracted ring on tp_bias at codes 4 to 59, or to the highest code
+that still runs at 0.2 MHz. In its first runs at commit c18a221 and 5791249
+(`signoff sim signoff/twophase.toml model`) it read:
+
+| Corner | Codes | Model against ring | CPU time |
+|---|---|---|---|
+| tt | 4, 22, 41, 59 | +0.34, +0.36, +0.10, -0.02 % | 172 s |
+| ss | 4, 17, 29, 42 | +0.46, +0.55, +0.94, +0.36 % | 266 s |
+| ff | 4, 22, 41, 59 | +0.40, +0.23, +0.03, -0.33 % | 160 s |
+
+The model also follows the drift rows. At each corner's trimmed code it gives -26.6 %
+(tt, -40 C), -15.6 % (ss, 1.62 V) and -20.4 % (ff, 1.98 V), against -26.5 %, -15.8 %
+and -20.4 % from the whole circuit (make curves at 411b8e9, CI 474edb2). That makes it a
+quick way to try a new bias law over supply and temperature before the whole circuit
+is run.
+
+## Trim logic
+
+tp_trim (`rtl/tp_trim.sv`) counts CK over 256 REFCLK cycles with a 16-bit saturating
+counter on CK. The REFCLK side raises a window request, which reaches the counter
+through two flops, and the counter's side sends it back as the acknowledge through two
+more. A window opens only once the acknowledge of the last one has fallen, and its count
+is read only once the acknowledge has fallen again, when the count no longer moves. If
+the acknowledge does not come within eight REFCLK cycles the trial counts zero, so a
+ring that never starts, or stops inside a window, reads as too slow (finding R6). The
+search reuses the bit trials' counts for the final choice, so it opens seven windows at
+most and never wraps past code 63 (finding R9).
+
+The testbench (`tb/trim_rtl_tb.sv`, bench trim_rtl) runs ten searches on the model's
+typical table (`tests/cases/model_tt.tab`, written by `make model-table`): a normal
+search, the ring stopped from some code upward, stopped or paused inside a window,
+targets beyond code 63 and below code 0 (by moving REFCLK), and a second start. It
+takes its expected codes from the model's frequencies, not from the logic. The
+search on the model at each corner (trim_model) ends on the code nearest 1.000 MHz at
+tt, ss and ff (codes 35, 10 and 55), the same codes that the whole-circuit clock bench
+trims to.
+
+The flow (`flow/run.tcl`) takes tp_trim through OpenROAD-flow-scripts on sky130hd,
+repairing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, then
+times the routed design at each corner in its own OpenROAD session with the route's
+parasitics and a 5 % derate. clk_ring is timed at 20 MHz and clk_ref at 10 MHz, both
+well above the real clocks, and the two are asynchronous. In its run at 411b8e9 it
+routed with no violation (after five router passes) and left 45.6 ns of setup slack and
+0.19 ns of hold slack, the latter on a reset removal check at the fast corner. The
+first cut with 0.1 ns of hold margin in the flow left 0.09 ns, so the margin is now
+0.25 ns. The run takes about 3 CPU-minutes with two router threads.
+
 ## Simulation settings
 
 Every run uses trtol = 1 (`[spice]` in the sign-off configuration). At the default of 7
