@@ -1,22 +1,8 @@
-// trim_reset_tb: no unknown output of tp_trim from reset on
+// trim_reset_tb: no unknown output of tp_trim from reset on, with the ring running, stopped or late
 //
-// Four copies of tp_trim share REFCLK (32.768 kHz), rst_n and start; each has its
-// own ring clock, a plain clock near 1 MHz where it runs:
-//   running   the ring runs from power-up
-//   stalled0  the ring never runs, CK held low
-//   stalled1  the ring never runs, CK held high
-//   late      the ring is held low until 2 ms after reset lets go, then runs
-// rst_n is unknown for the first 5 ns (power-up) and low from then on for ten
-// REFCLK cycles. From 6 ns to the end, code, done and err of every copy are
-// checked for x or z at every change of them and at both edges of REFCLK and
-// of each ring clock, through these phases:
-//   reset       rst_n low, ten REFCLK cycles
-//   released    rst_n high, 50 REFCLK cycles, start low
-//   search      a start edge and the search to done (the stalled rings end on
-//               code 0 with err), or a time-out of 2500 REFCLK cycles
-//   re-reset    rst_n low again 3 windows into a second search, ten cycles
-//   re-search   released, a third start, and the search to done
-// Each unknown sample counts one. The last line is "unknown_outputs = N".
+// Every change of code, done and err, and every clock edge, counts an unknown
+// sample, from 6 ns on: through reset, release, a search, a second reset in the
+// middle of a search, and a last search.
 
 `timescale 1ns / 1ps
 
