@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings clean
+.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings noise clean
 
 all: netlists
 
@@ -127,6 +127,35 @@ crossings: $(addprefix cross-,$(CROSS_RUNS))
 	    grep -v '^Not a sign-off' $(CROSS)/$$run.log; \
 	    test "$$(cat $(CROSS)/$$run.status)" = 0 || failed=1; \
 	done > $(CROSS)/summary.txt; cat $(CROSS)/summary.txt; exit $$failed
+
+# Period jitter at the trimmed code, estimated from .noise, outside CI. The noise
+# bench gives VB's operating point and noise and the ring's slope, and the
+# noise_cell bench then runs one cell on that VB. `make noise-ss noise-ff` runs
+# the other corners.
+NOISE := $(BUILD)/noise
+NOISE_CONFIG := $(NOISE)/noise.toml
+
+noise: noise-tt
+
+$(NOISE_CONFIG):
+	@mkdir -p $(NOISE)
+	@printf '%s\n' '# written by make noise, kept out of signoff/ because CI runs every configuration there' \
+	    'include = "signoff/twophase.toml"' '' '[[bench]]' 'name = "noise"' 'deck = "benches/noise.sp"' \
+	    '' '[[bench]]' 'name = "noise_cell"' 'deck = "benches/noise_cell.sp"' > $@
+
+noise-%: netlists layout $(NOISE_CONFIG)
+	@rm -rf $(NOISE)/$*
+	@mkdir -p $(NOISE)/$*
+	/usr/bin/time -f '%U %S' -o $(NOISE)/$*/bias.cpu signoff sim $(NOISE_CONFIG) noise --corner $* -j 1 --out $(NOISE)/$*/bias
+	@vb=$$(sed -n 's/^vb_v = //p' $(NOISE)/$*/bias/spec/noise/$*/run.log | tail -n 1); \
+	    test -n "$$vb" || { echo "no VB in the noise bench's log"; exit 1; }; \
+	    echo "signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb"; \
+	    /usr/bin/time -f '%U %S' -o $(NOISE)/$*/cell.cpu \
+	    signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb -j 1 --out $(NOISE)/$*/cell
+	@tclsh meas/jitter.tcl $(NOISE)/$*/bias/spec/noise/$* $(NOISE)/$*/cell/spec/noise_cell/$*_vbias_* \
+	    --label "corner $*, code 35, $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
+	    status=$$?; cat $(NOISE)/$*/jitter.txt; exit $$status
+	@echo "CPU seconds (user, system): noise $$(cat $(NOISE)/$*/bias.cpu), noise_cell $$(cat $(NOISE)/$*/cell.cpu)"
 
 clean:
 	rm -rf $(BUILD)
