@@ -118,23 +118,24 @@ noise v(ideal) iideal lin 2 1k 101k
 let poly_noise_ratio = $poly_text/onoise_total
 print poly_noise_ratio
 
-* ring frequency half a code below and above VB
+* Ring frequency half a code below and above VB, from its second period.
+* The window holds three periods at ss, -40 C and 1.62 V (about 2.9 us each).
 alter vring dc = $supply_text
 alter vbring dc = $vb_text - 4e-3
 let half = $supply_text/2
 set half_text = "$&half"
 destroy all
-tran 1n 4.8u
+tran 1n 10u
 meas tran rise_a when v(ck)=$half_text rise=2
-meas tran rise_b when v(ck)=$half_text rise=4
-let ring_f_low_mhz = 2e-6/(rise_b - rise_a)
+meas tran rise_b when v(ck)=$half_text rise=3
+let ring_f_low_mhz = 1e-6/(rise_b - rise_a)
 set low_text = "$&ring_f_low_mhz"
 alter vbring dc = $vb_text + 4e-3
 destroy all
-tran 1n 4.8u
+tran 1n 10u
 meas tran rise_a when v(ck)=$half_text rise=2
-meas tran rise_b when v(ck)=$half_text rise=4
-let ring_f_high_mhz = 2e-6/(rise_b - rise_a)
+meas tran rise_b when v(ck)=$half_text rise=3
+let ring_f_high_mhz = 1e-6/(rise_b - rise_a)
 let ring_f_low_mhz = $low_text
 let ring_vb_step_mv = 8
 let ring_f_mhz = (ring_f_low_mhz + ring_f_high_mhz)/2

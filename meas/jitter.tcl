@@ -287,6 +287,14 @@ proc band_power {frequencies amplitudes grid {weights {}}} {
 
 set vb_power [band_power $frequencies [dict get $table onoise_spectrum] $grid]
 
+# Below the band VB moves the frequency over a thousand periods or more,
+# which the trim window and a conversion see as wander, not jitter
+set wander_power 0.0
+if {[lindex $frequencies 0] < $low} {
+    set wander_power [band_power $frequencies [dict get $table onoise_spectrum] \
+        [log_grid [lindex $frequencies 0] $low]]
+}
+
 # One period averages VB, which weights the density by sinc^2(pi f T)
 set averaging {}
 foreach f $grid {
@@ -511,6 +519,8 @@ figure ring_f_mhz [expr {$ring_hz / 1e6}] %.5f "ring on that VB, transient"
 figure ring_slope_pct_per_mv $slope %.4f "frequency against VB, transient"
 figure poly_noise_ratio $poly_ratio %.4f "one poly unit against an ideal resistor of its value, .noise"
 figure vb_noise_uv [expr {1e6 * sqrt($vb_power)}] %.2f "estimate from .noise: rms VB, $band"
+figure vb_wander_uv [expr {1e6 * sqrt($wander_power)}] %.2f \
+    "estimate from .noise: rms VB from [format %g [lindex $frequencies 0]] Hz to the band"
 foreach group [dict keys $group_power] {
     figure vb_share_$group [expr {[dict get $group_power $group] / $vb_power}] %.4f \
         "estimate from .noise: share of the VB variance in the band"

@@ -83,7 +83,7 @@ proc refuses {folder pattern} {
 # Known answers
 
 # A flat 1 uV/rtHz on VB gives sqrt(1e-12 * (1e7 - 1e3)) = 3162.12 uV in the
-# band. With 1 MHz and -0.2 %/mV, dT/dVB is 2 us/V, and one period's average
+# band, and sqrt(1e-12 * (1e3 - 10)) = 31.4643 uV below it. With 1 MHz and -0.2 %/mV, dT/dVB is 2 us/V, and one period's average
 # weights the density by sinc^2(pi f T), whose integral over the band is
 # 493 937 Hz, so VB gives 2e-6 * sqrt(1e-12 * 493937) = 1405.61 ps. The
 # difference of two periods weights it by 4 sin^2(pi f T) more, 1984.75 ps.
@@ -93,6 +93,7 @@ proc refuses {folder pattern} {
 # 1 us), and a difference of two periods has 1987.80 ps.
 set expected {
     vb_noise_uv 3162.12 0.002
+    vb_wander_uv 31.4643 0.002
     vb_share_poly 0.36 0.002
     vb_share_opamp_a2 0.64 0.002
     vb_jitter_ps 1405.61 0.01
