@@ -7,8 +7,8 @@ set usage {usage: tclsh meas/jitter.tcl BIAS_RUN CELL_RUN [--low HZ] [--high HZ]
 BIAS_RUN is the folder of one run of the noise bench (run.log, vb_noise.txt),
 CELL_RUN the folder of one run of the noise_cell bench (run.log, held.txt,
 held_x.txt, held_trip.txt, held_mid.txt, held_out.txt, sensitivity.txt).
-The band (1 kHz to 10 MHz unless given) bounds the VB noise and the flicker
-noise of the cell, and --stages (11) is the ring's length. Every figure is
+The band (1 kHz to 10 MHz unless given) bounds the VB noise and the part of
+the cell's noise above its white floor, and --stages (11) is the ring's length. Every figure is
 printed as "name = number" with what it is. A missing or garbled file, a
 failed analysis in either log, or a poly resistor without thermal noise ends
 the script with exit status 1 and a message on stderr.}
@@ -179,6 +179,22 @@ proc integrate_log {grid values} {
     return $total
 }
 
+# Power of an amplitude density (per root hertz) over a grid, optionally weighted
+proc band_power {frequencies amplitudes grid {weights {}}} {
+    set densities {}
+    foreach amplitude $amplitudes {
+        lappend densities [expr {$amplitude * $amplitude}]
+    }
+    set values {}
+    foreach f $grid {
+        lappend values [density_at $frequencies $densities $f]
+    }
+    if {[llength $weights] > 0} {
+        set values [lmap value $values weight $weights {expr {$value * $weight}}]
+    }
+    return [integrate_log $grid $values]
+}
+
 # Trapezoid weights of points along a time axis
 proc time_weights {times} {
     set count [llength $times]
@@ -269,21 +285,6 @@ if {[lindex $frequencies 0] > $low || [lindex $frequencies end] < $high} {
     fail "$bias_run/vb_noise.txt: the sweep does not cover $low to $high Hz"
 }
 set grid [log_grid $low $high]
-
-proc band_power {frequencies amplitudes grid {weights {}}} {
-    set densities {}
-    foreach amplitude $amplitudes {
-        lappend densities [expr {$amplitude * $amplitude}]
-    }
-    set values {}
-    foreach f $grid {
-        lappend values [density_at $frequencies $densities $f]
-    }
-    if {[llength $weights] > 0} {
-        set values [lmap value $values weight $weights {expr {$value * $weight}}]
-    }
-    return [integrate_log $grid $values]
-}
 
 set vb_power [band_power $frequencies [dict get $table onoise_spectrum] $grid]
 
