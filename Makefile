@@ -129,9 +129,9 @@ crossings: $(addprefix cross-,$(CROSS_RUNS))
 	done > $(CROSS)/summary.txt; cat $(CROSS)/summary.txt; exit $$failed
 
 # Period jitter at the trimmed code, estimated from .noise, outside CI. The noise
-# bench gives VB's operating point and noise and the ring's slope, and the
-# noise_cell bench then runs one cell on that VB. `make noise-ss noise-ff` runs
-# the other corners.
+# bench gives VB's operating point and noise and the ring's frequency and slope,
+# and the noise_cell bench then runs one cell on that VB at that period.
+# `make noise-ss noise-ff` runs the other corners.
 NOISE := $(BUILD)/noise
 NOISE_CONFIG := $(NOISE)/noise.toml
 
@@ -147,11 +147,15 @@ noise-%: netlists layout $(NOISE_CONFIG)
 	@rm -rf $(NOISE)/$*
 	@mkdir -p $(NOISE)/$*
 	/usr/bin/time -f '%U %S' -o $(NOISE)/$*/bias.cpu signoff sim $(NOISE_CONFIG) noise --corner $* -j 1 --out $(NOISE)/$*/bias
-	@vb=$$(sed -n 's/^vb_v = //p' $(NOISE)/$*/bias/spec/noise/$*/run.log | tail -n 1); \
-	    test -n "$$vb" || { echo "no VB in the noise bench's log"; exit 1; }; \
-	    echo "signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb"; \
+	@log=$(NOISE)/$*/bias/spec/noise/$*/run.log; \
+	    vb=$$(sed -n 's/^vb_v = //p' $$log | tail -n 1); \
+	    mhz=$$(sed -n 's/^ring_f_mhz = //p' $$log | tail -n 1); \
+	    test -n "$$vb" -a -n "$$mhz" || { echo "no VB or ring frequency in $$log"; exit 1; }; \
+	    half=$$(awk -v mhz=$$mhz 'BEGIN { printf "%.6g", 0.5e-6 / mhz }'); \
+	    echo "signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb --at half_period=$$half"; \
 	    /usr/bin/time -f '%U %S' -o $(NOISE)/$*/cell.cpu \
-	    signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb -j 1 --out $(NOISE)/$*/cell
+	    signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb --at half_period=$$half \
+	    -j 1 --out $(NOISE)/$*/cell
 	@tclsh meas/jitter.tcl $(NOISE)/$*/bias/spec/noise/$* $(NOISE)/$*/cell/spec/noise_cell/$*_vbias_* \
 	    --label "corner $*, code 35, $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
 	    status=$$?; cat $(NOISE)/$*/jitter.txt; exit $$status

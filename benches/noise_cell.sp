@@ -3,8 +3,9 @@
 .include ../build/netlist/tp_cell.spice
 .include ../build/netlist/tp_inv.spice
 
-* vbias is tp_bias's VB at the trimmed code, from the noise bench
-.param vdd=1.8 vbias=0.45
+* vbias is tp_bias's VB at the trimmed code and half_period half the ring's
+* period on it, both from the noise bench
+.param vdd=1.8 vbias=0.45 half_period=500n
 
 * supplies and bias, VB through tp_bias's Cdec to VDD
 vsup sup 0 {vdd}
@@ -13,23 +14,26 @@ vbsrc vbs 0 {vbias}
 rbias vbs vb 10k
 cbias vb vdd 36p
 
-* A rising input and, 500 ns later, a falling one, through two inverters as a
-* ring stage sees them. The operating point has IN low, so every node starts
-* as it is after the ring's slow edge.
-vin a_source 0 pulse(0 {vdd} 20n 5n 5n 495n 2u)
+* A rising input and, half a ring period later, a falling one, through two
+* inverters as a ring stage sees them. The operating point has IN low, so
+* every node starts as it is after the ring's slow edge.
+vin a_source 0 pulse(0 {vdd} 20n 5n 5n {half_period - 5n} {2*half_period})
 rin a_source a 1k
 xd1 a b vdd 0 tp_inv
 xd2 b in vdd 0 tp_inv
+
+* the half period as a voltage, for the control block
+vtiming timing 0 {half_period}
 
 xdut in out vb vdd 0 tp_cell
 xnext out out2 vb vdd 0 tp_cell
 xtap out tap vdd 0 tp_inv
 
 * charge pulses into the cell's inner nodes, reached by their flattened names
-iinj_x 0 xdut.x pulse(0 0 100n 0.1n 0.1n 0.4n 2u)
-iinj_trip 0 xdut.trip pulse(0 0 100n 0.1n 0.1n 0.4n 2u)
-iinj_mid 0 xdut.mid pulse(0 0 100n 0.1n 0.1n 0.4n 2u)
-iinj_out 0 out pulse(0 0 100n 0.1n 0.1n 0.4n 2u)
+iinj_x 0 xdut.x pulse(0 0 100n 0.1n 0.1n 0.4n 1)
+iinj_trip 0 xdut.trip pulse(0 0 100n 0.1n 0.1n 0.4n 1)
+iinj_mid 0 xdut.mid pulse(0 0 100n 0.1n 0.1n 0.4n 1)
+iinj_out 0 out pulse(0 0 100n 0.1n 0.1n 0.4n 1)
 
 * A second cell has X, TRIP, MID and OUT held by sources at the first cell's
 * values along its edges. Each holding current drives a CCVS of 1 V/A, so the
@@ -59,10 +63,13 @@ option noinit
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-save in out vdd xdut.x xdut.trip xdut.mid xdut.well
 
-* both edges without injection
-tran 0.1n 640n 0 0.1n
+* both edges without injection, ending before IN rises again
+op
+let base_stop = 20n + 2*v(timing)
+set base_stop_text = "$&base_stop"
+save in out vdd xdut.x xdut.trip xdut.mid xdut.well
+tran 0.1n $base_stop_text 0 0.1n
 let half = v(vdd)[0]/2
 meas tran in_rise when v(in)=half rise=1
 meas tran out_fall when v(out)=half fall=1
@@ -174,7 +181,7 @@ while point lt points
   end
   foreach node x trip mid out
     foreach amplitude 1e-7 -1e-7
-      alter @iinj_{$node}[pulse] = [ 0 $amplitude $tau_text 1e-10 1e-10 4e-10 2e-6 ]
+      alter @iinj_{$node}[pulse] = [ 0 $amplitude $tau_text 1e-10 1e-10 4e-10 1 ]
       tran 0.1n $stop_text 0 0.1n
       if $point_text lt 16
         let high_before = (time lt $split_text)*(v(out) gt $half_text)
@@ -194,7 +201,7 @@ while point lt points
       end
       destroy $curplot
     end
-    alter @iinj_{$node}[pulse] = [ 0 0 100n 1e-10 1e-10 4e-10 2e-6 ]
+    alter @iinj_{$node}[pulse] = [ 0 0 100n 1e-10 1e-10 4e-10 1 ]
     echo "$edge $point_text $node $tau_text $plus_text $minus_text 5e-17" >> sensitivity.txt
   end
   setplot $wave_plot
