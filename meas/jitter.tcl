@@ -275,7 +275,7 @@ set period_per_volt [expr {-$period * $slope * 10}]
 # VB noise and each device's share
 
 set table [read_table [file join $bias_run vb_noise.txt]]
-foreach name {frequency onoise_spectrum} {
+foreach name {frequency onoise_spectrum inoise_spectrum} {
     if {![dict exists $table $name]} {
         fail "$bias_run/vb_noise.txt: no $name"
     }
@@ -287,6 +287,11 @@ if {[lindex $frequencies 0] > $low || [lindex $frequencies end] < $high} {
 set grid [log_grid $low $high]
 
 set vb_power [band_power $frequencies [dict get $table onoise_spectrum] $grid]
+
+# VREF and IBIAS are ideal sources, so the gain from VREF to VB at the
+# band's lower end is given for a reference's own noise
+set vref_gain [expr {[density_at $frequencies [dict get $table onoise_spectrum] $low] /
+    [density_at $frequencies [dict get $table inoise_spectrum] $low]}]
 
 # Below the band VB moves the frequency over a thousand periods or more,
 # which the trim window and a conversion see as wander, not jitter
@@ -522,6 +527,7 @@ figure poly_noise_ratio $poly_ratio %.4f "one poly unit against an ideal resisto
 figure vb_noise_uv [expr {1e6 * sqrt($vb_power)}] %.2f "estimate from .noise: rms VB, $band"
 figure vb_wander_uv [expr {1e6 * sqrt($wander_power)}] %.2f \
     "estimate from .noise: rms VB from [format %g [lindex $frequencies 0]] Hz to the band"
+figure vref_to_vb $vref_gain %.4f "VB per volt on VREF at [format %g $low] Hz, .noise"
 foreach group [dict keys $group_power] {
     figure vb_share_$group [expr {[dict get $group_power $group] / $vb_power}] %.4f \
         "estimate from .noise: share of the VB variance in the band"

@@ -51,7 +51,7 @@ proc measure {folder expected} {
             lappend problems "no $name"
             continue
         }
-        if {![string match "estimate from .noise*" $text]} {
+        if {![string match "estimate from .noise*" $text] && $name ne "vref_to_vb"} {
             lappend problems "$name is not labelled as an estimate: $text"
         }
         if {abs($figure - $value) > $tolerance * abs($value)} {
@@ -83,7 +83,8 @@ proc refuses {folder pattern} {
 # Known answers
 
 # A flat 1 uV/rtHz on VB gives sqrt(1e-12 * (1e7 - 1e3)) = 3162.12 uV in the
-# band, and sqrt(1e-12 * (1e3 - 10)) = 31.4643 uV below it. With 1 MHz and -0.2 %/mV, dT/dVB is 2 us/V, and one period's average
+# band, and sqrt(1e-12 * (1e3 - 10)) = 31.4643 uV below it. The input
+# density is twice the output's, so VREF reaches VB with a gain of 0.5. With 1 MHz and -0.2 %/mV, dT/dVB is 2 us/V, and one period's average
 # weights the density by sinc^2(pi f T), whose integral over the band is
 # 493 937 Hz, so VB gives 2e-6 * sqrt(1e-12 * 493937) = 1405.61 ps. The
 # difference of two periods weights it by 4 sin^2(pi f T) more, 1984.75 ps.
@@ -96,6 +97,7 @@ set expected {
     vb_wander_uv 31.4643 0.002
     vb_share_poly 0.36 0.002
     vb_share_opamp_a2 0.64 0.002
+    vref_to_vb 0.5 0.002
     vb_jitter_ps 1405.61 0.01
     cell_edge_jitter_ps 22.3607 0.002
     cell_fast_edge_jitter_ps 7.0711 0.002
