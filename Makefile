@@ -156,7 +156,7 @@ noise-%: netlists layout $(NOISE_CONFIG)
 	    /usr/bin/time -f '%U %S' -o $(NOISE)/$*/cell.cpu \
 	    signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb --at half_period=$$half \
 	    -j 1 --out $(NOISE)/$*/cell
-	@tclsh meas/jitter.tcl $(NOISE)/$*/bias/spec/noise/$* $(NOISE)/$*/cell/spec/noise_cell/$*_vbias_* \
+	@tclsh meas/jitter.tcl $(NOISE)/$*/bias/spec/noise/$* $(NOISE)/$*/cell/spec/noise_cell/$*_* \
 	    --label "corner $*, code 35, $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
 	    status=$$?; cat $(NOISE)/$*/jitter.txt; exit $$status
 	@echo "CPU seconds (user, system): noise $$(cat $(NOISE)/$*/bias.cpu), noise_cell $$(cat $(NOISE)/$*/cell.cpu)"
