@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings curves model-table flow clean
+.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings curves model-table flow noise clean
 
 all: netlists
 
@@ -166,6 +166,39 @@ model-table: netlists layout
 # the trim logic through the stock OpenROAD flow, routed and timed at slow and fast (build/flow/)
 flow:
 	tclsh flow/run.tcl
+
+# Period jitter at the trimmed code, estimated from .noise, outside CI. The noise
+# bench gives VB's operating point and noise and the ring's frequency and slope,
+# and the noise_cell bench then runs one cell on that VB at that period.
+# `make noise-ss noise-ff` runs the other corners.
+NOISE := $(BUILD)/noise
+NOISE_CONFIG := $(NOISE)/noise.toml
+
+noise: noise-tt
+
+$(NOISE_CONFIG):
+	@mkdir -p $(NOISE)
+	@printf '%s\n' '# written by make noise, kept out of signoff/ because CI runs every configuration there' \
+	    'include = "signoff/twophase.toml"' '' '[[bench]]' 'name = "noise"' 'deck = "benches/noise.sp"' \
+	    '' '[[bench]]' 'name = "noise_cell"' 'deck = "benches/noise_cell.sp"' > $@
+
+noise-%: netlists layout $(NOISE_CONFIG)
+	@rm -rf $(NOISE)/$*
+	@mkdir -p $(NOISE)/$*
+	/usr/bin/time -f '%U %S' -o $(NOISE)/$*/bias.cpu signoff sim $(NOISE_CONFIG) noise --corner $* -j 1 --out $(NOISE)/$*/bias
+	@log=$(NOISE)/$*/bias/spec/noise/$*/run.log; \
+	    vb=$$(sed -n 's/^vb_v = //p' $$log | tail -n 1); \
+	    mhz=$$(sed -n 's/^ring_f_mhz = //p' $$log | tail -n 1); \
+	    test -n "$$vb" -a -n "$$mhz" || { echo "no VB or ring frequency in $$log"; exit 1; }; \
+	    half=$$(awk -v mhz=$$mhz 'BEGIN { printf "%.6g", 0.5e-6 / mhz }'); \
+	    echo "signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb --at half_period=$$half"; \
+	    /usr/bin/time -f '%U %S' -o $(NOISE)/$*/cell.cpu \
+	    signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb --at half_period=$$half \
+	    -j 1 --out $(NOISE)/$*/cell
+	@tclsh meas/jitter.tcl $(NOISE)/$*/bias/spec/noise/$* $(NOISE)/$*/cell/spec/noise_cell/$*_* \
+	    --label "corner $*, code 35, $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
+	    status=$$?; cat $(NOISE)/$*/jitter.txt; exit $$status
+	@echo "CPU seconds (user, system): noise $$(cat $(NOISE)/$*/bias.cpu), noise_cell $$(cat $(NOISE)/$*/cell.cpu)"
 
 clean:
 	rm -rf $(BUILD)
