@@ -17,7 +17,7 @@ The figures come from four sources, named in each line:
 - **bias_offsets 411b8e9**: tp_bias's operating point at code 35, from
   `benches/bias_offsets.sp` through `signoff sim` at tt, ss and ff (-40, 27 and
   85 C), and in ten fixed-seed mismatch samples at tt.
-- **make noise**: the .noise estimate of period jitter (see the last section).
+- **make noise 213d6a1**: the .noise estimate of period jitter (see the noise section).
 
 ## After the trim, at 27 C and 1.8 V
 
@@ -52,14 +52,13 @@ the search.
 | Kickback on VB | 3.0 mV peak, the same every cycle | none | CI 474edb2, vb_ripple |
 
 The ring moves by 0.23 % of f for every mV of VB at tt's trimmed code (1.84 % for the
-7.97 mV step), 0.20 %/mV at ss and 0.36 %/mV at ff. Untrimmed, the op-amps' mismatch
-alone would therefore move f by about 3 % (one sigma), which is why the trim window of
-56 codes has room for it. The drift of the systematic offsets over the whole
+7.97 mV step), 0.20 %/mV at ss and 0.36 %/mV at ff. Untrimmed, the mismatch of VB (mostly the
+op-amps') would therefore move f by about 3 % (one sigma), which is why the trim window
+of 56 codes has room for it. The drift of the systematic offsets over the whole
 temperature range is below 0.03 mV, a few hundredths of a percent of f, so the
-offsets play no part after the trim. Their mismatch share drifts with temperature
-too, but the mismatch samples were run at 27 C only, so that drift is not measured
-here. It is inside the temp_drift row's transistor figures only for the nominal
-device.
+offsets play no part after the trim. The mismatch part of the offsets drifts with
+temperature too. The mismatch samples were run at 27 C only, so that drift is not
+measured here, and the temp_drift row covers the nominal devices only.
 
 The kickback ripple is periodic and identical in every cycle, so it shifts the
 period and the trim takes it out with the rest. The vb_ripple row keeps it under half a
@@ -90,7 +89,40 @@ The design notes discuss the fixes still open.
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so
-the period jitter is an estimate from .noise at operating points.
+the period jitter below is an estimate from .noise at operating points (`make noise`,
+`make noise-ss`, `make noise-ff`, at commit 213d6a1, code 35 at every corner).
+
+VB carries 226 uV rms between 1 kHz and 10 MHz at tt. It is flat at about 0.5 uV/rtHz
+up to about 120 kHz, and A2 gives 63 % of the variance and the res_high_po network
+32 %. We checked that the poly resistors make noise: one 150 um unit gives the noise
+of an ideal resistor of its value to four digits, and the per-device contributions give
+the network its share. With the ring's slope (0.224 % of f per mV at tt), weighted by
+the averaging over one period, VB gives 488 ps rms of period jitter, common to every
+cell. Below 1 kHz VB wanders by 65 uV rms, which the trim window sees as a frequency
+error of about 0.015 % rather than as jitter.
+
+Each cell adds its own noise on top. One slow edge carries 87 ps rms, mostly from the
+trip stage's input, which holds its charge through the half period and then slews
+slowly. A fast edge carries 18 ps. The 11 slow and 11 fast edges of a period add
+294 ps.
+
+| Figure (estimate from .noise) | tt, 27 C, 1.8 V | ss, -40 C, 1.62 V | ff, 85 C, 1.98 V |
+|---|---|---|---|
+| Ring at code 35 | 1.000 MHz | 0.265 MHz | 1.517 MHz |
+| VB noise, 1 kHz to 10 MHz | 226 uV | 182 uV | 265 uV |
+| Period jitter from VB | 488 ps | 2.47 ns | 457 ps |
+| One slow edge, one fast edge | 87, 18 ps | 376, 172 ps | 79, 9 ps |
+| Period jitter, rms | 570 ps (570 ppm) | 2.83 ns (749 ppm) | 527 ps (800 ppm) |
+| Cycle-to-cycle jitter, rms | 543 ps | 3.64 ns | 458 ps |
+
+Code 35 is tt's trimmed code only, so ss and ff run at other frequencies here, and the
+ppm figures are of each corner's own period. VREF and IBIAS were ideal sources apart
+from their 1 kOhm and 100 MOhm, and VREF reaches VB with a gain of 0.58, so the
+reference's own noise and the supply's must be added. The delay lines and the core's
+share on PHI1 and PHI2, the mismatch samples and the other codes were not run.
+
+At 570 ppm rms the jitter is a twentieth of the ±2 % trim row and has no bearing on
+the drift rows.
 
 ## Sum against the rows
 
@@ -100,3 +132,4 @@ the period jitter is an estimate from .noise at operating points.
 | supply_drift | ±15 % | drift alone: -15.8 % (ss) and -20.4 % (ff) | the same | missed |
 | temp_drift | ±25 % | drift alone: -26.5 % (tt) | the same | missed |
 | model_agreement | ±3 % | model against the ring at four codes | within 1 % | holds |
+| (no row) | | period jitter 570 ppm rms at tt, an estimate | | |
