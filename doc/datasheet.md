@@ -16,7 +16,7 @@ phases that never overlap, with a gap that scales with the period.
 | Phase duty | PHI1 45 %, PHI2 39 % | tt, trimmed |
 | Supply current | 18.3 uA | tt, 27 C, 1.8 V, two 1 pF loads |
 | Trim time | 47.9 ms typical, 55.9 ms at most | 32.768 kHz REFCLK |
-| Period jitter | 570 ps rms (estimate from .noise) | tt, 27 C, 1.8 V, trimmed |
+| Period jitter | 570 ps rms (estimate from .noise, make noise at 213d6a1) | tt, 27 C, 1.8 V, code 35 |
 | Phase load | 1 pF each | |
 
 Figures are from the whole circuit in ngspice with the ring, the delay lines, the
