@@ -25,40 +25,50 @@ latch with two delay lines of the same cells makes the two phases.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 474edb2
-(2026-12-25): `signoff run signoff/twophase.toml`, which ended SIGNOFF OPEN. The ring,
-the delay lines, the non-overlap core and their cells are simulated from their extracted
-layouts. The bias (tp_bias with its op-amps, DAC string and switch tree) is not drawn yet
-and is simulated from its schematics. The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62
-V) and ff (85 C, 1.98 V), with the trim done at 27 C and 1.8 V on each corner. The rows
-from cell_junction down are our own. The whole of `.ci/run` took 106 CPU-minutes (6348 s
-user, 33 s system) and 18.3 minutes on 8 cores.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 83d9389
+(2026-12-26) with an empty HOME: `signoff run signoff/twophase.toml`, which ended
+SIGNOFF OPEN, after the tests (64 passed) and the four layout configurations (each
+SIGNOFF PASS). The ring, the delay lines, the non-overlap core and their cells are
+simulated from their extracted layouts. The bias (tp_bias with its op-amps, DAC string
+and switch tree) is not drawn and is simulated from its schematics, which is why the
+sign-off calls most rows "met on the schematic". The corners are tt (27 C, 1.8 V), ss
+(-40 C, 1.62 V) and ff (85 C, 1.98 V), with the trim done at 27 C and 1.8 V on each
+corner. The rows from cell_junction down are our own. The whole of `.ci/run` took
+129 CPU-minutes (7683 s user, 51 s system) and 21.8 minutes on 8 cores.
 
-| Row | What | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|---|
-| main_tt | whole circuit at typical, trimmed frequency against 1.000 MHz | ≥ -2 and ≤ 2 % | -0.03 % | tt 27 C 1.8 V | met |
-| trim_range | best code of 4 to 59 against 1.000 MHz at 27 C, 1.8 V | ≥ -2 and ≤ 2 % | -0.63 % (range -0.63 to 0.29) | ff | met |
-| gap | non-overlap gap, shortest tap, trimmed code | ≥ 10 ns | 78.0 ns (range 78.0 to 110) | tt | met |
-| gap_mismatch | gap in every one of 10 mismatch samples at typical | ≥ 10 ns | 74.1 ns (range 74.1 to 82.1) | tt sample 2 | met |
-| temp_drift | frequency at the trimmed code, -40 and 85 C against 27 C | ≥ -25 and ≤ 25 % | -26.46 % (range -26.46 to 16.14) | tt -40 C | missed (pending) |
-| supply_drift | frequency at the trimmed code, 1.62 and 1.98 V against 1.8 V | ≥ -15 and ≤ 15 % | -20.37 % (range -20.37 to 10.06) | ff 1.98 V | missed (pending) |
-| idd | VDD current at the trimmed code with both 1 pF loads | ≤ 60 uA | 18.3 uA | tt 27 C 1.8 V | met |
-| startup | full-swing cycles after a supply ramp, codes 4 and 59 | ≥ 3 | 5 (range 5 to 30) | ss code 59 | met |
-| startup_corners | the same at code 4 at each corner's own supply and temperature | ≥ 3 | 13 (range 13 to 33) | ss | met |
-| bias_stability | phase margin of A1 and A2, codes 0 and 63 | ≥ 60 deg | 61.5 deg (range 61.5 to 71.5) | ff code 63 | met |
-| model_agreement, trim_search, trim_bench, trim_reset, trim_routed, trim_setup, trim_hold | real-number model, trim logic and its flow | see the specification | not measured | - | not built yet (pending) |
-| cell_junction | largest forward bias of a pass-gate junction | ≤ 300 mV | 244 mV (range 185 to 244) | ff | met |
-| cell_charge | supply charge of one loaded cell a period | ≤ 0.8 pC | 0.256 pC | tt | met |
-| noc_taps | non-overlap gap at every tap, core on its own ring | ≥ 10 ns | 50.0 ns (range 50.0 to 227.6) | ff | met |
-| noc_overlap | time with both phases above 10% VDD, any tap | ≤ 0 ns | 0 ns | all | met |
-| select_step | smallest gap around a step of S1 and S2 while running | ≥ 10 ns | 68.6 ns | tt | met |
-| dac_monotonic | smallest VB step between adjacent codes | ≥ 5 mV | 7.92 mV (range 7.92 to 7.97) | ss | met |
-| vb_ripple | VB kickback from the pass gates | ≤ 3.9 mV | 3.62 mV (range 2.11 to 3.62) | ff | met |
+| Row | What | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| main_tt | whole circuit at typical, trimmed frequency against 1.000 MHz | ≥ -2 and ≤ 2 % | -0.03 % | tt 27 C 1.8 V | transistors | met |
+| trim_range | best code of 4 to 59 against 1.000 MHz at 27 C, 1.8 V | ≥ -2 and ≤ 2 % | -0.63 % (range -0.63 to 0.29) | ff | transistors | met |
+| gap | non-overlap gap, shortest tap, trimmed code | ≥ 10 ns | 78.0 ns (range 78.0 to 110) | tt | transistors | met |
+| gap_mismatch | gap in every one of 10 mismatch samples at typical | ≥ 10 ns | 74.1 ns (range 74.1 to 82.1) | tt sample 2 | transistors | met |
+| temp_drift | frequency at the trimmed code, -40 and 85 C against 27 C | ≥ -25 and ≤ 25 % | -26.46 % (range -26.46 to 16.14) | tt -40 C | transistors | missed (pending) |
+| supply_drift | frequency at the trimmed code, 1.62 and 1.98 V against 1.8 V | ≥ -15 and ≤ 15 % | -20.37 % (range -20.37 to 10.06) | ff 1.98 V | transistors | missed (pending) |
+| idd | VDD current at the trimmed code with both 1 pF loads | ≤ 60 uA | 18.3 uA | tt 27 C 1.8 V | transistors | met |
+| startup | full-swing cycles after a supply ramp, codes 4 and 59 | ≥ 3 | 5 (range 5 to 30) | ss code 59 | transistors | met |
+| startup_corners | the same at code 4 at each corner's own supply and temperature | ≥ 3 | 13 (range 13 to 33) | ss | transistors | met |
+| bias_stability | phase margin of A1 and A2, codes 0 and 63 | ≥ 60 deg | 61.5 deg (range 61.5 to 71.5) | ff code 63 | transistors | met |
+| model_agreement | model against the transistor ring at four codes | ≥ -3 and ≤ 3 % | 0.94 % (0.36 tt, 0.94 ss, 0.40 ff) | ss | model against transistors | met |
+| trim_search | codes between the search's end and the code nearest 1.000 MHz | ≤ 0 | 0 (codes 35, 10, 55) | all | model | met |
+| trim_bench | failures of tp_trim's testbench around the model | ≤ 0 | 0 | - | logic | met |
+| trim_reset | unknown outputs in the reset test | ≤ 0 | 0 | - | logic | met |
+| trim_routed | route violations of tp_trim in the OpenROAD flow | ≤ 0 | 0 | - | flow | met |
+| trim_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 45.6 ns | slow | flow | met |
+| trim_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.19 ns | fast | flow | met |
+| cell_junction | largest forward bias of a pass-gate junction | ≤ 300 mV | 244 mV (range 185 to 244) | ff | transistors | met |
+| cell_charge | supply charge of one loaded cell a period | ≤ 0.8 pC | 0.256 pC | tt | transistors | met |
+| noc_taps | non-overlap gap at every tap, core on its own ring | ≥ 10 ns | 50.0 ns (range 50.0 to 227.6) | ff | transistors | met |
+| noc_overlap | time with both phases above 10% VDD, any tap | ≤ 0 ns | 0 ns | all | transistors | met |
+| select_step | smallest gap around a step of S1 and S2 while running | ≥ 10 ns | 68.6 ns | tt | transistors | met |
+| dac_monotonic | smallest VB step between adjacent codes | ≥ 5 mV | 7.92 mV (range 7.92 to 7.97) | ss | transistors | met |
+| vb_ripple | VB kickback from the pass gates | ≤ 3.9 mV | 3.62 mV (range 2.11 to 3.62) | ff | transistors | met |
 
-The two drift rows are missed and are on `signoff/pending` with the attempts made; the
-design notes and `doc/failures.md` give the reasons. The crossing corners, run outside
-CI by `make crossings`, are in the design notes, and their misses are on the pending
-list too.
+The three planted faults of the main configuration (a DAC tree tap, a DAC select pair
+swapped, the search reading its count without the acknowledge) were each caught, as
+were the layout configurations' own. The two drift rows are missed and are on
+`signoff/pending` with the attempts made; the design notes, the error budget and
+`doc/failures.md` give the reasons. The crossing corners, run outside CI by `make
+crossings`, are in the design notes, and their misses are on the pending list too.
 
 | Block | Area | Wiring (extracted) |
 |---|---|---|
@@ -70,10 +80,12 @@ list too.
 | tp_nor2 | 131 um2 | 15 fF |
 | tp_drv | 181 um2 | 22 fF |
 | tp_noc | 17 042 um2 | 1 108 fF |
+| tp_trim | 20 546 um2 die, 6 905 um2 of cells | routed by the flow |
 
 Areas and wiring are from the layout configurations in the same CI run
 (`signoff/tp_cell.toml`, `tp_ring.toml`, `tp_dline.toml`, `tp_noc.toml`, each SIGNOFF
-PASS). tp_bias is not drawn, so the whole block has no area yet.
+PASS), and tp_trim's from its flow in that run. tp_bias is not drawn, so the whole
+block has no area yet.
 
 ![Drawn ring](doc/plots/tp_ring_layout.png)
 

@@ -94,40 +94,33 @@ phases overlap, but it can cut one phase pulse short (12.9 ns at tt).
 From a 2 us supply ramp with the reference and bias current coming up together, the
 ring gives at least three full-swing cycles within 16 us at codes 4 and 59 at 27 C and
 1.8 V and at code 4 at each corner's own supply and temperature (at least 5 and 13
-cycles, startup and startup_corners, CI 474edb2). The phases follow the ring from the
+cycles, startup and startup_corners, CI 83d9389). The phases follow the ring from the
 first cycle. After that the trim takes 48 to 56 ms.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 474edb2 (whole circuit, extracted ring, lines
+From `.ci/run` on a clean clone of commit 83d9389 (whole circuit, extracted ring, lines
 and core, schematic bias), with the trim done at 27 C and 1.8 V on each corner.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| main_tt | ±2 % | -0.03 % | tt | met |
-| trim_range | ±2 % | -0.63 % (range -0.63 to 0.29) | ff | met |
-| gap | ≥ 10 ns | 78.0 ns (range 78.0 to 110) | tt | met |
-| gap_mismatch | ≥ 10 ns | 74.1 ns, 10 samples | tt | met |
-| temp_drift | ±25 % | -26.46 % (range -26.46 to 16.14) | tt, -40 C | missed |
-| supply_drift | ±15 % | -20.37 % (range -20.37 to 10.06) | ff, 1.98 V | missed |
-| idd | ≤ 60 uA | 18.3 uA | tt | met |
-| startup | ≥ 3 cycles | 5 | ss, code 59 | met |
-| startup_corners | ≥ 3 cycles | 13 | ss | met |
-| bias_stability | ≥ 60 deg | 61.5 deg | ff, code 63 | met |
-
-The model and the trim logic came after that run. Their figures, from `signoff sim`
-at commit 411b8e9 (model and trim_model at tt, ss and ff, the logic benches and the
-flow once), are:
-
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| model_agreement | ±3 % | 0.36 % (tt), 0.94 % (ss), 0.40 % (ff) | model against the extracted ring on the schematic bias |
-| trim_search | 0 codes | 0 at tt, ss and ff (codes 35, 10, 55) | model |
-| trim_bench | 0 failures | 0 | tp_trim around the model, Icarus |
-| trim_reset | 0 unknown outputs | 0 | tp_trim, Icarus |
-| trim_routed | 0 violations | 0 | tp_trim through the OpenROAD flow, sky130hd |
-| trim_setup | ≥ 0 ns | 45.6 ns | slow and fast corners, 5 % derate |
-| trim_hold | ≥ 0 ns | 0.19 ns | slow and fast corners, 5 % derate |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| main_tt | ±2 % | -0.03 % | tt | transistors | met |
+| trim_range | ±2 % | -0.63 % (range -0.63 to 0.29) | ff | transistors | met |
+| gap | ≥ 10 ns | 78.0 ns (range 78.0 to 110) | tt | transistors | met |
+| gap_mismatch | ≥ 10 ns | 74.1 ns, 10 samples | tt | transistors | met |
+| temp_drift | ±25 % | -26.46 % (range -26.46 to 16.14) | tt, -40 C | transistors | missed |
+| supply_drift | ±15 % | -20.37 % (range -20.37 to 10.06) | ff, 1.98 V | transistors | missed |
+| idd | ≤ 60 uA | 18.3 uA | tt | transistors | met |
+| startup | ≥ 3 cycles | 5 | ss, code 59 | transistors | met |
+| startup_corners | ≥ 3 cycles | 13 | ss | transistors | met |
+| bias_stability | ≥ 60 deg | 61.5 deg | ff, code 63 | transistors | met |
+| model_agreement | ±3 % | 0.94 % (0.36 tt, 0.94 ss, 0.40 ff) | ss | model against transistors | met |
+| trim_search | 0 codes | 0 (codes 35, 10, 55) | all | model | met |
+| trim_bench | 0 failures | 0 | | logic, Icarus | met |
+| trim_reset | 0 unknown outputs | 0 | | logic, Icarus | met |
+| trim_routed | 0 violations | 0 | | OpenROAD flow, sky130hd | met |
+| trim_setup | ≥ 0 ns | 45.6 ns | slow | flow, 5 % derate | met |
+| trim_hold | ≥ 0 ns | 0.19 ns | fast | flow, 5 % derate | met |
 
 The two drift rows are missed at the corners shown, and the error budget
 (`doc/error-budget.md`) sets out why.
@@ -145,7 +138,7 @@ lines mark codes 4 and 59, between which every corner reaches 1.000 MHz.
 
 Drift at each corner's trimmed code against temperature at 1.8 V and against supply at
 27 C (model, make curves at 411b8e9). The model follows the whole circuit's drift rows
-within 0.3 % at the points where both were run.
+within 0.4 % points at the corners where both were run (CI 83d9389).
 
 ![Gap at every tap](plots/gap_taps.png)
 
@@ -159,11 +152,11 @@ make curves at 411b8e9).
 |---|---|---|
 | tp_ring | 12 725 um2 | layout |
 | tp_noc (two tp_dline, latch, drivers) | 17 042 um2 | layout |
-| tp_trim | 20 546 um2 die, 6 905 um2 of cells | OpenROAD flow, 411b8e9 |
+| tp_trim | 20 546 um2 die, 6 905 um2 of cells | OpenROAD flow, CI 83d9389 |
 | tp_bias | not drawn; its Cdec alone is 18 000 um2 of MIM | estimate |
 
 ![Drawn ring](plots/tp_ring_layout.png)
 
 ![Drawn non-overlap core](plots/tp_noc_layout.png)
 
-Layout areas are from the layout configurations in CI 474edb2.
+Layout areas are from the layout configurations in CI 83d9389.

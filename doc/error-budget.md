@@ -10,8 +10,8 @@ that it feeds.
 
 The figures come from four sources, named in each line:
 
-- **CI 474edb2**: the whole-circuit clock bench in `.ci/run` on a clean clone of
-  474edb2, on the extracted ring, delay lines and core (the README's results).
+- **CI 83d9389**: the whole-circuit clock bench in `.ci/run` on a clean clone of
+  83d9389, on the extracted ring, delay lines and core (the README's results).
 - **make curves 411b8e9**: the real-number model, with its tables made from tp_bias
   and one loaded cell at each corner, temperature and supply (`make curves`).
 - **bias_offsets 411b8e9**: tp_bias's operating point at code 35, from
@@ -27,8 +27,8 @@ The figures come from four sources, named in each line:
 | Half a step, the worst trim residual | ±0.92 % | ±0.79 % | ±1.43 % | make curves 411b8e9 |
 | Count resolution, one count in 7812.5 | ±0.013 % | ±0.013 % | ±0.013 % | tp_trim |
 | REFCLK error, passed on one for one | REFCLK's own | | | user's crystal |
-| Trim residual measured on transistors | -0.03 % | +0.29 % | -0.63 % | CI 474edb2, trim_range |
-| Trim residual in 10 mismatch samples | -0.78 to +0.78 % | | | CI 474edb2, gap_mismatch runs |
+| Trim residual measured on transistors | -0.03 % | +0.29 % | -0.63 % | CI 83d9389, trim_range |
+| Trim residual in 10 mismatch samples | -0.78 to +0.78 % | | | CI 83d9389, gap_mismatch runs |
 
 The rows main_tt and trim_range allow ±2 %. The budget's worst case is ff, at 1.43 %
 plus the count and the crystal, so the row holds with about 0.5 % to spare for a
@@ -48,8 +48,8 @@ the search.
 | A1 offset, mismatch | sigma 8.2 mV (-16.6 to +8.5 mV) | not simulated | bias_offsets 411b8e9, 10 samples |
 | A2 output error, mismatch | sigma 16.3 mV (-31.3 to +31.7 mV) | not simulated | bias_offsets 411b8e9, 10 samples |
 | VB at code 35, all mismatch together | sigma 14 mV (0.423 to 0.472 V) | | bias_offsets 411b8e9, 10 samples |
-| Trimmed code in the mismatch samples | 33 to 38 (35 nominal) | | CI 474edb2, clock bench samples |
-| Kickback on VB | 3.0 mV peak, the same every cycle | none | CI 474edb2, vb_ripple |
+| Trimmed code in the mismatch samples | 33 to 38 (35 nominal) | | CI 83d9389, clock bench samples |
+| Kickback on VB | 3.0 mV peak, the same every cycle | none | CI 83d9389, vb_ripple |
 
 The ring moves by 0.23 % of f for every mV of VB at tt's trimmed code (1.84 % for the
 7.97 mV step), 0.20 %/mV at ss and 0.36 %/mV at ff. Untrimmed, the mismatch of VB (mostly the
@@ -66,18 +66,17 @@ code step so that it can't move a code's frequency by more than the step.
 
 ## Over supply and temperature
 
-These are the drift rows themselves. The model's figures (make curves 411b8e9) follow
-the whole circuit's (CI 474edb2) to within 0.3 % at every point where both were run,
-so the model's curves in the datasheet can be read between the corners.
+These are the drift rows themselves, from the whole circuit (CI 83d9389) and from the
+model (make curves 411b8e9). The model follows the whole circuit to within 0.4 % points
+at every point where both were run, so the model's curves in the datasheet can be read
+between the corners.
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| supply_drift, 1.62 V | ±15 % | -12.5 % | -15.6 % | -2.8 % | make curves 411b8e9 |
-| supply_drift, 1.98 V | ±15 % | -1.0 % | +10.1 % | -20.4 % | make curves 411b8e9 |
-| supply_drift, worst on transistors | ±15 % | inside | -15.8 % | -20.4 % | CI 474edb2 |
-| temp_drift, -40 C | ±25 % | -26.6 % | -25.5 % | -22.5 % | make curves 411b8e9 |
-| temp_drift, 85 C | ±25 % | +15.9 % | +13.6 % | +13.0 % | make curves 411b8e9 |
-| temp_drift, worst on transistors | ±25 % | -26.5 % | -25.6 % | inside | CI 474edb2 |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| supply_drift, 1.62 V | ±15 % | -12.7 % (model -12.5) | -15.7 % (model -15.6) | -3.2 % (model -2.8) |
+| supply_drift, 1.98 V | ±15 % | -0.6 % (model -1.0) | +10.1 % (model +10.1) | -20.4 % (model -20.4) |
+| temp_drift, -40 C | ±25 % | -26.5 % (model -26.6) | -25.5 % (model -25.5) | -22.8 % (model -22.5) |
+| temp_drift, 85 C | ±25 % | +16.1 % (model +15.9) | +13.5 % (model +13.6) | +12.9 % (model +13.0) |
 
 Supply and temperature dominate the budget by an order of magnitude, and both rows
 are missed at some corner (signoff/pending holds them with three attempts each). The
@@ -129,7 +128,7 @@ the drift rows.
 | Row | Limit | Budget | Measured | Status |
 |---|---|---|---|---|
 | main_tt, trim_range | ±2 % | ±1.43 % worst (ff half step) plus count and crystal | -0.63 to +0.29 % | holds |
-| supply_drift | ±15 % | drift alone: -15.8 % (ss) and -20.4 % (ff) | the same | missed |
-| temp_drift | ±25 % | drift alone: -26.5 % (tt) | the same | missed |
-| model_agreement | ±3 % | model against the ring at four codes | within 1 % | holds |
+| supply_drift | ±15 % | drift alone: -15.7 % (ss) and -20.4 % (ff) | the same | missed |
+| temp_drift | ±25 % | drift alone: -26.5 % (tt) and -25.5 % (ss) | the same | missed |
+| model_agreement | ±3 % | model against the ring at four codes | 0.94 % worst (ss), CI 83d9389 | holds |
 | (no row) | | period jitter 570 ppm rms at tt, an estimate | | |
