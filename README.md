@@ -124,6 +124,11 @@ The typical model table that the trim logic's testbench reads, from the model be
 
     make model-table
 
+The period-jitter estimate from .noise at tt (and `make noise-ss noise-ff` at the other
+corners), outside CI:
+
+    make noise
+
 `make check` needs `signoff`, the project's tested sign-off command, which judges the
 benches against the locked limits and prints a verdict as its last line. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
