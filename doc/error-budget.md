@@ -85,6 +85,16 @@ low code the ring speeds up with VDD, at ff's high code it slows down, because V
 fixed slope of 0.636 V/V is too little for the first and too much for the second.
 The design notes discuss the fixes still open.
 
+The model shows what each row needs (make curves 411b8e9, VB that keeps each corner's
+trimmed frequency, read from the tables at each point). Over supply, VB would have to
+move by -0.187 and +0.112 V at tt's code for 1.62 and 1.98 V, by about 1.0 V a volt at
+ss's code and by -0.128 and +0.065 V at ff's, so the slope must fall from about 1.0 V/V
+at the low codes to about 0.5 V/V at the high ones, where VB now rises by 0.636 V/V at
+every code. Over temperature, tt would hold f with VB 116 mV lower at -40 C, but it
+needs only about 7 mV less to come inside 25 %, which a VB tempco of about +0.1 mV/K
+would give. A temperature-compensated bias is the specification's later work, and
+neither change was tried.
+
 ## Noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so
