@@ -91,7 +91,7 @@ move by -0.187 and +0.112 V at tt's code for 1.62 and 1.98 V, by about 1.0 V a v
 ss's code and by -0.128 and +0.065 V at ff's, so the slope must fall from about 1.0 V/V
 at the low codes to about 0.5 V/V at the high ones, where VB now rises by 0.636 V/V at
 every code. Over temperature, tt would hold f with VB 116 mV lower at -40 C, but it
-needs only about 7 mV less to come inside 25 %, which a VB tempco of about +0.1 mV/K
+needs only 7 to 10 mV less to come inside 25 %, which a VB tempco of +0.1 to +0.15 mV/K
 would give. A temperature-compensated bias is the specification's later work, and
 neither change was tried.
 
