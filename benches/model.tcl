@@ -2,18 +2,13 @@
 
 source [file join [file dirname [info script]] model_tables.tcl]
 
-set root $tables::root
-set run $env(SIGNOFF_DIR)
-
 # Tables at this corner. The four codes run from 4 up to 59, or to the highest
 # code at which the model ring still runs at 0.2 MHz, since the slow corner's
 # own low supply and cold take the top codes far below that and each cycle
 # there costs a minute of transistor simulation.
 set table [tables::make]
-set simulation [file join $run model_tb.vvp]
-exec iverilog -g2012 -o $simulation $root/tb/model_tb.sv $root/model/tp_ring_model.sv 2>@1
 set top 0
-foreach {- code f} [regexp -all -line -inline {^f_code (\d+) (\S+)$} [exec vvp -n $simulation +tables=$table 2>@1]] {
+foreach {code f} [tables::frequencies $table] {
     if {$code <= 59 && $f >= 0.2} {
         set top $code
     }
@@ -25,6 +20,7 @@ set codes [list 4 [expr {4 + round(($top - 4) / 3.0)}] [expr {4 + round(2 * ($to
 puts "top_code = $top"
 
 # the model's frequency at each code, from two whole CK cycles
+set simulation [file join $env(SIGNOFF_DIR) model_tb.vvp]
 foreach code $codes {
     set output [exec vvp -n $simulation +tables=$table +code=$code 2>@1]
     if {![regexp -line {^f_model_mhz = (\S+)$} $output -> f] || ![string is double -strict $f] || $f <= 0} {

@@ -254,3 +254,19 @@ proc tables::make {{count 14}} {
     tables::write $path $vbs $edges
     return $path
 }
+
+# The model's frequency at every code for TABLE, as a flat list of code and MHz,
+# from model_tb compiled into the run folder as model_tb.vvp
+proc tables::frequencies {table} {
+    variable root
+    set simulation [file join $::env(SIGNOFF_DIR) model_tb.vvp]
+    exec iverilog -g2012 -o $simulation $root/tb/model_tb.sv $root/model/tp_ring_model.sv 2>@1
+    set pairs {}
+    foreach {- code f} [regexp -all -line -inline {^f_code (\d+) (\S+)$} [exec vvp -n $simulation +tables=$table 2>@1]] {
+        lappend pairs $code $f
+    }
+    if {[llength $pairs] != 2 * 64} {
+        error "model_tb gave [expr {[llength $pairs] / 2}] codes, not 64"
+    }
+    return $pairs
+}
