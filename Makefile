@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings curves model-table flow noise clean
+.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings curves predict model-table flow noise clean
 
 all: netlists
 
@@ -137,11 +137,13 @@ CURVE_POINTS := t-40_v1.8 t-10_v1.8 t27_v1.8 t55_v1.8 t85_v1.8 t27_v1.62 t27_v1.
 CURVE_FILES := $(foreach corner,$(CURVE_CORNERS),$(foreach point,$(CURVE_POINTS),$(CURVES)/$(corner)/$(point).txt))
 NOC_LOGS := $(foreach corner,$(CURVE_CORNERS),$(CURVES)/noc_$(corner).log)
 
-$(CURVES)/curves.toml:
+# the skewed corners come from the crossings' configuration
+$(CURVES)/curves.toml: $(CROSS_CONFIG)
 	@mkdir -p $(CURVES)
 	printf '%s\n' 'include = "signoff/twophase.toml"' '[[bench]]' 'name = "model_curve"' \
 	    'command = "tclsh benches/model_curve.tcl"' \
 	    'cell = ["tp_cell", "tp_inv", "tp_rstring", "tp_dsw", "tp_opamp"]' > $@
+	awk 'BEGIN { RS = "" } /name = "(sf|fs)"/ { print ""; print }' $(CROSS_CONFIG) >> $@
 
 $(CURVES)/%.txt: $(CURVES)/curves.toml netlists layout
 	@mkdir -p $(dir $@)
@@ -157,6 +159,16 @@ $(CURVES)/noc_%.log: netlists layout
 
 curves: $(CURVE_FILES) $(NOC_LOGS)
 	tclsh meas/curves.tcl $(CURVES) --label "model and noc bench, $$(git describe --always --dirty)"
+
+# Row predictions from the model before a change is built: curves at five corners,
+# three temperatures and three supplies, then the trimmed code, the spare at codes 4
+# and 59, both drift rows and the whole box at each corner.
+PREDICT_CORNERS := tt ss ff sf fs
+PREDICT_POINTS := t-40_v1.62 t-40_v1.8 t-40_v1.98 t27_v1.62 t27_v1.8 t27_v1.98 t85_v1.62 t85_v1.8 t85_v1.98
+PREDICT_FILES := $(foreach corner,$(PREDICT_CORNERS),$(foreach point,$(PREDICT_POINTS),$(CURVES)/$(corner)/$(point).txt))
+
+predict: $(PREDICT_FILES)
+	tclsh meas/predict.tcl $(CURVES) --corners "$(PREDICT_CORNERS)" | tee $(CURVES)/predict.txt
 
 # the typical table of the ring model that trim_rtl reads, from the model bench
 model-table: netlists layout
