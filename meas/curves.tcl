@@ -3,24 +3,7 @@
 
 set usage {usage: tclsh meas/curves.tcl FOLDER --label TEXT [--output FOLDER] [--data]}
 
-proc fail {message} {
-    puts stderr "curves.tcl: $message"
-    exit 1
-}
-
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc read_file {path} {
-    if {![file isfile $path]} {
-        fail "no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # arguments
 set folder ""
@@ -126,18 +109,6 @@ if {$data_only} {
 }
 
 # plots
-proc quoted {text} {
-    return "'[string map {' ''} $text]'"
-}
-
-proc block {name pairs} {
-    set text "\$$name << EOD\n"
-    foreach {x y} $pairs {
-        append text "$x $y\n"
-    }
-    return "${text}EOD\n"
-}
-
 proc plot {path title xlabel ylabel body data} {
     global label
     set script "set terminal pngcairo size 640,420 noenhanced font 'sans,9'\n"

@@ -16,26 +16,7 @@ the script with exit status 1 and a message on stderr.}
 set nodes {x trip mid out}
 set pi [expr {acos(-1)}]
 
-proc fail {message} {
-    puts stderr "jitter.tcl: $message"
-    exit 1
-}
-
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc read_file {path} {
-    if {![file isfile $path]} {
-        fail "no such file: $path"
-    }
-    if {[catch {open $path r} channel]} {
-        fail $channel
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Figures printed as "name = number" in a log, the last of each name. Every
 # name asked for must be there with a number.

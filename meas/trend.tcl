@@ -23,26 +23,7 @@ plot ends the script with exit status 1 and a message on stderr.}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc fail {message} {
-    puts stderr "trend.tcl: $message"
-    exit 1
-}
-
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc read_file {path} {
-    if {![file isfile $path]} {
-        fail "no such file: $path"
-    }
-    if {[catch {open $path r} channel]} {
-        fail $channel
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Arguments
 
@@ -174,18 +155,6 @@ if {$data_only} {
 }
 
 # Plot
-
-proc block {name points} {
-    set text "\$$name << EOD\n"
-    foreach {vb value} $points {
-        append text "$vb $value\n"
-    }
-    return "${text}EOD\n"
-}
-
-proc quoted {text} {
-    return "'[string map {' ''} $text]'"
-}
 
 # gnuplot's enhanced text would read the underscores in the legend and the
 # run label as subscripts, so it is turned off.
