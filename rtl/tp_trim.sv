@@ -102,11 +102,13 @@ module tp_trim #(
     logic        have_high;
     logic [5:0]  trial_code;
     logic [16:0] twice_count;
+    logic        faster;        // the trial's ring is faster than the target
     logic [16:0] excess_low;
     logic [16:0] shortfall_high;
 
     assign trial_code  = last_trial ? 6'd0 : (base | (6'd1 << bit_index));
     assign twice_count = {trial_count, 1'b0};
+    assign faster      = twice_count > 17'(TARGET_TWICE);
 
     // distances of CODE and CODE + 1 from the target, both in doubled counts
     assign excess_low     = {count_low, 1'b0} - 17'(TARGET_TWICE);
@@ -195,7 +197,7 @@ module tp_trim #(
                             state     <= FINISH;
                         end
                     end else begin
-                        if (twice_count > 17'(TARGET_TWICE)) begin
+                        if (faster) begin
                             base       <= trial_code;
                             count_low  <= trial_count;
                         end else begin
@@ -205,16 +207,15 @@ module tp_trim #(
 
                         if (bit_index != 3'd0) begin
                             bit_index <= bit_index - 3'd1;
-                            code      <= (twice_count > 17'(TARGET_TWICE) ? trial_code : base)
-                                         | (6'd1 << (bit_index - 3'd1));
+                            code      <= (faster ? trial_code : base) | (6'd1 << (bit_index - 3'd1));
                             state     <= SETTLE;
-                        end else if (twice_count > 17'(TARGET_TWICE) ? trial_code == 6'd0 : base == 6'd0) begin
+                        end else if (!faster && base == 6'd0) begin
                             // no bit kept: code 0 has not been counted yet
                             last_trial <= 1'b1;
                             code       <= 6'd0;
                             state      <= SETTLE;
                         end else begin
-                            code  <= twice_count > 17'(TARGET_TWICE) ? trial_code : base;
+                            code  <= faster ? trial_code : base;
                             state <= FINISH;
                         end
                     end
