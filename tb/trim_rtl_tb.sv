@@ -240,6 +240,28 @@ module trim_rtl_tb;
         repeat (4) @(posedge clk_ref);
     endtask
 
+    real target;             // MHz, 7812.5 counts a window
+
+    // A case starts with REFCLK scaled to its target, the ring's clock running at
+    // every code, and the rules read for that ring.
+    task automatic start_case(input real mhz);
+        begin_case();
+        target   = mhz;
+        f_ref_hz = F_REF_NOMINAL * mhz;
+        ring_run = 1'b1;
+        gate_k   = 64;
+        scenario_clear();
+        reference(target);
+    endtask
+
+    // no clock at codes from gate up, in the rules and on the ring, from a reset on
+    task automatic reset_gated(input int gate);
+        sc_gate_k = gate;
+        reference(target);
+        gate_k = gate;
+        reset_dut();
+    endtask
+
     // Raises start a third of a REFCLK cycle after an edge, holds it four cycles,
     // and waits for done to fall (when it was high) and to rise, or for a time-out
     // of twice the longest search.
@@ -366,7 +388,6 @@ module trim_rtl_tb;
 
     initial begin
         string tables_arg;
-        real   target;
         int    nearest;
         int    gate;
         int    hit;
@@ -384,11 +405,8 @@ module trim_rtl_tb;
         $display("model f_mhz: code 0 %.4f, code 63 %.4f", freq[0], freq[63]);
 
         // a. normal search, and b. code 4 from reset until start, held after done
-        begin_case();
-        target  = 1.0;
+        start_case(1.0);
         nearest = nearest_code(target);
-        scenario_clear();
-        reference(target);
         #5;
         watch_reset_code = 1'b1;   // reset is asynchronous: code is 4 at once
         reset_dut();
@@ -427,15 +445,10 @@ module trim_rtl_tb;
                                 reset_code_samples, reset_code_misses, hold_code, hold_misses));
 
         // c1. ring stopped at the nearest code and above: ends just below it
-        begin_case();
+        start_case(1.0);
         gate = nearest > 0 ? nearest : 1;
-        scenario_clear();
-        sc_gate_k = gate;
-        reference(target);
-        gate_k = gate;
-        reset_dut();
+        reset_gated(gate);
         search();
-        gate_k = 64;
         check_search(target, 1'b0);
         expect_that($sformatf("ended on stopped code %0d", got_code), got_code < gate);
         end_case("c1", {$sformatf("ring stopped at code %0d and up, expected the nearest running code: ", gate),
@@ -443,31 +456,20 @@ module trim_rtl_tb;
 
         // c2. ring stopped at 32 and up with code 31 over twice the target: the
         //     zero reading at 32 is nearer in counts, yet no clock is no answer
-        begin_case();
-        target   = freq[31] / 2.5;
-        f_ref_hz = F_REF_NOMINAL * target;
-        scenario_clear();
-        sc_gate_k = 32;
-        reference(target);
-        gate_k = 32;
-        reset_dut();
+        start_case(freq[31] / 2.5);
+        reset_gated(32);
         search();
-        gate_k = 64;
         check_search(target, 1'b0);
         expect_that($sformatf("ended on stopped code %0d", got_code), got_code < 32);
         end_case("c2", {$sformatf("ring stopped at code 32 and up, target %.4f MHz (REFCLK %.1f Hz), code 31 at %.4f MHz: ",
                                   target, f_ref_hz, freq[31]),
                         search_summary(target)});
-        f_ref_hz = F_REF_NOMINAL;
-        target   = 1.0;
 
         // d1. ring stops for good at 95% of the window of the first trial that
         //     reads fast with room to spare: that window never closes on the ring's
         //     side, so it and every later trial read zero (no stale count of the
         //     95% it ran), the later ones without a window
-        begin_case();
-        scenario_clear();
-        reference(target);
+        start_case(1.0);
         hit = 1;
         for (int trial = ref_trials; trial >= 1; trial--)
             if (ref_trial_mhz[trial] * 0.95 > target * 1.01) hit = trial;
@@ -480,13 +482,10 @@ module trim_rtl_tb;
         end_case("d1", {$sformatf("ring stopped for good at 95%% of window %0d (code %0d, %.4f MHz), expected that and later trials too slow: ",
                                   hit, ref_trial_code[hit], freq[ref_trial_code[hit]]),
                         search_summary(target)});
-        ring_run = 1'b1;
 
         // d2. ring paused for a quarter of a window from 30% of the first trial
         //     that reads slow: it reads still slower, as before
-        begin_case();
-        scenario_clear();
-        reference(target);
+        start_case(1.0);
         hit = 1;
         for (int trial = ref_trials; trial >= 1; trial--)
             if (ref_trial_mhz[trial] < target) hit = trial;
@@ -503,9 +502,7 @@ module trim_rtl_tb;
 
         // d3. ring paused for half a window from 25% of the first trial that reads
         //     fast: it reads half its frequency, slow unless over twice the target
-        begin_case();
-        scenario_clear();
-        reference(target);
+        start_case(1.0);
         hit = 1;
         for (int trial = ref_trials; trial >= 1; trial--)
             if (ref_trial_mhz[trial] > target) hit = trial;
@@ -525,8 +522,7 @@ module trim_rtl_tb;
         //     zero, and so may the next ones while the ring side still holds the
         //     window, but none reads faster than the model, so the search ends
         //     at or below the nearest code, and ends in time
-        begin_case();
-        scenario_clear();
+        start_case(1.0);
         reset_dut();
         stop_ring_in_window(hit, 0.99, 20.0 * t_ref_ns());
         search();
@@ -539,15 +535,10 @@ module trim_rtl_tb;
                     got_done && got_cycles <= got_windows * WINDOW_CYCLES + MAX_WINDOWS * CYCLES_PER_TRIAL + CYCLES_START);
         end_case("d4", $sformatf("ring stopped at 99%% of window %0d for 20 REFCLK cycles, expected done and code at most %0d: code %0d (%.4f MHz), err %0d, %0d windows, done after %.1f REFCLK cycles",
                                  hit, nearest, got_code, freq[got_code], got_err, got_windows, got_cycles));
-        ring_run = 1'b1;
 
         // e. target beyond code 63: REFCLK slowed so the target is 80% of the
         //    model's frequency at 63; ends on 63 with err, never wrapping to 0
-        begin_case();
-        target   = 0.8 * freq[63];
-        f_ref_hz = F_REF_NOMINAL * target;
-        scenario_clear();
-        reference(target);
+        start_case(0.8 * freq[63]);
         reset_dut();
         watch_wrap = 1'b1;
         search();
@@ -567,11 +558,7 @@ module trim_rtl_tb;
 
         // f. target below code 0: REFCLK sped up so the target is 125% of the
         //    model's frequency at 0; ends on 0 with err after seven windows
-        begin_case();
-        target   = 1.25 * freq[0];
-        f_ref_hz = F_REF_NOMINAL * target;
-        scenario_clear();
-        reference(target);
+        start_case(1.25 * freq[0]);
         reset_dut();
         search();
         check_search(target, 1'b1);
@@ -583,12 +570,8 @@ module trim_rtl_tb;
 
         // h. a second start after f's done, without a reset, at 1.000 MHz: done
         //    falls, and a new search ends on the nearest code with err low
-        begin_case();
-        f_ref_hz = F_REF_NOMINAL;
-        target   = 1.0;
-        nearest  = nearest_code(target);
-        scenario_clear();
-        reference(target);
+        start_case(1.0);
+        nearest = nearest_code(target);
         expect_that("f did not leave done high", done === 1'b1);
         search();
         check_search(target, 1'b0);
