@@ -32,7 +32,7 @@ $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds: $(LAYOUT)/tp_cell.gds
 
 $(LAYOUT)/tp_noc.gds: $(LAYOUT)/tp_dline.gds
 
-$(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds $(LAYOUT)/tp_noc.gds: layout/primitives.tcl
+$(LAYOUT)/tp_cell.gds $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds $(LAYOUT)/tp_noc.gds: layout/primitives.tcl
 
 $(LAYOUT)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT)

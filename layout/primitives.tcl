@@ -1,4 +1,4 @@
-# Drawing primitives and m2/m3 wiring for the line, core and ring scripts
+# Drawing primitives and m2/m3 wiring for the cell, line, core and ring scripts
 
 proc um {value} {
     return "[expr {round($value / 0.005)}]i"
@@ -14,6 +14,8 @@ proc square {layer x y side} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# The m1 around a via1 is stretched along the strip it sits on, so that
+# it keeps 0.03 um on two sides without widening a narrow source or drain.
 proc via1 {x y along} {
     square via1 $x $y 0.26
     if {$along eq "y"} {
@@ -36,7 +38,8 @@ proc label_port {name layer x y} {
 }
 
 # A transistor in its own guard ring, lower left corner of the ring at x, y.
-# Returns its far source and drain, its gate contact and its ring's extent.
+# Returns its source and drain contacts far from the gate and near it, its
+# gate contact and its ring's extent.
 proc device {model w l nets x y gate_up} {
     lassign [expr {$gate_up ? {1 0} : {0 1}}] top bottom
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 1 \
@@ -58,10 +61,17 @@ proc device {model w l nets x y gate_up} {
         set sd_y [expr {$bottom_of_diff + $w - 0.16}]
         set gate_y [expr {$bottom_of_diff - $offset}]
     }
+    if {$gate_up} {
+        set near_y [expr {$bottom_of_diff + $w - 0.16}]
+    } else {
+        set near_y [expr {$bottom_of_diff + 0.16}]
+    }
     lassign $nets left gate right
     return [dict create left [list $left [expr {$cx - $sd}] $sd_y] \
         gate [list $gate $cx $gate_y] right [list $right [expr {$cx + $sd}] $sd_y] \
-        x0 $x x1 [expr {$x + 2 * $hx}] y0 $y y1 [expr {$y + 2 * $hy}] cx $cx]
+        left_near [list $left [expr {$cx - $sd}] $near_y] \
+        right_near [list $right [expr {$cx + $sd}] $near_y] \
+        gate_up $gate_up x0 $x x1 [expr {$x + 2 * $hx}] y0 $y y1 [expr {$y + 2 * $hy}] cx $cx]
 }
 
 # ---- wiring: m2 risers to m3 tracks, checked for shorts ----
@@ -83,14 +93,17 @@ proc riser {net x y1 y2} {
     rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.16}]
 }
 
-proc on_track {net channel x} {
+# A MIM's plate meets its track through a via3 of its own, so it asks for no via2.
+proc on_track {net channel x {via 1}} {
     global route spans
     set key "$channel,$net"
     if {![info exists route($key)]} {
         error "no track for $net in channel $channel"
     }
     set y [track_y $channel $route($key)]
-    via2 $x $y
+    if {$via} {
+        via2 $x $y
+    }
     lappend spans($key) $x
     return $y
 }

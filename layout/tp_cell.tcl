@@ -33,180 +33,14 @@ foreach old [glob -nocomplain *.mag] {
 drc off
 snap internal
 
-# ---- drawing primitives ----
+source [file join [file dirname [info script]] primitives.tcl]
 
-proc um {value} {
-    return "[expr {round($value / 0.005)}]i"
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y side} {
-    set h [expr {$side / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# The m1 around a via1 is stretched along the strip it sits on, so that
-# it keeps 0.03 um on two sides without widening a narrow source or drain.
-proc via1 {x y along} {
-    square via1 $x $y 0.26
-    if {$along eq "y"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    } else {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-}
-
-proc via2 {x y} {
-    square via2 $x $y 0.28
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    square m3 $x $y 0.34
-}
+# ---- MIM via and n-well ----
 
 proc via3 {x y} {
     square via3 $x $y 0.32
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.17}] [expr {$x + 0.19}] [expr {$y + 0.17}]
     square m4 $x $y 0.34
-}
-
-# ---- devices ----
-
-# Places a transistor with its guard ring's lower edge at y and its left
-# side at x, and returns where its terminals and ring sides are.
-proc device {model w l nets x y gate_up} {
-    lassign [expr {$gate_up ? {1 0} : {0 1}}] top bottom
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 1 \
-        topc $top botc $bottom viagl 100 viagr 100]
-    set p [string match p* $model]
-    set hx [expr {$l / 2.0 + 0.715}]
-    set hy [expr {$w / 2.0 + ($p ? 0.655 : 0.63)}]
-    set cx [expr {$x + $hx}]
-    set cy [expr {$y + $hy}]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $cx] [um $cy]
-    set sd [expr {$l / 2.0 + 0.145}]
-    set offset [expr {$p ? 0.32 : 0.275}]
-    if {$gate_up} {
-        set bottom_of_diff [expr {$y + 0.475}]
-        set sd_y [expr {$bottom_of_diff + 0.16}]
-        set gate_y [expr {$bottom_of_diff + $w + $offset}]
-    } else {
-        set bottom_of_diff [expr {$y + ($p ? 0.835 : 0.785)}]
-        set sd_y [expr {$bottom_of_diff + $w - 0.16}]
-        set gate_y [expr {$bottom_of_diff - $offset}]
-    }
-    if {$gate_up} {
-        set near_y [expr {$bottom_of_diff + $w - 0.16}]
-    } else {
-        set near_y [expr {$bottom_of_diff + 0.16}]
-    }
-    lassign $nets left gate right
-    return [dict create left [list $left [expr {$cx - $sd}] $sd_y] \
-        gate [list $gate $cx $gate_y] right [list $right [expr {$cx + $sd}] $sd_y] \
-        left_near [list $left [expr {$cx - $sd}] $near_y] \
-        right_near [list $right [expr {$cx + $sd}] $near_y] \
-        gate_up $gate_up x0 $x x1 [expr {$x + 2 * $hx}] y0 $y y1 [expr {$y + 2 * $hy}] cx $cx]
-}
-
-# ---- wiring ----
-
-# Every terminal gets a via1 and an m2 riser to its net's m3 track. A net
-# on tracks in more than one channel is joined by an m2 spine at its own
-# column. Crossings are checked here, since a short between two wires on
-# one layer is no DRC error.
-proc reset_wiring {} {
-    global risers tracks spans
-    set risers {}
-    set tracks {}
-    array unset spans
-}
-
-proc track_y {channel index} {
-    global base pitch
-    return [expr {$base($channel) + $index * $pitch}]
-}
-
-proc riser {net x y1 y2} {
-    global risers
-    lappend risers [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
-    rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.16}]
-}
-
-proc on_track {net channel x {via 1}} {
-    global route spans
-    set key "$channel,$net"
-    if {![info exists route($key)]} {
-        error "no track for $net in channel $channel"
-    }
-    set y [track_y $channel $route($key)]
-    if {$via} {
-        via2 $x $y
-    }
-    lappend spans($key) $x
-    return $y
-}
-
-proc terminal {pin channel along} {
-    lassign $pin net x y
-    riser $net $x $y [on_track $net $channel $x]
-    via1 $x $y $along
-}
-
-proc spine {net x {top ""}} {
-    global route
-    set ys $top
-    foreach key [array names route *,$net] {
-        lappend ys [on_track $net [lindex [split $key ,] 0] $x]
-    }
-    riser $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-}
-
-proc draw_tracks {width} {
-    global spans route half
-    foreach key [array names spans] {
-        lassign [split $key ,] channel net
-        set xs $spans($key)
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
-        if {$key in {A,VSS B,VB C,VDD}} {
-            set x1 0
-            set x2 $width
-        }
-        set y [track_y $channel $route($key)]
-        rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-        lappend ::tracks [list $net $channel $route($key) $x1 $x2]
-    }
-}
-
-proc check_wiring {} {
-    global risers tracks
-    foreach a $risers {
-        foreach b $risers {
-            lassign $a net1 x1 low1 high1
-            lassign $b net2 x2 low2 high2
-            if {$net1 ne $net2 && abs($x1 - $x2) < 0.42 && $low1 < $high2 + 0.46 && $low2 < $high1 + 0.46} {
-                error "risers of $net1 and $net2 cross at x $x1 and $x2"
-            }
-        }
-    }
-    foreach a $tracks {
-        foreach b $tracks {
-            lassign $a net1 channel1 index1 left1 right1
-            lassign $b net2 channel2 index2 left2 right2
-            if {$net1 ne $net2 && $channel1 eq $channel2 && $index1 == $index2 && $left1 < $right2 + 0.3 && $left2 < $right1 + 0.3} {
-                error "tracks of $net1 and $net2 overlap in channel $channel1"
-            }
-        }
-    }
-}
-
-proc label_port {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name center $layer
 }
 
 proc nwell_over {devices} {
@@ -359,7 +193,6 @@ proc draw_cell {dummy} {
     }
 
     rails $width
-    check_wiring
     outline $width $height
     if {!$dummy} {
         label_port IN m2 0.6 [expr {$height - 0.2}]
@@ -373,7 +206,7 @@ proc rails {width} {
     foreach key {A,VSS B,VB C,VDD} {
         lappend spans($key) 1.0
     }
-    draw_tracks $width
+    draw_tracks $width {A,VSS B,VB C,VDD}
 }
 
 proc outline {width height} {
@@ -441,7 +274,6 @@ proc draw_inverter {} {
     spine OUT $right $height
     set width [expr {$right + 0.6}]
     rails $width
-    check_wiring
     outline $width $height
     label_port IN m2 0.6 [expr {$height - 0.2}]
     label_port OUT m2 $right [expr {$height - 0.2}]
