@@ -1,8 +1,10 @@
-// trim_reset_tb: no unknown output of tp_trim from reset on, with the ring running, stopped or late
+// trim_reset_tb: no unknown output or register of tp_trim from reset on, with the ring running, stopped or late
 //
 // Every change of code, done and err, and every clock edge, counts an unknown
 // sample, from 6 ns on: through reset, release, a search, a second reset in the
-// middle of a search, and a last search.
+// middle of a search, and a last search. On every clock edge in that time each
+// register of each copy is probed too, and counts once if any of its bits is X
+// or Z. The bench compiles the list of registers, TRIM_FLOPS, ahead of this file.
 
 `timescale 1ns / 1ps
 
@@ -91,6 +93,26 @@ module trim_reset_tb;
                 end
         end
 
+    // registers of each copy seen unknown
+    localparam int FLOPS = `TRIM_FLOP_COUNT;
+    bit flop_unknown [COPIES][FLOPS];
+
+`define TRIM_FLOP(index, name) \
+                if ((^copies[copy].dut.name) === 1'bx && !flop_unknown[copy][index]) begin \
+                    flop_unknown[copy][index] = 1'b1; \
+                    $display("unknown register: %s in phase %s at %0t ps: %s %b", \
+                             NAMES[copy], PHASE_NAMES[phase], $time, `"name`", copies[copy].dut.name); \
+                end
+
+    generate
+        for (copy = 0; copy < COPIES; copy++) begin : probes
+            always @(clk_ref or clk_ring[copy])
+                if (checking) begin
+                    `TRIM_FLOPS
+                end
+        end
+    endgenerate
+
     // ---- sequence -----------------------------------------------------------
 
     task automatic pulse_start();
@@ -112,6 +134,7 @@ module trim_reset_tb;
 
     initial begin
         int cycles;
+        int unknown_flops;
         string line;
 
         foreach (unknown_at[index, step]) unknown_at[index][step] = 0;
@@ -168,7 +191,12 @@ module trim_reset_tb;
             $display("copy %s: unknown samples by phase:%s", NAMES[index], line);
         end
         $display("samples checked: %0d", samples);
+        $display("registers probed: %0d in each copy", FLOPS);
+        unknown_flops = 0;
+        foreach (flop_unknown[index, flop])
+            unknown_flops += flop_unknown[index][flop];
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("unknown_flops = %0d", unknown_flops);
         $finish;
     end
 
