@@ -24,14 +24,7 @@ Crossing times are interpolated linearly between samples. Any fault in the
 file, or fewer than two whole cycles of either phase, ends the script with
 exit status 1 and a message on stderr, and no figures are printed.}
 
-proc fail {message} {
-    puts stderr "clock.tcl: $message"
-    exit 1
-}
-
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Arguments
 

@@ -32,26 +32,10 @@ set corners {tt ss ff}
 set temperatures {-40 -10 27 55 85}
 set supplies {1.62 1.71 1.8 1.89 1.98}
 
-# FOLDER/CORNER/tTEMP_vVDD.txt holds "code f_mhz" for all 64 codes
+# FOLDER/CORNER/tTEMP_vVDD.txt holds one model curve
 proc curve {corner temp vdd} {
     global folder
-    set path [file join $folder $corner t${temp}_v${vdd}.txt]
-    set frequencies {}
-    foreach line [split [string trim [read_file $path]] \n] {
-        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]
-                || ![is_number [lindex $line 1]]} {
-            fail "$path: unreadable line \"$line\""
-        }
-        lassign $line code f
-        if {$code != [llength $frequencies]} {
-            fail "$path: code $code out of order"
-        }
-        lappend frequencies $f
-    }
-    if {[llength $frequencies] != 64} {
-        fail "$path: [llength $frequencies] codes, not 64"
-    }
-    return $frequencies
+    return [read_curve [file join $folder $corner t${temp}_v${vdd}.txt]]
 }
 
 # FOLDER/noc_CORNER.log holds the noc bench's gap12_tapN_ns and gap21_tapN_ns,
@@ -70,17 +54,6 @@ proc gaps {corner} {
         }
     }
     return $result
-}
-
-# trimmed code: the code nearest 1.000 MHz at 27 C and 1.8 V, the lower on a tie
-proc trimmed {frequencies} {
-    set best 0
-    for {set code 1} {$code < 64} {incr code} {
-        if {abs([lindex $frequencies $code] - 1.0) < abs([lindex $frequencies $best] - 1.0)} {
-            set best $code
-        }
-    }
-    return $best
 }
 
 foreach corner $corners {

@@ -22,6 +22,37 @@ proc read_file {path} {
     return $text
 }
 
+# A model curve file holds "code f_mhz" for all 64 codes, as make curves writes it.
+proc read_curve {path} {
+    set frequencies {}
+    foreach line [split [string trim [read_file $path]] \n] {
+        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]
+                || ![is_number [lindex $line 1]]} {
+            fail "$path: unreadable line \"$line\""
+        }
+        lassign $line code f
+        if {$code != [llength $frequencies]} {
+            fail "$path: code $code out of order"
+        }
+        lappend frequencies $f
+    }
+    if {[llength $frequencies] != 64} {
+        fail "$path: [llength $frequencies] codes, not 64"
+    }
+    return $frequencies
+}
+
+# trimmed code: the code nearest 1.000 MHz, the lower on a tie, as the trim search ends
+proc trimmed {frequencies} {
+    set best 0
+    for {set code 1} {$code < 64} {incr code} {
+        if {abs([lindex $frequencies $code] - 1.0) < abs([lindex $frequencies $best] - 1.0)} {
+            set best $code
+        }
+    }
+    return $best
+}
+
 # gnuplot text and inline data blocks
 proc quoted {text} {
     return "'[string map {' ''} $text]'"

@@ -3,24 +3,7 @@
 
 set usage {usage: tclsh meas/predict.tcl FOLDER [--corners "tt ss ff sf fs"]}
 
-proc fail {message} {
-    puts stderr "predict.tcl: $message"
-    exit 1
-}
-
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc read_file {path} {
-    if {![file isfile $path]} {
-        fail "no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set folder ""
 set corners {tt ss ff sf fs}
@@ -43,37 +26,10 @@ if {$folder eq "" || [llength $corners] == 0} {
 set temperatures {-40 27 85}
 set supplies {1.62 1.8 1.98}
 
-# FOLDER/CORNER/tTEMP_vVDD.txt holds "code f_mhz" for all 64 codes, as make curves writes it
+# FOLDER/CORNER/tTEMP_vVDD.txt holds one model curve
 proc curve {corner temp vdd} {
     global folder
-    set path [file join $folder $corner t${temp}_v${vdd}.txt]
-    set frequencies {}
-    foreach line [split [string trim [read_file $path]] \n] {
-        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]
-                || ![is_number [lindex $line 1]]} {
-            fail "$path: unreadable line \"$line\""
-        }
-        lassign $line code f
-        if {$code != [llength $frequencies]} {
-            fail "$path: code $code out of order"
-        }
-        lappend frequencies $f
-    }
-    if {[llength $frequencies] != 64} {
-        fail "$path: [llength $frequencies] codes, not 64"
-    }
-    return $frequencies
-}
-
-# the code nearest 1.000 MHz, the lower on a tie, as the trim search ends
-proc trimmed {frequencies} {
-    set best 0
-    for {set code 1} {$code < 64} {incr code} {
-        if {abs([lindex $frequencies $code] - 1.0) < abs([lindex $frequencies $best] - 1.0)} {
-            set best $code
-        }
-    }
-    return $best
+    return [read_curve [file join $folder $corner t${temp}_v${vdd}.txt]]
 }
 
 proc percent {f reference} {
