@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring test signoff signoff-layout check main sim trend crossings curves model-table flow noise clean
+.PHONY: all netlists layout layout-plots rstring bias-network test signoff signoff-layout check main sim trend crossings curves model-table flow noise clean
 
 all: netlists
 
@@ -55,6 +55,11 @@ layout-plots: layout
 # the string's span: 28 units below T0 and 52 above T63, 8.4 mV a code at the string, 8 mV at VB
 rstring:
 	tclsh cells/tp_rstring.tcl 28 52
+
+# unit counts of A2's legs: VDD, VDACB and VSS into PLUS, then VB, VREPB, VREF and VSS into MINUS
+BIAS_LEGS := supply=6 code=5 plus=2 feed=7 replica=10 reference=7 minus=5
+bias-network:
+	tclsh spice/tp_bias_network.tcl $(BIAS_LEGS)
 
 test:
 	tclsh tests/all.tcl
@@ -141,7 +146,7 @@ $(CURVES)/curves.toml:
 	@mkdir -p $(CURVES)
 	printf '%s\n' 'include = "signoff/twophase.toml"' '[[bench]]' 'name = "model_curve"' \
 	    'command = "tclsh benches/model_curve.tcl"' \
-	    'cell = ["tp_cell", "tp_inv", "tp_rstring", "tp_dsw", "tp_opamp"]' > $@
+	    'cell = ["tp_cell", "tp_inv", "tp_rstring", "tp_dsw", "tp_opamp", "tp_vrep"]' > $@
 
 $(CURVES)/%.txt: $(CURVES)/curves.toml netlists layout
 	@mkdir -p $(dir $@)

@@ -3,6 +3,7 @@
 .include ../build/netlist/tp_dsw.spice
 .include ../build/netlist/tp_inv.spice
 .include ../build/netlist/tp_opamp.spice
+.include ../build/netlist/tp_vrep.spice
 .include ../spice/tp_dac.sp
 .include ../spice/tp_bias.sp
 

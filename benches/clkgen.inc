@@ -8,6 +8,7 @@
 .include ../build/netlist/tp_rstring.spice
 .include ../build/netlist/tp_dsw.spice
 .include ../build/netlist/tp_opamp.spice
+.include ../build/netlist/tp_vrep.spice
 .include ../spice/tp_ring.sp
 .include ../spice/tp_dline.sp
 .include ../spice/tp_noc.sp
