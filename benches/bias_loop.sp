@@ -1,8 +1,9 @@
-* bias_loop: loop gain of the follower (A1) and the difference stage (A2) inside tp_bias, with their real loads
+* bias_loop: loop gain of the followers (A1, A3) and the difference stage (A2) inside tp_bias, with their real loads
 .include ../build/netlist/tp_rstring.spice
 .include ../build/netlist/tp_dsw.spice
 .include ../build/netlist/tp_inv.spice
 .include ../build/netlist/tp_opamp.spice
+.include ../build/netlist/tp_vrep.spice
 .include ../build/netlist/tp_cell.spice
 .include ../spice/tp_dac.sp
 .include ../spice/tp_bias.sp
@@ -62,14 +63,15 @@ xcell19 in19 out19 vb vdd 0 tp_cell
 
 .control
 set num_threads=1
-save vb xbias.vdacb xbias.followin xbias.minus xbias.diffin xbias.plus
+save vb xbias.vdacb xbias.followin xbias.vrepb xbias.repin xbias.minus xbias.diffin xbias.plus
 
-* operating point of both loops
+* operating point of the three loops
 op
 let vb_v = v(vb)
 let vdacb_v = v(xbias.vdacb)
+let vrepb_v = v(xbias.vrepb)
 let plus_v = v(xbias.plus)
-print vb_v vdacb_v plus_v
+print vb_v vdacb_v vrepb_v plus_v
 destroy all
 
 * Each loop is opened at its zero-volt link into a gate, so the injected
@@ -88,6 +90,20 @@ set follow_text = "$&follow_pm_deg"
 setplot const
 alter @v.xbias.vfollowloop[acmag] = 0
 
+alter @v.xbias.vreploop[acmag] = 1
+ac dec 40 1 100meg
+let loop = -v(xbias.vrepb) / v(xbias.repin)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+let replica_dc_db = loop_db[0]
+meas ac replica_ugf_hz when loop_db=0 fall=1
+meas ac replica_phase_deg find loop_deg at=replica_ugf_hz
+let replica_pm_deg = 180 + replica_phase_deg
+print replica_dc_db replica_pm_deg
+set replica_text = "$&replica_pm_deg"
+setplot const
+alter @v.xbias.vreploop[acmag] = 0
+
 alter @v.xbias.vdiffloop[acmag] = 1
 ac dec 40 1 100meg
 let loop = -v(xbias.minus) / v(xbias.diffin)
@@ -99,9 +115,11 @@ meas ac diff_phase_deg find loop_deg at=diff_ugf_hz
 let diff_pm_deg = 180 + diff_phase_deg
 print diff_dc_db diff_pm_deg
 
-* the row takes the worse of the two loops
+* the row takes the worst of the three loops
 let follow_pm = $follow_text
+let replica_pm = $replica_text
 let pm_deg = (follow_pm lt diff_pm_deg) * follow_pm + (follow_pm ge diff_pm_deg) * diff_pm_deg
+let pm_deg = (replica_pm lt pm_deg) * replica_pm + (replica_pm ge pm_deg) * pm_deg
 print pm_deg
 .endc
 .end
