@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring bias-network test signoff signoff-layout check main sim trend crossings curves model-table flow noise clean
+.PHONY: all netlists layout layout-plots rstring bias-network bias-table test signoff signoff-layout check main sim trend crossings curves model-table flow noise clean
 
 all: netlists
 
@@ -204,6 +204,28 @@ noise-%: netlists layout $(NOISE_CONFIG)
 	    --label "corner $*, code 35, $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
 	    status=$$?; cat $(NOISE)/$*/jitter.txt; exit $$status
 	@echo "CPU seconds (user, system): noise $$(cat $(NOISE)/$*/bias.cpu), noise_cell $$(cat $(NOISE)/$*/cell.cpu)"
+
+# tp_bias's operating point at every code, at five corners, three temperatures and three
+# supplies, outside CI: build/bias_table/table.txt, one row a point and code, with a
+# summary of the replica and of VB against A2's floor
+BIAS_TABLE := $(BUILD)/bias_table
+
+$(BIAS_TABLE)/bias_table.toml:
+	@mkdir -p $(BIAS_TABLE)
+	@printf '%s\n' '# written by make bias-table, kept out of signoff/ because CI runs every configuration there' \
+	    'include = "signoff/twophase.toml"' '' \
+	    '[[corner]]' 'name = "sf"' 'process = "sf"' 'vdd = 1.8' 'temp = 27' 'params = {vref = 1.2, ibias = 1.0e-6}' '' \
+	    '[[corner]]' 'name = "fs"' 'process = "fs"' 'vdd = 1.8' 'temp = 27' 'params = {vref = 1.2, ibias = 1.0e-6}' '' \
+	    '[[bench]]' 'name = "bias_table"' 'command = "tclsh benches/bias_table.tcl"' \
+	    'cell = ["tp_inv", "tp_rstring", "tp_dsw", "tp_opamp", "tp_vrep"]' > $@
+
+bias-table: netlists layout $(BIAS_TABLE)/bias_table.toml
+	/usr/bin/time -f '%U %S %e' -o $(BIAS_TABLE)/cpu.txt \
+	    signoff sim $(BIAS_TABLE)/bias_table.toml bias_table --corner tt,ss,ff,sf,fs \
+	    --at temp=-40,27,85 --at vdd=1.62,1.8,1.98 -j 2 --out $(BIAS_TABLE)/run > $(BIAS_TABLE)/run.log
+	tclsh meas/bias_table.tcl $(BIAS_TABLE)/run/spec/bias_table $(BIAS_TABLE)/table.txt > $(BIAS_TABLE)/summary.txt
+	@cat $(BIAS_TABLE)/summary.txt
+	@echo "CPU seconds (user, system, wall): $$(cat $(BIAS_TABLE)/cpu.txt)"
 
 clean:
 	rm -rf $(BUILD)

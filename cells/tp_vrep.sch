@@ -6,8 +6,10 @@ S {}
 E {}
 T {VR = Vsg of a pass-gate replica fed a copy of IBIAS. It rises about 2 mV/K toward the cold with the pass gate's |Vtp|.} -300 -340 0 0 0.3 0.3 {}
 T {M1: the bias diode unit (W=2 L=4), so its current copies IBIAS} -300 -280 0 0 0.2 0.2 {}
-T {MREP lvt, the pass gate's L=4 and 0.84 um fingers. 172 fingers (W/L = 36) keep it
-near weak inversion at 1.2 uA: -2.0 mV/K and -12/+10 mV for 0.8/1.2 uA at tt.
+T {MREP lvt, the pass gate's L=4 and 0.84 um fingers. 172 fingers (W/L = 36) at a copy of IBIAS:
+V_R = 0.365 V at tt, 27 C, falling 2.1 mV/K below 27 C and 2.0 above, and 0.8 or 1.2 uA
+move it by -12 or +10 mV (make bias-table). gm/Id is 18 1/V there against a peak of 27,
+an inversion coefficient near 0.7 by the EKV interpolation, and 1.1 at -40 C.
 Source and well on VR, gate and drain on VSS, so VR sits near 0.4 V, where
 tp_opamp's PMOS pair can buffer it and a leg can read it through A3.} 60 -40 0 0 0.2 0.2 {}
 C {opin.sym} 300 -160 0 0 {name=p1 lab=VR}
