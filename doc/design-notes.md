@@ -92,6 +92,52 @@ The string runs from 0.172 V at code 0 to 0.675 V at code 63 at tt, 1.8 V, with 
 7.96 to 7.97 mV (dac bench at commit 6412caf). VB at code 32 moves by 0.15 mV between
 -40 and 85 C.
 
+### Replica of the pass gate
+
+A law of resistor ratios has no tempco, while the VB that holds 1 MHz falls toward the
+cold with the pass gate's |Vtp|. tp_vrep gives A2 a voltage that moves the same way. A
+pfet_01v8_lvt of the pass gate's length and finger width (172 fingers of 0.84/4) has its
+source and well on VR and its gate and drain on VSS, and a copy of IBIAS from the one
+bias diode feeds it from VDD. VR is its Vsg, near 0.37 V at tt, where tp_opamp's PMOS pair
+can follow it. A third tp_opamp (A3) buffers it as VREPB, and VREPB enters A2's
+inverting side through a leg of its own:
+
+    VB = 0.788 VDD + 0.946 VDACB - 0.700 VREPB - 1.000 VREF
+
+The legs are 6, 5 and 2 units from VDD, VDACB and VSS into the non-inverting input, and
+7, 10, 7 and 5 units from VB, VREPB, VREF and VSS into the inverting one, 42 in all.
+`make bias-network` writes them into tp_bias from the counts in BIAS_LEGS, and the
+script prints the law, so a new law is a new set of counts. The table below is from
+`make bias-table` at commit 28b5240 (45 points, 64 codes each, about 10 CPU-minutes).
+
+| Corner | V_R at -40 / 27 / 85 C, 1.8 V | dV_R/dT below / above 27 C | V_R at 0.8 / 1.2 uA, 27 C |
+|---|---|---|---|
+| tt | 0.505 / 0.365 / 0.251 V | -2.09 / -1.96 mV/K | 0.353 / 0.375 V |
+| ss | 0.579 / 0.438 / 0.322 V | -2.12 / -1.99 mV/K | 0.438 / 0.459 V |
+| ff | 0.430 / 0.291 / 0.179 V | -2.07 / -1.93 mV/K | 0.269 / 0.291 V |
+| sf | 0.640 / 0.500 / 0.386 V | -2.09 / -1.96 mV/K | 0.488 / 0.510 V |
+| fs | 0.366 / 0.226 / 0.114 V | -2.09 / -1.92 mV/K | 0.213 / 0.236 V |
+
+Supply moves V_R by under 0.5 mV over 1.62 to 1.98 V. The replica's gm/Id at its current
+is 18 1/V at 27 C against a weak-inversion peak of 27 1/V, an inversion coefficient of
+about 0.7 by the EKV interpolation (1.1 at -40 C, 0.2 to 0.4 at 85 C).
+
+At each corner's own point VB spans:
+
+| Corner, point | Code 0 | Code 32 | Code 63 |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 0.188 V | 0.441 V | 0.686 V |
+| ss, -40 C, 1.62 V | 0.001 V | 0.150 V | 0.395 V |
+| ff, 85 C, 1.98 V | 0.460 V | 0.713 V | 0.957 V |
+| sf, 27 C, 1.8 V | 0.094 V | 0.347 V | 0.592 V |
+| fs, 27 C, 1.8 V | 0.286 V | 0.539 V | 0.783 V |
+
+A2 pulls VB to within 6 mV of VSS. At ss's own point codes 0 to 12 ask for less
+than that, so VB sits on the floor there and the dac_monotonic and bias_stability rows
+fail at code 0 (dac and bias_loop benches at commit 200d195). The cell has to trim at a
+higher VB at ss before this law can hold. A2's inputs stay between 0.366 and 0.557 V at
+every point and code.
+
 ### Ring sweep
 
 The ring bench swept VB at 27 C over the three supplies at each corner, on the drawn ring
