@@ -133,8 +133,9 @@ At each corner's own point VB spans:
 | fs, 27 C, 1.8 V | 0.286 V | 0.539 V | 0.783 V |
 
 A2 pulls VB to within 6 mV of VSS. At ss's own point codes 0 to 12 ask for less
-than that, so VB sits on the floor there and the dac_monotonic and bias_stability rows
-fail at code 0 (dac and bias_loop benches at commit 200d195). The cell has to trim at a
+than that, so VB sits on the floor there. The dac bench then finds a smallest step of
+0.01 mV at ss, and the bias_loop bench finds no crossover of A2's loop at ss and code 0,
+so dac_monotonic and bias_stability fail at ss (both benches at commit 200d195). The cell has to trim at a
 higher VB at ss before this law can hold. A2's inputs stay between 0.366 and 0.557 V at
 every point and code.
 
