@@ -22,15 +22,45 @@ ccko ck 0 50f
 .ic v(xring.n11)=0
 
 .control
-* the loop state lives in the const plot, so each transient is read and destroyed
+set num_threads=1
+save ck xring.n5 xring.n6 half
+
+* Each point runs until CK has risen four times. The window starts at five
+* periods of the point before and grows fourfold while the fourth rise is
+* missing, at most three times. A point that still has no fourth rise, or
+* that runs below 0.1 MHz, ends the sweep, since every higher VB is slower.
+* Loop state lives in the const plot, so it is only changed there.
 let vbs = vector(14)*0.05
 let k = 0
+let window = 14u
 while k lt length(vbs)
   let vbnow = vbs[k]
   alterparam vbias=$&vbnow
-  reset
-  tran 1n 14u
-  let hv = v(half)[0]
+  let tries = 0
+  let rises = 0
+  while rises lt 4
+    reset
+    tran 1n $&window
+    let hv = v(half)[0]
+    let above = v(ck) gt hv
+    let count = length(above)
+    let ups = above[1,count-1] gt above[0,count-2]
+    let rises = mean(ups)*length(ups)
+    if rises lt 4
+      set rose = "$&rises"
+      setplot const
+      destroy all
+      let tries = tries + 1
+      if tries gt 3
+        break
+      end
+      let window = 4*window
+    end
+  end
+  if tries gt 3
+    echo "stalled vb=$&vbnow: CK rose $rose times in $&window s"
+    break
+  end
   meas tran tck1 when v(ck)=$&hv rise=2
   meas tran tck2 when v(ck)=$&hv rise=4
   meas tran trise trig v(xring.n5) val=$&hv fall=2 targ v(xring.n6) val=$&hv rise=2
@@ -39,8 +69,18 @@ while k lt length(vbs)
   let trn = trise*1e9
   let tfn = tfall*1e9
   echo "sweep vb=$&vbnow f_hz=$&freq t_rise_ns=$&trn t_fall_ns=$&tfn"
+  if freq lt 100k
+    echo "end of sweep: below 0.1 MHz"
+    break
+  end
+  let next = 5/freq
+  set next_window = "$&next"
   setplot const
   destroy all
+  let window = $next_window
+  if window lt 14u
+    let window = 14u
+  end
   let k = k + 1
 end
 .endc
