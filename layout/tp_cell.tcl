@@ -9,7 +9,7 @@ set size(MLIM)   {0.42 16}
 set size(MTRIPP) {2 0.5}
 set size(MTRIPN) {3.5 1}
 set size(MFOOT)  {3.5 1}
-set size(MMIDP)  {0.42 0.5}
+set size(MMIDP)  {1 0.15}
 set size(MMIDN)  {0.42 0.5}
 set size(MOUTP)  {1 0.15}
 set size(MOUTN)  {0.42 0.15}
@@ -255,7 +255,7 @@ proc draw_cell {dummy} {
         p {
             MLIM   pfet_01v8     {VDD VSS LIM}    1 far far 0
             MTRIPP pfet_01v8_lvt {LIM X TRIP}     1 far near -0.05
-            MMIDP  pfet_01v8     {VDD TRIP MID}   1 far near -0.05
+            MMIDP  pfet_01v8     {VDD TRIP MID}   1 far near -0.25
             MOUTP  pfet_01v8     {VDD MID OUT}    1 far far 0
         }
     }
