@@ -12,7 +12,7 @@ C {iopin.sym} -400 -280 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -400 -220 0 1 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 1 0 {name=MPASS
 L=4
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,7 +28,7 @@ C {lab_pin.sym} 0 -220 0 0 {name=l1 lab=VB}
 C {lab_pin.sym} 30 -180 0 1 {name=l2 lab=X}
 C {lab_pin.sym} -30 -180 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 0 -180 0 0 {name=l4 lab=WELL}
-T {long channel sets t_rise with C_X; LVT so X still falls below the trip at ss, -40 C} -60 -140 0 0 0.2 0.2 {}
+T {narrow and long, so C_X and the pass gate set t_rise with overdrive to spare at 1 MHz; LVT so X still falls below the trip at ss, -40 C} -60 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MWIN
 L=0.5
 W=0.42
@@ -66,10 +66,10 @@ C {lab_pin.sym} 20 180 0 1 {name=l10 lab=WELL}
 C {lab_pin.sym} 20 120 0 1 {name=l11 lab=X}
 C {lab_pin.sym} 20 150 0 1 {name=l12 lab=WELL}
 T {well switches: WELL follows IN from a rising edge until X trips (MID low), then X, so neither p+ junction of the pass gate is forward biased} -60 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 250 -70 0 1 {name=l14 lab=VSS}
-T {C_X about 10 fF of MIM beside about 31 fF of trip-stage gate oxide, both stable over temperature} 200 -40 0 0 0.2 0.2 {}
+T {C_X about 35 fF of MIM beside about 25 fF of trip-stage gate oxide, both stable over temperature} 200 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -300 0 0 {name=CWELL W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 -330 0 1 {name=l51 lab=WELL}
 C {lab_pin.sym} 250 -270 0 1 {name=l52 lab=X}
@@ -126,11 +126,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 530 -150 0 0 {name=l23 lab=X}
+C {lab_pin.sym} 530 -150 0 0 {name=l23 lab=IN}
 C {lab_pin.sym} 570 -120 0 1 {name=l24 lab=TRIP}
 C {lab_pin.sym} 570 -180 0 1 {name=l25 lab=LIM}
 C {lab_pin.sym} 570 -150 0 1 {name=l26 lab=VDD}
-T {wide LVT switch, off while X is high, so no static current} 490 -100 0 0 0.2 0.2 {}
+T {gate on IN, not X: the pull-up is enabled only while IN is low, so the NMOS stack alone sets the trip and it is no longer held below VDD - |Vtp| at 1.62 V and -40 C} 490 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 50 0 0 {name=MTRIPN
 L=1
 W=3.5

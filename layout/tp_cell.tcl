@@ -1,7 +1,7 @@
 # tp_cell, its end-of-row dummy and tp_inv, drawn from the kit's device generators
 
 # device sizes, W and L in um, from the schematics
-set size(MPASS)  {0.84 4}
+set size(MPASS)  {0.42 4}
 set size(MWIN)   {0.42 0.5}
 set size(MWX)    {0.42 0.5}
 set size(MKEEP)  {1 0.15}
@@ -17,7 +17,7 @@ set size(INVP)   {1 1}
 set size(INVN)   {0.5 1}
 
 # MIM sides in um
-set cx_side    2
+set cx_side    4
 set cwell_side 3
 
 # grid in um; guard rings are kept apart, since two that overlap put their contacts too close
@@ -248,13 +248,13 @@ proc draw_cell {dummy} {
             gap    1.4 {} {} {} {} {}
             MKEEP  nfet_01v8     {IN OUT X}       0 far far 0
             MFOOT  nfet_01v8     {VSS FOOT FOOT}  0 near near 0
-            MTRIPN nfet_01v8     {FOOT X TRIP}    1 far near 0
+            MTRIPN nfet_01v8     {FOOT X TRIP}    1 far near -0.4
             MMIDN  nfet_01v8     {VSS TRIP MID}   1 far near -0.05
             MOUTN  nfet_01v8     {VSS MID OUT}    1 far far 0
         }
         p {
             MLIM   pfet_01v8     {VDD VSS LIM}    1 far far 0
-            MTRIPP pfet_01v8_lvt {LIM X TRIP}     1 far near -0.05
+            MTRIPP pfet_01v8_lvt {LIM IN TRIP}    1 far near -0.05
             MMIDP  pfet_01v8     {VDD TRIP MID}   1 far near -0.25
             MOUTP  pfet_01v8     {VDD MID OUT}    1 far far 0
         }
@@ -293,7 +293,7 @@ proc draw_cell {dummy} {
     } else {
         array set route {
             A,VSS 0 A,IN 1 A,FOOT 1 A,WELL 2 A,OUT 3
-            B,VB 0 B,IN 1 B,TRIP 1 B,X 2 B,MID 4
+            B,VB 0 B,IN 1 B,TRIP 3 B,X 2 B,MID 4
             C,LIM 0 C,OUT 1 C,VDD 3
         }
     }
