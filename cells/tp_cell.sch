@@ -170,7 +170,7 @@ C {lab_pin.sym} 570 200 0 1 {name=l34 lab=VSS}
 T {diode foot lifts the trip near 1.2 V with a small negative tempco} 490 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -150 0 0 {name=MMIDP
 L=0.15
-W=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -204,7 +204,7 @@ C {lab_pin.sym} 830 50 0 0 {name=l39 lab=TRIP}
 C {lab_pin.sym} 870 20 0 1 {name=l40 lab=MID}
 C {lab_pin.sym} 870 80 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 870 50 0 1 {name=l42 lab=VSS}
-T {short PMOS, so MID rises while TRIP is still near the diode foot's level at ss and -40 C; long NMOS holds the crowbar down} 790 110 0 0 0.2 0.2 {}
+T {short PMOS, so MID rises while TRIP is still near the diode foot's level at ss and -40 C; minimum width and the long NMOS hold the crowbar down while TRIP slews} 790 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -150 0 0 {name=MOUTP
 L=0.15
 W=1

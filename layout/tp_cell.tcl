@@ -9,7 +9,7 @@ set size(MLIM)   {0.42 16}
 set size(MTRIPP) {2 0.5}
 set size(MTRIPN) {3.5 1}
 set size(MFOOT)  {3.5 1}
-set size(MMIDP)  {1 0.15}
+set size(MMIDP)  {0.42 0.15}
 set size(MMIDN)  {0.42 0.5}
 set size(MOUTP)  {1 0.15}
 set size(MOUTN)  {0.42 0.15}
