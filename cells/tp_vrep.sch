@@ -6,10 +6,9 @@ S {}
 E {}
 T {VR = Vsg of a pass-gate replica fed a copy of IBIAS. It rises about 2 mV/K toward the cold with the pass gate's |Vtp|.} -300 -340 0 0 0.3 0.3 {}
 T {M1: the bias diode unit (W=2 L=4), so its current copies IBIAS} -300 -280 0 0 0.2 0.2 {}
-T {MREP lvt, the pass gate's L=4 and 0.84 um fingers. 172 fingers (W/L = 36) at a copy of IBIAS:
-V_R = 0.365 V at tt, 27 C, falling 2.1 mV/K below 27 C and 2.0 above, and 0.8 or 1.2 uA
-move it by -12 or +10 mV (make bias-table). gm/Id is 18 1/V there against a peak of 27,
-an inversion coefficient near 0.7 by the EKV interpolation, and 1.1 at -40 C.
+T {MREP lvt, the pass gate's L=4 and 0.42 um fingers. 344 fingers (W/L = 36) at a copy of IBIAS,
+so that V_R falls about 2 mV/K as the pass gate's |Vtp| does and IBIAS's corner values move it
+by about 10 mV only (make bias-table).
 Source and well on VR, gate and drain on VSS, so VR sits near 0.4 V, where
 tp_opamp's PMOS pair can buffer it and a leg can read it through A3.} 60 -40 0 0 0.2 0.2 {}
 C {opin.sym} 300 -160 0 0 {name=p1 lab=VR}
@@ -37,7 +36,7 @@ C {lab_pin.sym} 20 -170 0 1 {name=l4 lab=VR}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=MREP
 L=4
 W=144.48
-nf=172
+nf=344
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
