@@ -112,10 +112,28 @@ proc tables::bias {} {
     return $vbs
 }
 
+# Each edge runs from an IN crossing to the first OUT crossing after it. A
+# measure that fails keeps the zero set before it, and a zero edge reads as no
+# trip.
+proc tables::edge_measures {half} {
+    set text ""
+    foreach {edge in_name in_count out_name out_direction} {
+        t_rise in_fall fall=2 out_rise rise
+        t_fall in_rise rise=3 out_fall fall
+    } {
+        append text "let ${edge}_ns = 0\nlet $in_name = 0\n"
+        append text "meas tran $in_name when v(in)=$half $in_count\n"
+        append text "if $in_name gt 0\n  let $out_name = 0\n"
+        append text "  meas tran $out_name when v(out)=$half ${out_direction}=1 td=\$&$in_name\n"
+        append text "  if $out_name gt 0\n    let ${edge}_ns = ($out_name - $in_name)*1e9\n  end\nend\n"
+    }
+    return $text
+}
+
 # One cell driven by another, as a ring stage is, and loaded like one (the
 # next cell and a tap inverter), at each VB. The driving period is the ring's
 # own at that VB, because the slow edge depends on how long X sat high. A VB
-# at which X never reaches the trip point within the half period gives an
+# at which X does not reach the trip point within the half period gives an
 # edge pair of empty strings.
 proc tables::edges {name points} {
     set text [join [list \
@@ -150,26 +168,25 @@ proc tables::edges {name points} {
         set period [format %.4e [expr {$period_ns * 1e-9}]]
         append text "alter @vin\[pulse\] = \[ 0 $::env(SIGNOFF_VDD) 100e-9 2e-9 2e-9 $width $period \]\n"
         append text "tran 0.5n $stop 0 2n\n"
-        append text "meas tran t_rise trig v(in) val=$half fall=2 targ v(out) val=$half rise=2\n"
-        append text "meas tran t_fall trig v(in) val=$half rise=3 targ v(out) val=$half fall=3\n"
-        append text "let t_rise_ns = t_rise*1e9\nlet t_fall_ns = t_fall*1e9\n"
+        append text [tables::edge_measures $half]
         append text "echo \"edge $vb \$&t_rise_ns \$&t_fall_ns\"\ndestroy all\n"
     }
     append text ".endc\n.end\n"
 
-    set output [tables::ngspice $name $text edge {t_rise t_fall}]
+    set output [tables::ngspice $name $text edge {in_fall in_rise out_rise out_fall}]
     set edges {}
     foreach point $points {
-        set vb [lindex $point 0]
+        lassign $point vb period_ns
         if {![regexp -line "^edge [string map {. \\.} $vb] ?(.*)\$" $output -> values]} {
             error "$name: no line for VB = $vb"
         }
         set rise [lindex $values 0]
         set fall [lindex $values 1]
-        if {[llength $values] == 2 && [string is double -strict $rise] && [string is double -strict $fall]
-                && $rise > 0 && $fall > 0} {
+        set numbers [expr {[llength $values] == 2 && [string is double -strict $rise]
+            && [string is double -strict $fall]}]
+        if {$numbers && $rise > 0 && $fall > 0 && $rise < $period_ns / 2} {
             lappend edges [list $vb $rise $fall]
-        } elseif {[llength $values] < 2} {
+        } elseif {$numbers && ($rise == 0 || $fall == 0 || $rise >= $period_ns / 2)} {
             lappend edges [list $vb {} {}]
         } else {
             error "$name: edges at VB = $vb unreadable: $values"
@@ -243,11 +260,18 @@ proc tables::make {{count 14}} {
         lassign $edge vb rise fall
         lappend points [list $vb [expr {11 * ($rise + $fall)}]]
     }
-    set edges [tables::edges model_edges $points]
-    foreach edge $edges {
+    # Near the tail the slow edge grows with the time X sat high, so a VB that
+    # tripped at a shorter period can miss at its own ring period. The table
+    # then ends there, as it does in the first pass.
+    set edges {}
+    foreach edge [tables::edges model_edges $points] {
         if {[lindex $edge 1] eq ""} {
-            error "model_edges: no edges at VB = [lindex $edge 0] at the ring period"
+            break
         }
+        lappend edges $edge
+    }
+    if {[llength $edges] < 2} {
+        error "model_edges: the cell trips at fewer than two VB points at the ring period"
     }
 
     set path [file join $::env(SIGNOFF_DIR) model.tab]
