@@ -29,7 +29,9 @@ save ck xring.n5 xring.n6 half
 * periods of the point before and grows fourfold while the fourth rise is
 * missing, at most three times. A point that still has no fourth rise, or
 * that runs below 0.1 MHz, ends the sweep, since every higher VB is slower.
-* Loop state lives in the const plot, so it is only changed there.
+* Loop state lives in the const plot, so it is only changed there. Each edge
+* is timed to the first crossing of the next stage after its input's, since
+* a stage can give a runt at start-up that a count of crossings would take.
 let vbs = vector(14)*0.05
 let k = 0
 let window = 14u
@@ -63,11 +65,13 @@ while k lt length(vbs)
   end
   meas tran tck1 when v(ck)=$&hv rise=2
   meas tran tck2 when v(ck)=$&hv rise=4
-  meas tran trise trig v(xring.n5) val=$&hv fall=2 targ v(xring.n6) val=$&hv rise=2
-  meas tran tfall trig v(xring.n5) val=$&hv rise=2 targ v(xring.n6) val=$&hv fall=2
+  meas tran n5_fall when v(xring.n5)=$&hv fall=2
+  meas tran n6_rise when v(xring.n6)=$&hv rise=1 td=$&n5_fall
+  meas tran n5_rise when v(xring.n5)=$&hv rise=2
+  meas tran n6_fall when v(xring.n6)=$&hv fall=1 td=$&n5_rise
   let freq = 2/(tck2 - tck1)
-  let trn = trise*1e9
-  let tfn = tfall*1e9
+  let trn = (n6_rise - n5_fall)*1e9
+  let tfn = (n6_fall - n5_rise)*1e9
   echo "sweep vb=$&vbnow f_hz=$&freq t_rise_ns=$&trn t_fall_ns=$&tfn"
   if freq lt 100k
     echo "end of sweep: below 0.1 MHz"
