@@ -56,8 +56,8 @@ layout-plots: layout
 rstring:
 	tclsh cells/tp_rstring.tcl 28 52
 
-# unit counts of A2's legs: VDD, VDACB and VSS into PLUS, then VB, VREPB, VREF and VSS into MINUS
-BIAS_LEGS := supply=6 code=5 plus=2 feed=7 replica=10 reference=7 minus=5
+# unit counts of A2's legs: VDD, VDACB and VSS into PLUS, VB, VREF and VSS into MINUS, and VREPB into the input that replica_input names
+BIAS_LEGS := supply=16 code=5 plus=3 feed=6 replica=15 reference=8 minus=3 replica_input=plus
 bias-network:
 	tclsh spice/tp_bias_network.tcl $(BIAS_LEGS)
 
