@@ -12,37 +12,44 @@ The cell is an LVT pass gate from IN to X with its gate on VB, a MIM capacitor o
 trip stage, a middle inverter and an output inverter. When IN falls, the pass gate pulls
 X down from VDD ever more slowly as X approaches VB + |Vtp|. The time X needs to reach
 the trip stage's threshold is the slow edge t_rise, and VB sets it. When IN rises, X is
-pulled up by the pass gate and by the keeper, and OUT falls within about 15 ns.
+pulled up by the pass gate and by the keeper, and OUT falls within about 10 to 20 ns.
 
 | Device | Size (W/L, um) | Why |
 |---|---|---|
-| MPASS, pfet_01v8_lvt | 0.84 / 4 | sets t_rise with C_X; LVT so X falls below the trip point at ss and -40 C |
+| MPASS, pfet_01v8_lvt | 0.42 / 4 | narrow and long, so the pass gate and C_X set t_rise with overdrive to spare at 1 MHz; LVT so X falls below the trip point at ss and -40 C |
 | MWIN, MWX, pfet_01v8_lvt | 0.42 / 0.5 | well switches: the well follows IN until X trips (gate on MID), then X |
-| CX, cap_mim_m3_1 | 2 x 2 | about 10 fF of MIM on X, the kit's smallest |
+| CX, cap_mim_m3_1 | 4 x 4 | about 35 fF of MIM on X beside about 25 fF of gate oxide |
 | CWELL, cap_mim_m3_1 | 3 x 3 | holds the well to X while IN falls, before MWX turns on |
 | MKEEP, nfet_01v8 | 1 / 0.15 | returns X to IN once OUT is high |
 | MLIM, pfet_01v8 | 0.42 / 16 | limits the trip stage's pull-up current |
-| MTRIPP, pfet_01v8_lvt | 2 / 0.5 | trip stage pull-up, off while X is high |
-| MTRIPN, MFOOT, nfet_01v8 | 3.5 / 1 | trip stage pull-down over a diode foot, DC trip point near 1.2 V |
-| MMIDP, MMIDN | 0.42 / 0.5 | longer than minimum, to keep the crowbar short while TRIP slews |
+| MTRIPP, pfet_01v8_lvt | 2 / 0.5 | trip stage pull-up, gate on IN, so it conducts only while IN is low |
+| MTRIPN, MFOOT, nfet_01v8 | 3.5 / 1 | trip stage pull-down over a diode foot, which alone sets the trip point |
+| MMIDP | 0.42 / 0.15 | short, so MID rises while TRIP is still near the foot's level at ss and -40 C |
+| MMIDN | 0.42 / 0.5 | long, to keep the crowbar short while TRIP slews |
 | MOUTP, MOUTN | 1 / 0.15, 0.42 / 0.15 | drive the next cell's C_X through its pass gate |
 
-Three choices differ from the plan.
+Four choices differ from the plan.
 
 - The keeper returns X to IN rather than to VSS. A keeper to VSS must be weaker than the
   pass gate at every corner, or the cell latches with X low. Returned to IN, it turns
   off as IN rises, and for the first volt it even helps the pass gate.
 - The well of the pass gate is switched instead of being tied to X. With the well on X,
   every rising IN forward-biases the pass gate's p+ junction into the well (a vertical
-  PNP into the substrate). With the switches and CWELL the largest forward bias is 218,
-  258 and 209 mV at tt, ss and ff (cell bench), held below 300 mV by the row
-  `cell_junction`.
+  PNP into the substrate). With the switches and CWELL the largest forward bias stays
+  below 300 mV at every corner (row `cell_junction`).
 - The restoring stage starts with a trip stage instead of a skewed inverter. The plain
   inverter's trip point (about 0.8 V) left the pass gate with almost no overdrive.
+- The trip stage's pull-up takes its gate from IN, not from X. With the gate on X the
+  pull-up turned on only below VDD - |Vtp|, about 1.0 V at ss, -40 C and 1.62 V, which
+  left the pass gate no overdrive there. Now the pull-up is on for the whole time IN is
+  low, and the trip point is where the diode-footed NMOS stack gives way to it. That
+  point is higher at the slow corner, and it rises toward the cold with two NMOS
+  thresholds, which is why the VB that holds 1 MHz now rises toward the cold (see the
+  third design below).
 
-The trip stage's input gates add about 31 fF to X, three times the MIM. A stage of the
-same ratio at a quarter of the area drifted more, so we kept it. Gate oxide is as stable
-over temperature as the MIM, and the junctions on X are about a fifth of the node.
+Sections further down that describe the cell's sizing history, its wiring and the
+crossing runs of commit 76609ac refer to the earlier cell (MPASS 0.84/4, C_X 2 x 2 um,
+MTRIPP gated by X, middle inverter 0.42/0.5), and say so.
 
 ## Trip stages compared
 
@@ -73,6 +80,9 @@ change in frequency from 27 C and 1.8 V.
 
 ## Bias referenced to VDD
 
+This section and the two after it describe the second design (commit 4945e39), whose
+law the third design below replaced. They are kept for the reasoning and the sweeps.
+
 The pass gate's source sits at VDD, so with VB tied to ground every 0.1 V of supply
 adds 0.1 V of overdrive. The first circuit drifted by -32% and +33% over 1.62 to 1.98 V
 for that reason. tp_bias now hangs VB from VDD with a difference stage (A2) behind the
@@ -91,53 +101,6 @@ VDD, so that a supply step moves VB with VDD before A2 can follow.
 The string runs from 0.172 V at code 0 to 0.675 V at code 63 at tt, 1.8 V, with steps of
 7.96 to 7.97 mV (dac bench at commit 6412caf). VB at code 32 moves by 0.15 mV between
 -40 and 85 C.
-
-### Replica of the pass gate
-
-A law of resistor ratios has no tempco, while the VB that holds 1 MHz falls toward the
-cold with the pass gate's |Vtp|. tp_vrep gives A2 a voltage that moves the same way. A
-pfet_01v8_lvt of the pass gate's length and finger width (172 fingers of 0.84/4) has its
-source and well on VR and its gate and drain on VSS, and a copy of IBIAS from the one
-bias diode feeds it from VDD. VR is its Vsg, near 0.37 V at tt, where tp_opamp's PMOS pair
-can follow it. A third tp_opamp (A3) buffers it as VREPB, and VREPB enters A2's
-inverting side through a leg of its own:
-
-    VB = 0.788 VDD + 0.946 VDACB - 0.700 VREPB - 1.000 VREF
-
-The legs are 6, 5 and 2 units from VDD, VDACB and VSS into the non-inverting input, and
-7, 10, 7 and 5 units from VB, VREPB, VREF and VSS into the inverting one, 42 in all.
-`make bias-network` writes them into tp_bias from the counts in BIAS_LEGS, and the
-script prints the law, so a new law is a new set of counts. The table below is from
-`make bias-table` at commit 28b5240 (45 points, 64 codes each, about 10 CPU-minutes).
-
-| Corner | V_R at -40 / 27 / 85 C, 1.8 V | dV_R/dT below / above 27 C | V_R at 0.8 / 1.2 uA, 27 C |
-|---|---|---|---|
-| tt | 0.505 / 0.365 / 0.251 V | -2.09 / -1.96 mV/K | 0.353 / 0.375 V |
-| ss | 0.579 / 0.438 / 0.322 V | -2.12 / -1.99 mV/K | 0.438 / 0.459 V |
-| ff | 0.430 / 0.291 / 0.179 V | -2.07 / -1.93 mV/K | 0.269 / 0.291 V |
-| sf | 0.640 / 0.500 / 0.386 V | -2.09 / -1.96 mV/K | 0.488 / 0.510 V |
-| fs | 0.366 / 0.226 / 0.114 V | -2.09 / -1.92 mV/K | 0.213 / 0.236 V |
-
-Supply moves V_R by under 0.5 mV over 1.62 to 1.98 V. The replica's gm/Id at its current
-is 18 1/V at 27 C against a weak-inversion peak of 27 1/V, an inversion coefficient of
-about 0.7 by the EKV interpolation (1.1 at -40 C, 0.2 to 0.4 at 85 C).
-
-At each corner's own point VB spans:
-
-| Corner, point | Code 0 | Code 32 | Code 63 |
-|---|---|---|---|
-| tt, 27 C, 1.8 V | 0.188 V | 0.441 V | 0.686 V |
-| ss, -40 C, 1.62 V | 0.001 V | 0.150 V | 0.395 V |
-| ff, 85 C, 1.98 V | 0.460 V | 0.713 V | 0.957 V |
-| sf, 27 C, 1.8 V | 0.094 V | 0.347 V | 0.592 V |
-| fs, 27 C, 1.8 V | 0.286 V | 0.539 V | 0.783 V |
-
-A2 pulls VB to within 6 mV of VSS. At ss's own point codes 0 to 12 ask for less
-than that, so VB sits on the floor there. The dac bench then finds a smallest step of
-0.01 mV at ss, and the bias_loop bench finds no crossover of A2's loop at ss and code 0,
-so dac_monotonic and bias_stability fail at ss (both benches at commit 200d195). The cell has to trim at a
-higher VB at ss before this law can hold. A2's inputs stay between 0.366 and 0.557 V at
-every point and code.
 
 ### Ring sweep
 
@@ -217,6 +180,169 @@ cut a phase pulse short, though: the shortest pulse was 12.9 ns, when the step m
 its falling edge. A switched-capacitor stage clocked by such a runt may not settle, so
 the tap should be changed only while the ADC is idle.
 
+## Third design: the cell leaves the period to the pass gate, and VB follows a replica
+
+The drawn circuit of commit 4945e39 missed both drift rows (-26.5% at tt, -40 C and
+-20.4% at ff, 1.98 V), and the skewed corners sf and fs could not trim. The VDD-referenced
+law knew neither the pass gate's |Vtp| nor how the rest of the cell slowed at the slow
+corners. The third design changes both, and it was chosen by the model before it was
+built: the cell's needs at 45 points, tp_bias's operating point at the same points, then
+a law, predicted with `make predict`.
+
+### The cell's needs
+
+At ss, -40 C and 1.62 V the old cell ran at 0.658 MHz with VB = 0, and its fast edge took
+70 ns there, longer than its slow edge (ring bench, extracted, commit 3b39eab). The cell
+was changed one step at a time, with scratch rings of the schematic cell plus the drawn
+wiring's capacitance lumped on each node (within about 2% of the extracted ring). The
+"compensated spread" is the span over the five corners at 27 C and 1.8 V of the VB for
+1 MHz, each less 0.7 times that corner's replica shift, the figure the first plan's law
+would have had to cover with the codes.
+
+| Change | VB for 1 MHz at ss, -40 C, 1.62 V | at sf / ss / tt / ff / fs, 27 C, 1.8 V | Compensated spread | d ln f / d VB (1/V) |
+|---|---|---|---|---|
+| old cell | -0.39 V | 0.144 / 0.251 / 0.443 / 0.598 / 0.723 | 0.360 V | 1.8 to 2.7 |
+| middle PMOS 1/0.15 (M) | 0.032 V | 0.152 / 0.263 / 0.442 / 0.586 / 0.715 | 0.344 V | 2.1 to 3.1 |
+| M, MLIM L 8 | 0.091 V | 0.270 / 0.374 / 0.537 / 0.659 / 0.788 | 0.299 V | 2.6 to 4.2 |
+| M, MLIM L 4 | 0.145 V | 0.344 / 0.449 / 0.598 / 0.718 / 0.844 | 0.281 V | 3.2 to 4.6 |
+| M, MTRIPN and MFOOT L 0.5 | 0.149 V | 0.309 / 0.417 / 0.556 / 0.658 / 0.792 | 0.265 V | 2.9 to 5.1 |
+| M, MTRIPP gate on IN | 0.517 V | 0.413 / 0.542 / 0.611 / 0.674 / 0.807 | 0.176 V | 3.8 to 4.3 |
+| the same, C_X 4 x 4 | 0.441 V | 0.363 / 0.473 / 0.552 / 0.623 / 0.737 | 0.155 V | 3.2 to 4.1 |
+| the same, MPASS 0.42/4 | 0.273 V | 0.224 / 0.307 / 0.415 / 0.500 / 0.592 | 0.150 V | 2.2 to 3.0 |
+| chosen, MMIDP 0.42/0.15, extracted | 0.2725 V | 0.249 / 0.339 / 0.448 / 0.535 / 0.634 | 0.167 V | 2.6 to 3.2 |
+
+A wider or longer middle PMOS, an LVT trip NMOS (0.610 MHz at VB = 0 at ss, -40 C and
+1.62 V, worse) and an NMOS across the foot gated by OUT (the fast edge fell to 3.6 ns,
+but the slow edge doubled while the foot's gate recharged) were also tried and dropped.
+Only two steps moved the cold, low-supply corner by much: the short middle PMOS, which
+lets MID rise while TRIP is still near the foot's level, and the trip pull-up gated by
+IN. The narrower pass gate and the larger C_X then put the 1 MHz points back where the
+cell is not in its tail.
+
+On the extracted ring (`signoff sim signoff/tp_ring.toml ring_period` at each point,
+commit 0e0352d for the new cell, 4945e39 for the old), each cell reading f in MHz, then
+t_rise and t_fall in ns:
+
+| Point | Old cell, VB = 0 | Old cell at 1 MHz | New cell, VB = 0 | New cell at 1 MHz |
+|---|---|---|---|---|
+| sf, 27 C, 1.8 V | 1.278, 60.2 / 11.0 | 0.144 V, 79.6 / 11.2 | 1.723, 43.4 / 9.4 | 0.249 V, 79.4 / 11.5 |
+| ss, 27 C, 1.8 V | 1.515, 46.9 / 13.1 | 0.253 V, 76.7 / 14.2 | 1.737, 38.2 / 14.2 | 0.339 V, 72.9 / 17.7 |
+| tt, 27 C, 1.8 V | 2.014, 34.7 / 10.5 | 0.452 V, 78.9 / 12.0 | 2.131, 32.9 / 9.7 | 0.448 V, 78.0 / 12.7 |
+| ff, 27 C, 1.8 V | 2.554, 27.0 / 8.6 | 0.609 V, 80.5 / 10.4 | 2.467, 29.8 / 7.0 | 0.535 V, 81.1 / 9.7 |
+| fs, 27 C, 1.8 V | 2.903, 20.8 / 10.5 | 0.741 V, 75.7 / 15.2 | 2.358, 27.9 / 10.6 | 0.634 V, 73.1 / 17.6 |
+| ss, -40 C, 1.62 V | 0.658, 68.0 / 70.3 | none above VB = 0 | 1.396, 28.5 / 36.7 | 0.2725 V, 42.4 / 48.3 |
+
+The VB that holds 1 MHz on the extracted ring of the new cell, at 45 points (same runs):
+
+| Corner | Temp (C) | VB at 1.62 / 1.8 / 1.98 V | d ln f / d VB at 1.62 / 1.8 / 1.98 V (1/V) |
+|---|---|---|---|
+| sf | -40 | 0.204 / 0.312 / 0.364 | 1.88 / 4.08 / 3.90 |
+| sf | 27 | 0.168 / 0.249 / 0.298 | 2.72 / 2.84 / 3.84 |
+| sf | 85 | 0.114 / 0.197 / 0.245 | 2.42 / 2.54 / 2.70 |
+| ss | -40 | 0.273 / 0.414 / 0.478 | 1.73 / 2.88 / 3.71 |
+| ss | 27 | 0.231 / 0.339 / 0.397 | 1.78 / 2.91 / 2.89 |
+| ss | 85 | 0.159 / 0.272 / 0.331 | 1.57 / 2.09 / 2.33 |
+| tt | -40 | 0.424 / 0.515 / 0.566 | 2.79 / 3.46 / 3.80 |
+| tt | 27 | 0.368 / 0.448 / 0.496 | 2.58 / 3.36 / 3.60 |
+| tt | 85 | 0.311 / 0.393 / 0.442 | 2.25 / 2.40 / 2.60 |
+| ff | -40 | 0.522 / 0.594 / 0.639 | 3.23 / 4.23 / 4.52 |
+| ff | 27 | 0.468 / 0.535 / 0.578 | 2.80 / 3.57 / 3.78 |
+| ff | 85 | 0.422 / 0.490 / 0.533 | 2.24 / 2.59 / 2.76 |
+| fs | -40 | 0.583 / 0.693 / 0.750 | 2.76 / 3.04 / 3.40 |
+| fs | 27 | 0.545 / 0.634 / 0.685 | 2.20 / 2.93 / 2.94 |
+| fs | 85 | 0.492 / 0.580 / 0.632 | 1.99 / 2.18 / 2.60 |
+
+Two things changed with the cell. The supply slope that holds 1 MHz fell from 1.04 below
+and 0.62 above 1.8 V at tt (0.72 to 1.19 over the corners) to 0.27 to 0.60 everywhere,
+since the trip point no longer follows VDD - |Vtp|. And the VB that holds 1 MHz now rises
+toward the cold, by 0.8 to 1.15 mV/K at every corner, where the old cell's fell by 1.1 to
+1.8 mV/K. The foot and the trip NMOS are two thresholds that rise in the cold faster than
+the pass gate's |Vtp| does.
+
+### The replica, and which way it enters
+
+tp_vrep is a pfet_01v8_lvt of the pass gate's length and finger width (344 fingers of
+0.42/4 um) with its source and well on VR and its gate and drain on VSS, fed from VDD by
+a copy of IBIAS from the one bias diode. VR is its Vsg, near 0.37 V at tt and 27 C, where
+tp_opamp's PMOS pair can follow it, so a third tp_opamp (A3) buffers it as VREPB and no
+leg loads the replica. A replica with its source on VDD, as first planned, would have
+sat near 1.2 to 1.6 V. No leg of the network (about 150 kOhm Thevenin) can read that
+without drawing far more than 5% of its microampere, and tp_opamp cannot buffer it.
+Referred to VSS the replica moves with temperature and process exactly as before, and
+its VDD term goes into the supply leg. At commit 28b5240 (`make bias-table`, the
+replica then with 0.84 um fingers) V_R fell by 2.1 mV/K below 27 C and 2.0 above at
+every corner, moved by under 0.5 mV over the supply range and by -12 and +10 mV at 0.8
+and 1.2 uA, and sat +0.135, +0.073, -0.074 and -0.139 V from tt at sf, ss, ff and fs.
+Its gm/Id was 18 1/V at 27 C against a weak-inversion peak of 27 1/V, an inversion
+coefficient near 0.7 by the EKV interpolation (1.1 at -40 C), not the 0.3 planned. More
+fingers hardly help (1200 fingers still read about 0.4 at 27 C), and the tempco and the
+IBIAS sensitivity it was meant to buy are there, so we kept the size.
+
+The first law for the replica followed the plan, VB falling as Vsg_R rises:
+
+    VB = 0.788 VDD + 0.946 VDACB - 0.700 VREPB - 1.000 VREF
+
+On the old cell `make predict` (commit ae380ba) gave, in percent:
+
+| Corner | Code | -40 C | 85 C | 1.62 V | 1.98 V | Whole box |
+|---|---|---|---|---|---|---|
+| tt | 34 | -4.5 | -4.2 | -7.7 | -11.1 | -29.5 to +2.2 |
+| ss | 15 | -4.8 | -0.4 | -11.2 | +4.1 | -35.9 to +6.6 |
+| ff | 47 | +4.4 | -16.1 | +3.0 | -31.2 | -50.4 to +7.5 |
+| sf | 6 | -7.5 | -0.4 | -14.5 | +3.9 | -48.5 to +5.1 |
+| fs | 57 | -0.9 | -15.1 | +1.1 | -27.8 | -46.4 to +4.9 |
+
+The replica took the cold drift from -26.5% to under 5% at tt and ss, as planned, but ff
+still trimmed in the cell's tail, where 0.79 V a volt of supply was far too much, and
+code 0 sat on A2's floor at ss, -40 C and 1.62 V (dac bench and bias_loop at commit
+200d195: the smallest step 0.01 mV, and no crossover of A2's loop at code 0).
+
+With the new cell the replica has to enter the other way. The cell now wants VB to rise
+toward the cold by about 1 mV/K, while Vsg_R rises by about 2 mV/K, so the replica's
+leg goes to A2's non-inverting input with a weight near +0.4. The process spread then
+works against it: sf, whose replica sits 0.14 V high, needs the lowest VB, so the codes
+must cover the corners' spread plus the replica's share of it. We took the weight that
+holds the temperature row at every corner with margin, 0.377, the supply slope that
+splits the curvature between 1.62 and 1.98 V, 0.354 V a volt, and a code step of 9.5 mV,
+so that sf and fs still trim inside codes 4 to 59:
+
+    VB = 0.354 VDD + 1.132 VDACB + 0.377 VREPB - 0.750 VREF
+
+The network is 16, 5 and 3 units from VDD, VDACB and VSS and 15 from VREPB into PLUS,
+and 6, 8 and 3 from VB, VREF and VSS into MINUS, 56 units in all (`make bias-network`
+writes them from BIAS_LEGS in the Makefile). A2's noise gain is 3.75, about what it was.
+Its inputs stay near 0.28 to 0.45 V over the codes and corners. Cdec went from five MIM
+plates to four (29 pF): the narrower pass gate kicks VB half as hard, and A2's margin at
+ss, code 63 rose from 60.5 to 64.5 degrees (bias_loop, commit 3dd41cd, and 62.4 degrees
+at the crossing ss_high_vdd).
+
+### Prediction
+
+`make predict` at commit 3dd41cd (the model's curves from tp_bias and the extracted cell
+at each of the 45 points, 32 CPU-minutes), in percent:
+
+| Corner | Code | Trim error | Spare at code 4 / 59 | -40 C | 85 C | 1.62 V | 1.98 V | Whole box |
+|---|---|---|---|---|---|---|---|---|
+| tt | 32 | -0.11 | +61.1 / +65.1 | +5.2 | -2.9 | -4.1 | -5.1 | -6.9 to +5.2 |
+| ss | 17 | +0.59 | +20.1 / +87.3 | +7.3 | -5.4 | -8.8 | -1.7 | -11.6 to +8.8 |
+| ff | 44 | +1.47 | +99.3 / +34.9 | +2.4 | -0.3 | -0.6 | -6.9 | -6.9 to +2.4 |
+| sf | 6 | -1.06 | -4.3 / +100 | +3.4 | -1.9 | -4.4 | -5.2 | -8.8 to +3.4 |
+| fs | 57 | +0.38 | +98.6 / -6.0 | +2.0 | -2.6 | -5.4 | -3.7 | -10.3 to +2.0 |
+
+The spare columns compare code 4 with 1.1 MHz and code 59 with 0.9 MHz. Every drift row
+is predicted inside its design margin (12% for temperature, 10% for supply) at every
+corner, and the whole box inside 12%. sf and fs trim inside codes 4 to 59 but without the
+10% of f to spare at their ends: sf's code 4 runs at 1.053 MHz and fs's code 59 at
+0.954 MHz. A larger code step would buy that spare at the cost of the trim row's margin
+at ff (3.6% of f a code there already), so we kept 9.5 mV. The model stands above VB of
+about 0.38 V at sf, where the single driven cell stops tripping at its own ring period
+although the ring still runs (0.538 MHz at VB = 0.40 V on the ring bench); the codes
+that sf trims to lie well below that.
+
+The clock bench on the whole circuit at ff, 85 C and 1.98 V trimmed to code 44 with
++1.37% (the model +1.47%) and read a VB ripple of 3.03 mV (commit 3dd41cd). The sign-off
+run's figures are in the README.
+
 ## Trend against the published cell
 
 ![Cell delay against VB](plots/ring_trend.png)
@@ -238,15 +364,21 @@ square-law curve for |Vtp| = 0.44 V. The steeper paper trend would give 16 to 34
 
 ## Supply drift
 
-The supply row is met at tt and missed at ss and ff by under 1 percentage point (the
-sign-off run's figures are in the README). The sweep above shows why: the slope that
-holds 1 MHz is 1.1 to 1.2 V a volt for ss below 1.8 V and 0.4 V a volt for ff above
-it. We tried three ways to close it, each recorded in the failure notes: restoring
-stages in the cell with VB on ground (best +/-26%), the VDD-referenced bias with α swept
-in scratch runs of tp_bias and the ring (no value with all three corners inside 15%),
-and α = 0.636 in the whole circuit. The row stays on the pending list with its best
-figures. A slope that follows the corner, for example from a replica cell that sets
-VB's dependence on VDD, is the next step.
+On the second design the supply row was met at tt and missed at ss and ff. The drawn
+circuit read -15.8% at ss, 1.62 V and -20.4% at ff, 1.98 V against the 15% limit, so ff
+missed by more than 5 points (runs ext_lo and c36_ff at commit 4945e39). The sweep above
+shows why: the slope that holds 1 MHz was 1.1 to 1.2 V a volt for ss below 1.8 V and
+0.4 V a volt for ff above it, and no single slope served both. Three ways to close it
+were tried on that design, each recorded in the failure notes: restoring stages in the
+cell with VB on ground (best +/-26%), the VDD-referenced bias with α swept in scratch
+runs of tp_bias and the ring (no value with all three corners inside 15%), and α = 0.636
+in the whole circuit.
+
+The third design removed the cause rather than the symptom. With the trip point set by
+the NMOS stack, the slope that holds 1 MHz is 0.27 to 0.60 V a volt at every corner
+(the table of the cell's needs above), and the law's 0.354 V a volt is predicted to hold
+every corner within 9% (the prediction above). The sign-off run's figures are in the
+README.
 
 ## Layout
 
