@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the requirements and
-the plan, and a second reading of the plan added two cases (C1 and C2). Each row gives
-the failing case, its severity, the fix now in the design, and the bench or run that
-covers it. Rows whose part is not built yet say so, and their check is in
-``signoff/pending``.
+the plan, and a second reading of the plan added two cases (C1 and C2). The third
+version of the plan (a cell that leaves the period to the pass gate and a bias that
+follows a replica) was reviewed the same way and added R19 to R23. R24 was found while
+building. Each row gives the failing case, its severity, the fix now in the design, and
+the bench or run that covers it. Rows whose part is not built yet say so, and their
+check is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +177,64 @@ covers it. Rows whose part is not built yet say so, and their check is in
      - Every resistor of A2's network is a string of one 150 um res_high_po unit.
      - ``dac`` bench at tt and 1.8 V: VB at code 32 reads 427.53, 427.45 and
        427.38 mV at -40, 27 and 85 C (run at 6412caf), 0.15 mV in all.
+   * - R19
+     - The replica's cold drop pushes VB below A2's floor at ss's own point, where no
+       VB even reaches 1 MHz (the ring ran at 0.658 MHz with VB = 0 at ss, -40 C and
+       1.62 V).
+     - serious
+     - The cell's restoring stage was made fast at the cold, low-supply corner (short
+       middle PMOS, trip pull-up gated by IN), so 1 MHz there needs VB = 0.27 V on the
+       extracted ring. Code 0 gives 0.165 V at ss, -40 C and 1.62 V.
+     - The first law on the old cell: ``dac`` and ``bias_loop`` at ss at commit
+       200d195 (smallest step 0.01 mV, no crossover at code 0). On the new design:
+       ``dac`` at ss (9.44 mV smallest step) and ``bias_loop`` at ss, code 0 (65.9
+       degrees) at commit 3dd41cd; the ring bench at ss, -40 C, 1.62 V at 3b39eab
+       (old cell); the extracted ring at 0e0352d (new cell).
+   * - R20
+     - One replica weight cannot serve both process and temperature: sf to fs needs
+       about 0.6 V of VB while a replica tracks about 0.3 V of |Vtp|.
+     - serious
+     - The new cell narrows the five corners' needs at 27 C and 1.8 V to 0.385 V. Its
+       trip point now rises toward the cold, so temperature asks the replica to enter
+       with the other sign (+0.377), which widens what the codes must cover to about
+       0.5 V. The code step grew to 9.5 mV. sf and fs trim inside codes 4 to 59, but
+       without the 10% of f to spare at their ends, which is on the pending list.
+     - ``make predict`` at commit 3dd41cd (sf at code 6, fs at code 57), then ``make
+       crossings`` at sf and fs.
+   * - R21
+     - A trip-stage replica cannot be the replica's source, and tp_opamp cannot
+       buffer a node near 1.2 V.
+     - serious
+     - No trip replica. The pass-gate replica is referred to VSS instead of VDD
+       (source and well on VR, gate and drain on VSS), so VR sits near 0.4 V, where
+       a third tp_opamp (A3) buffers it and no leg loads it.
+     - ``make bias-table`` at commit 28b5240 (V_R with its real load at five
+       corners, three temperatures and three supplies) and ``bias_loop`` with A3's
+       loop opened (above 99 degrees at every corner).
+   * - R22
+     - A one-finger copy at a copy of IBIAS runs in strong inversion, with half the
+       tempco and four times the IBIAS sensitivity.
+     - serious
+     - 344 fingers of 0.42/4 um (W/L = 36). V_R falls 2.0 to 2.1 mV/K and moves -12
+       and +10 mV at 0.8 and 1.2 uA. Its inversion coefficient by the EKV
+       interpolation of gm/Id is about 0.7 at 27 C, not the 0.3 planned, which is on
+       the pending list. More fingers barely move it.
+     - ``make bias-table`` at commit 28b5240, printing I_R, V_R and dV_R/dT at every
+       corner and V_R at 0.8, 1.0 and 1.2 uA.
+   * - R23
+     - The regulated rail is no fallback, and one supply slope may not hold tt.
+     - serious
+     - No rail and no curvature term. With the new cell the slope that holds 1 MHz
+       is 0.27 to 0.60 V a volt at every corner, and one slope of 0.354 is predicted
+       to hold every corner within 9%.
+     - ``make predict`` at commit 3dd41cd (the 12 drift points and the whole box),
+       then ``supply_drift`` at every corner in the sign-off run.
+   * - R24
+     - The plan's replica with its source on VDD gives V_R near 1.2 to 1.6 V, which
+       A2's network (about 150 kOhm Thevenin) can read only by drawing far more than
+       5% of the replica's current.
+     - serious
+     - As R21: the replica referred to VSS and buffered by A3. This change to the
+       plan was found while building the replica and was not put to a separate
+       review.
+     - ``make bias-table`` at commit 28b5240 (A3's input loads VR by no current).
