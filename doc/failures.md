@@ -161,3 +161,45 @@ ring at code 31 (1.445 MHz) misses by more than twice. The zero count at code 32
 then nearer the target than code 31's, and the search ended on code 32, where the ring
 does not run, with err low. The final choice now never moves to CODE+1 when its count
 is zero.
+
+## The first replica law on the old cell
+
+The first law for the pass-gate replica followed the plan, VB = 0.788 VDD + 0.946
+VDACB - 0.700 VREPB - 1.000 VREF, on the cell of commit 4945e39. `make predict` (commit
+ae380ba) put the cold drift inside 5% at tt and ss, but ff trimmed in the cell's tail and
+read -31% at 1.98 V and -16% at 85 C, and at ss, -40 C and 1.62 V codes 0 to 12 asked A2
+for less than its floor (dac bench: smallest step 0.01 mV; bias_loop: no crossover at
+code 0). The cause was the cell, whose restoring stage left no room for VB at the cold,
+low-supply corner. The fix was the new cell and a new law (design notes, third design).
+
+## The new cell turned the tempco round
+
+Gating the trip stage's pull-up by IN gave the cell 1 MHz at VB = 0.27 V at ss, -40 C
+and 1.62 V, but the VB that holds 1 MHz then rose toward the cold by about 1 mV/K,
+where the old cell's fell by 1.1 to 1.8 mV/K. With the planned replica weight of -0.7
+the bias would have moved VB the wrong way, about 0.16 V short at tt, -40 C. The trip
+point is now two NMOS thresholds, which rise in the cold faster than |Vtp|. The replica's
+leg moved to A2's non-inverting input with a weight of +0.377.
+
+## Edge measures counted a start-up runt
+
+With the new cell the model's edge tables failed at sf with negative delays (for example
+-889 ns at VB = 0.33 V), and the ring bench printed negative t_rise from VB = 0.4 V at sf.
+A stage gives a runt on its output at start-up, and the measures counted crossings from
+time zero, so they paired the wrong edges. Each edge is now timed from the input's
+crossing to the first output crossing after it. A VB at which the single driven cell
+then misses at its own ring period ends the model's table, as it does at 1 MHz.
+
+## Ring bench timed out at its slowest points
+
+The ring bench with a window that grows until CK has risen four times reached 30 kHz at
+VB = 0.6 V at ss, -40 C and 1.62 V, and the next point ran past the 30-minute limit of a
+run. The sweep now ends at the first point below 0.1 MHz, and the whole sweep at that
+corner takes 6 CPU-minutes.
+
+## A2 at 60.5 degrees with the new network
+
+The new network with five Cdec plates left A2 60.45 degrees of phase margin at ss, code
+63, against the 60 of bias_stability. The narrower pass gate kicks VB about half as
+hard, so Cdec went to four plates (29 pF). The margin rose to 64.5 degrees there, and the
+clock bench reads 3.03 mV of VB ripple at ff, 85 C and 1.98 V against 3.9 mV.
