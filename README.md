@@ -5,22 +5,25 @@ switched-capacitor ADC and comparators of a low-power microcontroller. It is bui
 SKY130 1.8 V devices and runs from 1.62 to 1.98 V over -40 to 85 C. Its delay cell puts
 an LVT PMOS pass gate, biased by VB, ahead of a restoring stage with an NMOS keeper: VB
 sets how slowly the pass gate pulls the stage's input down, and so the cell delay. An
-eleven-cell ring makes the clock. A 6-bit DAC, a follower and a difference stage set VB,
-which rises with VDD so that the pass gate's overdrive moves less with the supply. A NOR
-latch with two delay lines of the same cells makes the two phases.
+eleven-cell ring makes the clock. A 6-bit DAC, a follower and a difference stage set VB.
+A replica of the pass gate, buffered by a third op-amp, lifts VB in the cold by about
+as much as the cell needs, and a supply term moves VB with VDD. A NOR latch with two
+delay lines of the same cells makes the two phases.
 
 ```
- VREF 1.2 V ─┐                  IBIAS 1 uA (one diode, mirrored to A1 and A2)
+ VREF 1.2 V ─┐            IBIAS 1 uA (one diode, mirrored to A1, A2, A3 and the replica)
              v                        v
- CODE[5:0] ─> tp_dac ─VDAC─> A1 follower ─VDACB─> A2 difference stage ──> VB
-              string, 8 mV                        VB = 0.636 VDD            ║ Cdec 36 pF
-              a code, NMOS tree                        + 0.955 VDACB - VREF ║ to VDD
-                                                                            │
-                                  ┌─────────────────────────────────────────┤
-                                  v                                         v
-                              tp_ring ──CK──┬─────────────────────────> tp_noc ──> PHI1, PHI2
-                              11 cells      │                           NOR latch, drivers,    1 pF each
-                                            └──> CKO (trim logic)       two tp_dline, taps S2 S1
+ CODE[5:0] ─> tp_dac ─VDAC─> A1 follower ─VDACB─┐
+              string, NMOS tree                 v
+ tp_vrep replica ─VR─> A3 follower ─VREPB──> A2 difference stage ──> VB
+ 344 x 0.42/4 LVT PMOS                        VB = 0.354 VDD + 1.132 VDACB    ║ Cdec 29 pF
+                                                 + 0.377 VREPB - 0.750 VREF   ║ to VDD
+                                                 (9.5 mV a code)              │
+                                  ┌───────────────────────────────────────────┤
+                                  v                                           v
+                              tp_ring ──CK──┬───────────────────────────> tp_noc ──> PHI1, PHI2
+                              11 cells      │                             NOR latch, drivers,    1 pF each
+                                            └──> CKO (trim logic)         two tp_dline, taps S2 S1
 ```
 
 ## Results
