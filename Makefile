@@ -88,7 +88,7 @@ RING_LOG = $(BUILD)/signoff/twophase.sim.ring/spec/ring/tt/run.log
 trend: netlists layout
 	signoff sim $(CONFIG) ring --corner tt
 	tclsh meas/trend.tcl $(RING_LOG) --vtp $(VTP) --output doc/plots/ring_trend.png \
-	    --label "ring bench, schematic, tt 27 C 1.8 V, $$(git describe --always --dirty)"
+	    --label "ring bench, extracted cells, tt 27 C 1.8 V, $$(git describe --always --dirty)"
 
 # Crossings: each block's shortest bench once at corners that the sign-off does not
 # run, outside CI. Every run is kept going when one misses a row, and the target
