@@ -348,7 +348,7 @@ run's figures are in the README.
 ![Cell delay against VB](plots/ring_trend.png)
 
 The plot (`make trend`; the figure shown was made by it from the ring bench at tt, 27 C
-and 1.8 V on the schematic at commit 397d6c2, with the well capacitor) compares our
+and 1.8 V on the extracted cells at commit 1188b20, the third design's cell) compares our
 cell's delay, t_rise + t_fall, with Table II of Todani, Mal and Maji, "Low Frequency Ring
 Oscillator and Its Use in Non Overlapping Clock Generation", and with the paper's
 square-law delay (its equations (1) and (2), with the overdrive reduced by VB), each
@@ -357,10 +357,11 @@ normalised at VB = 0.
 The trends agree in direction and in shape near VB = 0, and disagree in rate. Table II
 grows by 2.2 to 4.3 times for every 50 mV, which is weak-inversion behaviour: the
 paper's pass gate reaches its inverter's threshold with almost no overdrive. Our cell
-was built to avoid exactly that (finding R1), so its delay grows by 4.2 times over the
-whole 0 to 0.65 V range (50.5 to 214 ns in that run) and stays within about 16% of the
-square-law curve for |Vtp| = 0.44 V. The steeper paper trend would give 16 to 34% per
-10 mV code step, against our 1 to 2%.
+was built to avoid exactly that (finding R1), so its delay grows by 4.9 times over the
+whole 0 to 0.65 V range (42.6 to 208.6 ns in that run). It follows the square-law curve
+for |Vtp| = 0.44 V up to about 0.45 V and grows faster above it, as X's floor nears the
+trip point. The steeper paper trend would give 16 to 34% per 10 mV code step, against
+our 2.4 to 3.7% per 9.5 mV code.
 
 ## Supply drift
 
