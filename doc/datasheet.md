@@ -28,8 +28,8 @@ schematics, unless a line says model. The runs are named in the results section.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VREF | input | 1.2 V reference for the DAC string, about 1.7 uA |
-| IBIAS | input | 1 uA bias current, drawn out of the pin |
+| VREF | input | 1.2 V reference for the DAC string and A2's network, about 2.1 uA |
+| IBIAS | input | 1 uA bias current, drawn out of the pin; one diode mirrors it to the three op-amps and the replica |
 | CODE5 to CODE0 | input | trim code from tp_trim, frequency falls as the code rises |
 | S2, S1 | input | gap tap select, 00 shortest, static while running |
 | PHI1, PHI2 | output | non-overlapping phases, each for a 1 pF switch load |
@@ -49,13 +49,18 @@ tp_trim is synthesised logic on the sky130hd cells:
 
 ## Operation
 
-The ring runs whenever VDD is up. Each cell passes a rising input in a few ns and a
-falling input slowly, as the LVT pass gate pulls its internal node down toward
+The ring runs whenever VDD is up. Each cell passes a rising input in about 10 to 20 ns
+and a falling input slowly, as the LVT pass gate pulls its internal node down toward
 VB + |Vtp|. A higher code gives a higher VB, less overdrive on the pass gate and a
-slower ring. VB is made by the DAC, a follower and a difference stage as
-VB = 0.636 VDD + 0.955 VDAC - VREF, so it rises with the supply, with 36 pF of
-decoupling to VDD. One code step is 8 mV of VB and about 1.6 to 2.9 % of the frequency
-at the codes that trim to 1 MHz.
+slower ring. VB is made by the DAC, a follower, a buffered replica of the pass gate and
+a difference stage as
+
+    VB = 0.354 VDD + 1.132 VDACB + 0.377 VREPB - 0.750 VREF
+
+with 29 pF of decoupling to VDD. VREPB is the replica's source-gate voltage, which rises
+by about 2 mV/K toward the cold, so VB rises by about 0.75 mV/K in the cold, about what
+the cell's trip point asks for. One code step is 9.5 mV of VB and about 2.4 to 3.7 % of
+the frequency at the codes that trim to 1 MHz.
 
 PHI1 rises only after PHI2 has fallen and the delay line fed from PHI2 has passed the
 fall, and the other way round. The gap is one slow cell edge for each line section
@@ -129,7 +134,7 @@ The two drift rows are missed at the corners shown, and the error budget
 
 ![Frequency against code](plots/f_code.png)
 
-Frequency against code at 27 C and 1.8 V (model, make curves at 411b8e9). The dashed
+Frequency against code at 27 C and 1.8 V (model, make curves at 6341ebf). The dashed
 lines mark codes 4 and 59, between which every corner reaches 1.000 MHz.
 
 ![Drift against temperature](plots/drift_temperature.png)
@@ -137,14 +142,14 @@ lines mark codes 4 and 59, between which every corner reaches 1.000 MHz.
 ![Drift against supply](plots/drift_supply.png)
 
 Drift at each corner's trimmed code against temperature at 1.8 V and against supply at
-27 C (model, make curves at 411b8e9). The model follows the whole circuit's drift rows
+27 C (model, make curves at 6341ebf). The model follows the whole circuit's drift rows
 within 0.4 % points at the corners where both were run (CI 83d9389).
 
 ![Gap at every tap](plots/gap_taps.png)
 
 The smaller gap of the two edges at each tap, with the core clocked by its own ring at
 a fixed bias at each corner's own supply and temperature (noc bench, extracted core,
-make curves at 411b8e9).
+make curves at 6341ebf).
 
 ## Area
 
@@ -153,7 +158,7 @@ make curves at 411b8e9).
 | tp_ring | 12 725 um2 | layout |
 | tp_noc (two tp_dline, latch, drivers) | 17 042 um2 | layout |
 | tp_trim | 20 546 um2 die, 6 905 um2 of cells | OpenROAD flow, CI 83d9389 |
-| tp_bias | not drawn; its Cdec alone is 18 000 um2 of MIM | estimate |
+| tp_bias | not drawn; its Cdec alone is 14 400 um2 of MIM | estimate |
 
 ![Drawn ring](plots/tp_ring_layout.png)
 
