@@ -716,7 +716,43 @@ CK has two whole periods and each phase three rises after settling. At tt, 27 C 
 1.8 V a run takes 1.5 CPU-minutes on the schematic (run cpu_tt at commit 26871de, 87 s of
 user time) and 1.7 on the drawn blocks (run ext_tt, 99 s).
 
+## Crossings on the third design
+
+`make crossings` was run on the third design at commit 3dd41cd (every block's shortest
+bench at each crossing corner, one run each, no mismatch, 113 CPU-minutes and 33
+minutes on four jobs). The ring bench now runs each point until CK has risen four
+times and ends its sweep below 0.1 MHz, so every corner gave a whole sweep. The
+corners are those of the table in the next section.
+
+| Corner | Ring f at VB = 0 / 0.3 / 0.65 V (MHz) | DAC min step (mV) | A2 margin (deg) | noc gap, tap 0 (ns) | Cell junction (mV) | Start-up cycles, code 4 |
+|---|---|---|---|---|---|---|
+| ss_high_vdd | 2.585 / 1.691 / 0.399 | 9.45 | 62.4 | 100.3 | 211.3 | 28 |
+| ff_low_vdd | 1.739 / 1.272 / 0.485 | 4.98 (missed) | 67.5 | 62.8 | 183.3 | 23 |
+| sf | 1.723 / 0.839 / 0.055 | 9.45 | 65.4 | 177.2 | 166.4 | 14 |
+| fs | 2.357 / 1.864 / 0.956 | 9.41 | 66.7 | 43.6 | 253.6 | 33 |
+| ss_low_rc | 1.507 / 1.050 / 0.195 | 9.44 | 61.6 | 43.7 | 157.8 | 17 |
+| ff_high_rc | 2.336 / 1.570 / 0.619 | 9.44 | 68.4 | 97.1 | 193.4 | 27 |
+
+| Clock | Code | Trim error | Run at | Drift at that point | Gap (ns) | VB ripple (mV) | IDD (uA) |
+|---|---|---|---|---|---|---|---|
+| sf | 6 | -1.19% | 27 C, 1.8 V | 0.0% | 84.1 | 2.38 | 24.5 |
+| fs | 57 | +0.61% | 27 C, 1.8 V | 0.0% | 73.2 | 2.55 | 25.3 |
+| ss_low_rc | 21 | +0.28% | -40 C, 1.62 V | -9.5% | 51.9 | 1.87 | 16.8 |
+| ff_high_rc | 41 | +0.72% | 85 C, 1.98 V | -6.7% | 93.7 | 2.74 | 36.1 |
+
+Both skewed corners now trim, at codes 6 and 57, and the slow corner's own cold,
+low-supply point runs 9.5% slow after a trim at 27 C and 1.8 V, where the second design
+ran at half its frequency. The two misses of the second design's crossings are mended:
+A2's margin at ss_high_vdd is 62.4 degrees (59.97 before) and the cell's junction bias
+at fs is 253.6 mV (305 before). One new miss appeared. At ff_low_vdd (85 C, 1.62 V) the
+replica's low Vsg and the low supply put code 0 at 18 mV, near A2's floor, and the step
+from code 0 to 1 is 4.98 mV against 5. ff trims near code 44, so no trim uses that
+step, and lifting the window would push sf's trim below code 4. It is on the pending
+list, as is the spare at sf's and fs's ends of the window (model, prediction above).
+
 ## Crossings
+
+This section and its subsections are the runs of the second design.
 
 The sign-off corners pair slow transistors with low supply and cold, and fast transistors
 with high supply and heat. We also ran each block's shortest testbench once at the
