@@ -191,6 +191,11 @@ flow:
 NOISE := $(BUILD)/noise
 NOISE_CONFIG := $(NOISE)/noise.toml
 
+# each corner's trimmed code on the model (make predict)
+noise_code_tt := 32
+noise_code_ss := 17
+noise_code_ff := 44
+
 noise: noise-tt
 
 $(NOISE_CONFIG):
@@ -200,20 +205,21 @@ $(NOISE_CONFIG):
 	    '' '[[bench]]' 'name = "noise_cell"' 'deck = "benches/noise_cell.sp"' > $@
 
 noise-%: netlists layout $(NOISE_CONFIG)
+	@test -n "$(noise_code_$*)" || { echo "no trimmed code for corner $*"; exit 1; }
 	@rm -rf $(NOISE)/$*
 	@mkdir -p $(NOISE)/$*
-	/usr/bin/time -f '%U %S' -o $(NOISE)/$*/bias.cpu signoff sim $(NOISE_CONFIG) noise --corner $* -j 1 --out $(NOISE)/$*/bias
-	@log=$(NOISE)/$*/bias/spec/noise/$*/run.log; \
+	/usr/bin/time -f '%U %S' -o $(NOISE)/$*/bias.cpu signoff sim $(NOISE_CONFIG) noise --corner $* --at code=$(noise_code_$*) -j 1 --out $(NOISE)/$*/bias
+	@log=$$(echo $(NOISE)/$*/bias/spec/noise/$*_code_*/run.log); \
 	    vb=$$(sed -n 's/^vb_v = //p' $$log | tail -n 1); \
 	    mhz=$$(sed -n 's/^ring_f_mhz = //p' $$log | tail -n 1); \
 	    test -n "$$vb" -a -n "$$mhz" || { echo "no VB or ring frequency in $$log"; exit 1; }; \
 	    half=$$(awk -v mhz=$$mhz 'BEGIN { printf "%.6g", 0.5e-6 / mhz }'); \
-	    echo "signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb --at half_period=$$half"; \
+	    echo "signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at code=$(noise_code_$*) --at vbias=$$vb --at half_period=$$half"; \
 	    /usr/bin/time -f '%U %S' -o $(NOISE)/$*/cell.cpu \
-	    signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb --at half_period=$$half \
+	    signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at code=$(noise_code_$*) --at vbias=$$vb --at half_period=$$half \
 	    -j 1 --out $(NOISE)/$*/cell
-	@tclsh meas/jitter.tcl $(NOISE)/$*/bias/spec/noise/$* $(NOISE)/$*/cell/spec/noise_cell/$*_* \
-	    --label "corner $*, code 35, $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
+	@tclsh meas/jitter.tcl $(NOISE)/$*/bias/spec/noise/$*_code_* $(NOISE)/$*/cell/spec/noise_cell/$*_* \
+	    --label "corner $*, code $(noise_code_$*), $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
 	    status=$$?; cat $(NOISE)/$*/jitter.txt; exit $$status
 	@echo "CPU seconds (user, system): noise $$(cat $(NOISE)/$*/bias.cpu), noise_cell $$(cat $(NOISE)/$*/cell.cpu)"
 

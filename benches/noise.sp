@@ -11,7 +11,7 @@
 .include ../spice/tp_ring.sp
 
 .param vdd=1.8 vref=1.2 ibias=1u
-.param code=35
+.param code=32
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -99,7 +99,8 @@ let supply = v(vdd)
 set supply_text = "$&supply"
 let vb_v = v(vb)
 let unit_ohm = v(unit)/1u
-print vb_v unit_ohm
+let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5))/v(vdd)
+print code vb_v unit_ohm
 set vb_text = "$&vb_v"
 set unit_text = "$&unit_ohm"
 

@@ -4,8 +4,8 @@
 .include ../build/netlist/tp_inv.spice
 
 * vbias is tp_bias's VB at the trimmed code and half_period half the ring's
-* period on it, both from the noise bench
-.param vdd=1.8 vbias=0.45 half_period=500n
+* period on it, both from the noise bench, which also passes the code
+.param vdd=1.8 vbias=0.45 half_period=500n code=32
 
 * supplies and bias, VB through tp_bias's Cdec to VDD
 vsup sup 0 {vdd}
@@ -22,8 +22,9 @@ rin a_source a 1k
 xd1 a b vdd 0 tp_inv
 xd2 b in vdd 0 tp_inv
 
-* the half period as a voltage, for the control block
+* the half period and the code as voltages, for the control block
 vtiming timing 0 {half_period}
+vcode code_value 0 {code}
 
 xdut in out vb vdd 0 tp_cell
 xnext out out2 vb vdd 0 tp_cell
@@ -66,6 +67,8 @@ set appendwrite
 
 * both edges without injection, ending before IN rises again
 op
+let code = v(code_value)
+print code
 let base_stop = 20n + 2*v(timing)
 set base_stop_text = "$&base_stop"
 save in out vdd xdut.x xdut.trip xdut.mid xdut.well

@@ -319,6 +319,8 @@ set groups {
     poly {onoise_r.*.rbody onoise_r.*.rhead}
     opamp_a1 {*.xbias.xfollow.*}
     opamp_a2 {*.xbias.xdiff.*}
+    opamp_a3 {*.xbias.xrepfollow.*}
+    replica {*.xbias.xreplica.*}
     dac_switches {*.xbias.xdac.*}
     bias_diode {*.xbias.xdiode.*}
     sources {onoise_rreference onoise_rbias}
