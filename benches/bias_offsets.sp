@@ -1,4 +1,4 @@
-* bias_offsets: A1's offset and A2's output error at CODE = {code}, from tp_bias's operating point
+* bias_offsets: the op-amps' offsets, A2's output error and the replica's VR at CODE = {code}, from tp_bias's operating point
 .include ../build/netlist/tp_rstring.spice
 .include ../build/netlist/tp_dsw.spice
 .include ../build/netlist/tp_inv.spice
@@ -8,7 +8,7 @@
 .include ../spice/tp_bias.sp
 
 .param vdd=1.8 vref=1.2 ibias=1u
-.param code=35
+.param code=32
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -38,13 +38,33 @@ xbias vref ibias code0 code1 code2 code3 code4 code5 vb vdd 0 tp_bias
 set num_threads=1
 op
 
-* A2's ideal output from the divider ratios: 14/22 VDD + 21/22 VDACB - VREF
+* unit counts of A2's legs, as in BIAS_LEGS in the Makefile
+let supply_units = 16
+let code_units = 5
+let replica_units = 15
+let plus_units = 3
+let feed_units = 6
+let reference_units = 8
+let minus_units = 3
+
+* A2's ideal output from the unit counts. The printed law is rounded to three
+* digits, which alone would be worth a few tenths of a mV at VB.
+let g_plus = 1/supply_units + 1/code_units + 1/replica_units + 1/plus_units
+let g_minus = 1/feed_units + 1/reference_units + 1/minus_units
+let plus_ideal = (v(vdd)/supply_units + v(xbias.vdacb)/code_units + v(xbias.vrepb)/replica_units) / g_plus
+let vb_ideal = feed_units * (g_minus * plus_ideal - v(vref)/reference_units)
+
 let a1_offset_mv = 1000 * (v(xbias.vdacb) - v(xbias.vdac))
-let vb_ideal = 14 / 22 * v(vdd) + 21 / 22 * v(xbias.vdacb) - v(vref)
+let a2_offset_mv = 1000 * (v(xbias.plus) - v(xbias.minus))
+let a3_offset_mv = 1000 * (v(xbias.vrepb) - v(xbias.vr))
 let a2_error_mv = 1000 * (v(vb) - vb_ideal)
 let vb_v = v(vb)
+let vr_v = v(xbias.vr)
 echo "vb_v = $&vb_v"
+echo "vr_v = $&vr_v"
 echo "a1_offset_mv = $&a1_offset_mv"
+echo "a2_offset_mv = $&a2_offset_mv"
+echo "a3_offset_mv = $&a3_offset_mv"
 echo "a2_error_mv = $&a2_error_mv"
 .endc
 .end
