@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring bias-network bias-table test signoff signoff-layout check main sim trend crossings curves predict model-table flow noise clean
+.PHONY: all netlists layout layout-plots rstring bias-network bias-offsets bias-table test signoff signoff-layout check main sim trend crossings curves predict model-table flow noise clean
 
 all: netlists
 
@@ -222,6 +222,23 @@ noise-%: netlists layout $(NOISE_CONFIG)
 	    --label "corner $*, code $(noise_code_$*), $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
 	    status=$$?; cat $(NOISE)/$*/jitter.txt; exit $$status
 	@echo "CPU seconds (user, system): noise $$(cat $(NOISE)/$*/bias.cpu), noise_cell $$(cat $(NOISE)/$*/cell.cpu)"
+
+# The op-amps' offsets, A2's output error and the replica's VR at tt's trimmed code,
+# nominal and in the ten fixed-seed mismatch samples, at -40, 27 and 85 C, outside CI
+OFFSETS := $(BUILD)/offsets
+OFFSETS_CODE := 32
+
+$(OFFSETS)/offsets.toml:
+	@mkdir -p $(OFFSETS)
+	@printf '%s\n' '# written by make bias-offsets, kept out of signoff/ because CI runs every configuration there' \
+	    'include = "signoff/twophase.toml"' '' '[[bench]]' 'name = "bias_offsets"' 'deck = "benches/bias_offsets.sp"' > $@
+
+bias-offsets: netlists $(OFFSETS)/offsets.toml
+	@rm -rf $(OFFSETS)/nominal $(OFFSETS)/samples
+	signoff sim $(OFFSETS)/offsets.toml bias_offsets --corner tt --samples 0 --at code=$(OFFSETS_CODE) \
+	    --at temp=-40,27,85 -j 1 --out $(OFFSETS)/nominal
+	signoff sim $(OFFSETS)/offsets.toml bias_offsets --corner tt --samples 10 --at code=$(OFFSETS_CODE) \
+	    --at temp=-40,27,85 -j 1 --out $(OFFSETS)/samples
 
 # tp_bias's operating point at every code, at five corners, three temperatures and three
 # supplies, outside CI: build/bias_table/table.txt, one row a point and code, with a
