@@ -140,6 +140,19 @@ test jitter-1.5 {flicker on X is summed with its phase along the edge} -body {
     }
 } -result ok
 
+# The replica and A3 each have a share of their own
+test jitter-1.6 {the replica's device is counted as the replica} -body {
+    measure [generate replica -device m.xbias.xreplica.xmrep.msky130_fd_pr__pfet_01v8_lvt] {
+        vb_share_replica 0.64 0.002 vb_share_opamp_a2 0 0
+    }
+} -result ok
+
+test jitter-1.7 {A3's device is counted as A3} -body {
+    measure [generate follower -device m.xbias.xrepfollow.xm3.msky130_fd_pr__pfet_01v8_lvt] {
+        vb_share_opamp_a3 0.64 0.002 vb_share_opamp_a2 0 0
+    }
+} -result ok
+
 # Inputs that must fail
 
 test jitter-2.1 {missing sensitivity file} -body {

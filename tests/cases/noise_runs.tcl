@@ -7,6 +7,7 @@ set options {
     -sensitivity 1e6 -current-density 1e-13 -flicker-corner 0
     -slow-points 11 -slow-span 100e-9 -fast-points 3 -fast-span 10e-9
     -drop {} -garble {} -log-error {} -drop-block {}
+    -device m.xbias.xdiff.xm3.msky130_fd_pr__pfet_01v8_lvt
 }
 
 if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
@@ -62,7 +63,7 @@ write [file join $bias run.log] [join [list \
     ""] \n]
 
 set poly {onoise_r.xbias.xrsupply1.x0.rbody}
-set opamp {onoise.m.xbias.xdiff.xm3.msky130_fd_pr__pfet_01v8_lvt}
+set opamp onoise.[option device]
 set names [list frequency frequency inoise_spectrum $poly ${poly}_thermal ${poly}_1overf \
     $opamp $opamp.id $opamp.1overf onoise_spectrum]
 set rows [list " [join $names "  "]"]
