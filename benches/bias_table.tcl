@@ -59,12 +59,13 @@ lassign [lindex $rows 32] - vb_mid vr_mid ir_mid
 # VSS, with its gate swept. The peak gm/Id, deep in weak inversion, is 1/(n UT),
 # and the inversion coefficient follows from the EKV interpolation
 # gm/Id = 2 / (n UT (1 + sqrt(1 + 4 IC))).
-set fingers 172
-set width [expr {0.84 * $fingers}]
-set drain_area [expr {int(($fingers + 1) / 2) * 0.84 * 0.29}]
-set source_area [expr {int(($fingers + 2) / 2) * 0.84 * 0.29}]
-set drain_perimeter [expr {2 * int(($fingers + 1) / 2) * (0.84 + 0.29)}]
-set source_perimeter [expr {2 * int(($fingers + 2) / 2) * (0.84 + 0.29)}]
+set fingers 344
+set finger 0.42
+set width [expr {$finger * $fingers}]
+set drain_area [expr {int(($fingers + 1) / 2) * $finger * 0.29}]
+set source_area [expr {int(($fingers + 2) / 2) * $finger * 0.29}]
+set drain_perimeter [expr {2 * int(($fingers + 1) / 2) * ($finger + 0.29)}]
+set source_perimeter [expr {2 * int(($fingers + 2) / 2) * ($finger + 0.29)}]
 set source_level [format %.4f $vr_mid]
 set sweep [join [list \
     "* bias_table_gmid: gm/Id of a copy of the replica device" \
