@@ -1,4 +1,4 @@
-* noise: VB noise of tp_bias at the trimmed code from .noise, and the ring's frequency against VB (211 CPU-seconds at tt, 27 C, 1.8 V)
+* noise: VB noise of tp_bias at the trimmed code from .noise, and the ring's frequency against VB (235 CPU-seconds at tt, 27 C, 1.8 V)
 
 .include ../build/netlist/tp_rstring.spice
 .include ../build/netlist/tp_dsw.spice

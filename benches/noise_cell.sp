@@ -1,4 +1,4 @@
-* noise_cell: one loaded cell's timing sensitivity to charge on its nodes, and their noise along both edges from .noise (437 CPU-seconds at tt, 27 C, 1.8 V)
+* noise_cell: one loaded cell's timing sensitivity to charge on its nodes, and their noise along both edges from .noise (423 CPU-seconds at tt, 27 C, 1.8 V)
 
 .include ../build/netlist/tp_cell.spice
 .include ../build/netlist/tp_inv.spice
