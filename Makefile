@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring bias-network bias-table test signoff signoff-layout check main sim trend crossings curves predict model-table flow noise clean
+.PHONY: all netlists layout layout-plots rstring bias-network bias-offsets bias-table test signoff signoff-layout check main sim trend crossings curves predict model-table flow noise clean
 
 all: netlists
 
@@ -191,6 +191,11 @@ flow:
 NOISE := $(BUILD)/noise
 NOISE_CONFIG := $(NOISE)/noise.toml
 
+# each corner's trimmed code on the model (make predict)
+noise_code_tt := 32
+noise_code_ss := 17
+noise_code_ff := 44
+
 noise: noise-tt
 
 $(NOISE_CONFIG):
@@ -200,22 +205,40 @@ $(NOISE_CONFIG):
 	    '' '[[bench]]' 'name = "noise_cell"' 'deck = "benches/noise_cell.sp"' > $@
 
 noise-%: netlists layout $(NOISE_CONFIG)
+	@test -n "$(noise_code_$*)" || { echo "no trimmed code for corner $*"; exit 1; }
 	@rm -rf $(NOISE)/$*
 	@mkdir -p $(NOISE)/$*
-	/usr/bin/time -f '%U %S' -o $(NOISE)/$*/bias.cpu signoff sim $(NOISE_CONFIG) noise --corner $* -j 1 --out $(NOISE)/$*/bias
-	@log=$(NOISE)/$*/bias/spec/noise/$*/run.log; \
+	/usr/bin/time -f '%U %S' -o $(NOISE)/$*/bias.cpu signoff sim $(NOISE_CONFIG) noise --corner $* --at code=$(noise_code_$*) -j 1 --out $(NOISE)/$*/bias
+	@log=$$(echo $(NOISE)/$*/bias/spec/noise/$*_code_*/run.log); \
 	    vb=$$(sed -n 's/^vb_v = //p' $$log | tail -n 1); \
 	    mhz=$$(sed -n 's/^ring_f_mhz = //p' $$log | tail -n 1); \
 	    test -n "$$vb" -a -n "$$mhz" || { echo "no VB or ring frequency in $$log"; exit 1; }; \
 	    half=$$(awk -v mhz=$$mhz 'BEGIN { printf "%.6g", 0.5e-6 / mhz }'); \
-	    echo "signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb --at half_period=$$half"; \
+	    echo "signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at code=$(noise_code_$*) --at vbias=$$vb --at half_period=$$half"; \
 	    /usr/bin/time -f '%U %S' -o $(NOISE)/$*/cell.cpu \
-	    signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at vbias=$$vb --at half_period=$$half \
+	    signoff sim $(NOISE_CONFIG) noise_cell --corner $* --at code=$(noise_code_$*) --at vbias=$$vb --at half_period=$$half \
 	    -j 1 --out $(NOISE)/$*/cell
-	@tclsh meas/jitter.tcl $(NOISE)/$*/bias/spec/noise/$* $(NOISE)/$*/cell/spec/noise_cell/$*_* \
-	    --label "corner $*, code 35, $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
+	@tclsh meas/jitter.tcl $(NOISE)/$*/bias/spec/noise/$*_code_* $(NOISE)/$*/cell/spec/noise_cell/$*_* \
+	    --label "corner $*, code $(noise_code_$*), $$(git describe --always --dirty)" > $(NOISE)/$*/jitter.txt; \
 	    status=$$?; cat $(NOISE)/$*/jitter.txt; exit $$status
 	@echo "CPU seconds (user, system): noise $$(cat $(NOISE)/$*/bias.cpu), noise_cell $$(cat $(NOISE)/$*/cell.cpu)"
+
+# The op-amps' offsets, A2's output error and the replica's VR at tt's trimmed code,
+# nominal and in the ten fixed-seed mismatch samples, at -40, 27 and 85 C, outside CI
+OFFSETS := $(BUILD)/offsets
+OFFSETS_CODE := 32
+
+$(OFFSETS)/offsets.toml:
+	@mkdir -p $(OFFSETS)
+	@printf '%s\n' '# written by make bias-offsets, kept out of signoff/ because CI runs every configuration there' \
+	    'include = "signoff/twophase.toml"' '' '[[bench]]' 'name = "bias_offsets"' 'deck = "benches/bias_offsets.sp"' > $@
+
+bias-offsets: netlists $(OFFSETS)/offsets.toml
+	@rm -rf $(OFFSETS)/nominal $(OFFSETS)/samples
+	signoff sim $(OFFSETS)/offsets.toml bias_offsets --corner tt --samples 0 --at code=$(OFFSETS_CODE) \
+	    --at temp=-40,27,85 -j 1 --out $(OFFSETS)/nominal
+	signoff sim $(OFFSETS)/offsets.toml bias_offsets --corner tt --samples 10 --at code=$(OFFSETS_CODE) \
+	    --at temp=-40,27,85 -j 1 --out $(OFFSETS)/samples
 
 # tp_bias's operating point at every code, at five corners, three temperatures and three
 # supplies, outside CI: build/bias_table/table.txt, one row a point and code, with a
