@@ -215,11 +215,11 @@ check is in ``signoff/pending``.
      - A one-finger copy at a copy of IBIAS runs in strong inversion, with half the
        tempco and four times the IBIAS sensitivity.
      - serious
-     - 344 fingers of 0.42/4 um (W/L = 36). V_R falls 2.0 to 2.1 mV/K and moves -12
+     - 344 fingers of 0.42/4 um (W/L = 36). V_R falls 1.9 to 2.1 mV/K and moves -12
        and +10 mV at 0.8 and 1.2 uA. Its inversion coefficient by the EKV
-       interpolation of gm/Id is about 0.7 at 27 C, not the 0.3 planned, which is on
-       the pending list. More fingers barely move it.
-     - ``make bias-table`` at commit 28b5240, printing I_R, V_R and dV_R/dT at every
+       interpolation of gm/Id is 0.56 to 0.72 at 27 C, not the 0.3 planned, which is
+       on the pending list. More fingers barely move it.
+     - ``make bias-table`` at commit 2407c32, printing I_R, V_R and dV_R/dT at every
        corner and V_R at 0.8, 1.0 and 1.2 uA.
    * - R23
      - The regulated rail is no fallback, and one supply slope may not hold tt.

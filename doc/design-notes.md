@@ -269,14 +269,18 @@ leg loads the replica. A replica with its source on VDD, as first planned, would
 sat near 1.2 to 1.6 V. No leg of the network (about 150 kOhm Thevenin) can read that
 without drawing far more than 5% of its microampere, and tp_opamp cannot buffer it.
 Referred to VSS the replica moves with temperature and process exactly as before, and
-its VDD term goes into the supply leg. At commit 28b5240 (`make bias-table`, the
-replica then with 0.84 um fingers) V_R fell by 2.1 mV/K below 27 C and 2.0 above at
-every corner, moved by under 0.5 mV over the supply range and by -12 and +10 mV at 0.8
-and 1.2 uA, and sat +0.135, +0.073, -0.074 and -0.139 V from tt at sf, ss, ff and fs.
-Its gm/Id was 18 1/V at 27 C against a weak-inversion peak of 27 1/V, an inversion
-coefficient near 0.7 by the EKV interpolation (1.1 at -40 C), not the 0.3 planned. More
-fingers hardly help (1200 fingers still read about 0.4 at 27 C), and the tempco and the
-IBIAS sensitivity it was meant to buy are there, so we kept the size.
+its VDD term goes into the supply leg. At commit 2407c32 (`make bias-table`, 813
+CPU-seconds for 45 points of 64 codes) V_R sat at 0.374 V at tt, 27 C and 1.8 V, fell by
+2.1 mV/K below 27 C and 1.9 to 2.0 above at every corner, moved by under 0.5 mV over the
+supply range and by -12 and +10 mV at 0.8 and 1.2 uA, and sat +0.134, +0.094, -0.091 and
+-0.139 V from tt at sf, ss, ff and fs (each at 1 uA). Its gm/Id was about 18 1/V at 27 C
+against a weak-inversion peak near 26 1/V, an inversion coefficient of 0.56 to 0.72 by
+the EKV interpolation (1.1 at -40 C), not the 0.3 planned. More fingers hardly help
+(1200 fingers still read about 0.4 at 27 C in a scratch check), and the tempco and the
+IBIAS sensitivity that the low inversion level was meant to buy are there, so we kept
+the size. In the ten mismatch samples at tt VR spreads by 1.7 mV (sigma), and every
+sample moves by the same +142.0 and -115.5 mV to -40 and 85 C within 0.1 mV (`make
+bias-offsets` at d66974d), so the replica's mismatch is trimmed out with the rest.
 
 The first law for the replica followed the plan, VB falling as Vsg_R rises:
 
