@@ -45,21 +45,21 @@ ccko cko 0 10f
 .control
 set num_threads=1
 save xdut.xring.n6 sup
-tran 2n 36u 0 5n
+tran 2n 16u 0 5n
 let level_high = 0.9*v(sup)[length(v(sup))-1]
 let level_low = 0.1*v(sup)[length(v(sup))-1]
 
 * Count rises through 90% and falls through 10% from the end of the ramp.
-* The slowest case, ss at code 59, 27 C and 1.8 V, has a period near 8.7 us,
-* so the window runs 34 us after the ramp.
+* The slowest case, ss at code 59, 27 C and 1.8 V, has a period near 3.6 us
+* and reads 4 cycles in these 14 us.
 let rises = 0
 let falls = 0
 let k = 1
 while k le 60
   let rise_k = -1
   let fall_k = -1
-  meas tran rise_k when v(xdut.xring.n6)=$&level_high rise=$&k from=2u to=36u
-  meas tran fall_k when v(xdut.xring.n6)=$&level_low fall=$&k from=2u to=36u
+  meas tran rise_k when v(xdut.xring.n6)=$&level_high rise=$&k from=2u to=16u
+  meas tran fall_k when v(xdut.xring.n6)=$&level_low fall=$&k from=2u to=16u
   let rises = rises + (rise_k gt 0)
   let falls = falls + (fall_k gt 0)
   let k = k + 1
