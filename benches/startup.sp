@@ -50,8 +50,8 @@ let level_high = 0.9*v(sup)[length(v(sup))-1]
 let level_low = 0.1*v(sup)[length(v(sup))-1]
 
 * Count rises through 90% and falls through 10% from the end of the ramp.
-* The slowest case, ss at code 59, 27 C and 1.8 V, has a period near 3.6 us
-* and reads 4 cycles in these 14 us.
+* The slowest case, ss at code 59, 27 C and 1.8 V, reads 4 cycles in these
+* 14 us.
 let rises = 0
 let falls = 0
 let k = 1

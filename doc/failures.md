@@ -203,3 +203,12 @@ The new network with five Cdec plates left A2 60.45 degrees of phase margin at s
 63, against the 60 of bias_stability. The narrower pass gate kicks VB about half as
 hard, so Cdec went to four plates (29 pF). The margin rose to 64.5 degrees there, and the
 clock bench reads 3.03 mV of VB ripple at ff, 85 C and 1.98 V against 3.9 mV.
+
+## CI over its CPU budget
+
+The first `.ci/run` of the third design passed every row but took 206 CPU-minutes, over
+the 200 allowed. The startup bench's window had been stretched from 14 to 34 us after
+the ramp, because the model put ss at code 59 near 8.7 us a period. The fast corners
+then counted up to 60 cycles a run, and the nine startup runs cost about 50 CPU-minutes
+more. The 14 us window already reads 4 cycles at ss, code 59 (the start-up transient
+runs faster than the settled ring), so the window went back to 14 us.
