@@ -28,62 +28,74 @@ delay lines of the same cells makes the two phases.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 83d9389
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 3dc6a97
 (2026-12-26) with an empty HOME: `signoff run signoff/twophase.toml`, which ended
-SIGNOFF OPEN, after the tests (64 passed) and the four layout configurations (each
+SIGNOFF PASS, after the tests (79 passed) and the four layout configurations (each
 SIGNOFF PASS). The ring, the delay lines, the non-overlap core and their cells are
-simulated from their extracted layouts. The bias (tp_bias with its op-amps, DAC string
-and switch tree) is not drawn and is simulated from its schematics, which is why the
-sign-off calls most rows "met on the schematic". The corners are tt (27 C, 1.8 V), ss
+simulated from their extracted layouts. The bias (tp_bias with its op-amps, replica, DAC
+string and switch tree) is not drawn and is simulated from its schematics, which is why
+the sign-off calls most rows "met on the schematic". The corners are tt (27 C, 1.8 V), ss
 (-40 C, 1.62 V) and ff (85 C, 1.98 V), with the trim done at 27 C and 1.8 V on each
 corner. The rows from cell_junction down are our own. The whole of `.ci/run` took
-129 CPU-minutes (7683 s user, 51 s system) and 21.8 minutes on 8 cores.
+135 CPU-minutes (8064 s user, 51 s system) and 21.7 minutes on 8 cores.
 
 | Row | What | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| main_tt | whole circuit at typical, trimmed frequency against 1.000 MHz | ≥ -2 and ≤ 2 % | -0.03 % | tt 27 C 1.8 V | transistors | met |
-| trim_range | best code of 4 to 59 against 1.000 MHz at 27 C, 1.8 V | ≥ -2 and ≤ 2 % | -0.63 % (range -0.63 to 0.29) | ff | transistors | met |
-| gap | non-overlap gap, shortest tap, trimmed code | ≥ 10 ns | 78.0 ns (range 78.0 to 110) | tt | transistors | met |
-| gap_mismatch | gap in every one of 10 mismatch samples at typical | ≥ 10 ns | 74.1 ns (range 74.1 to 82.1) | tt sample 2 | transistors | met |
-| temp_drift | frequency at the trimmed code, -40 and 85 C against 27 C | ≥ -25 and ≤ 25 % | -26.46 % (range -26.46 to 16.14) | tt -40 C | transistors | missed (pending) |
-| supply_drift | frequency at the trimmed code, 1.62 and 1.98 V against 1.8 V | ≥ -15 and ≤ 15 % | -20.37 % (range -20.37 to 10.06) | ff 1.98 V | transistors | missed (pending) |
-| idd | VDD current at the trimmed code with both 1 pF loads | ≤ 60 uA | 18.3 uA | tt 27 C 1.8 V | transistors | met |
-| startup | full-swing cycles after a supply ramp, codes 4 and 59 | ≥ 3 | 5 (range 5 to 30) | ss code 59 | transistors | met |
-| startup_corners | the same at code 4 at each corner's own supply and temperature | ≥ 3 | 13 (range 13 to 33) | ss | transistors | met |
-| bias_stability | phase margin of A1 and A2, codes 0 and 63 | ≥ 60 deg | 61.5 deg (range 61.5 to 71.5) | ff code 63 | transistors | met |
-| model_agreement | model against the transistor ring at four codes | ≥ -3 and ≤ 3 % | 0.94 % (0.36 tt, 0.94 ss, 0.40 ff) | ss | model against transistors | met |
-| trim_search | codes between the search's end and the code nearest 1.000 MHz | ≤ 0 | 0 (codes 35, 10, 55) | all | model | met |
+| main_tt | whole circuit at typical, trimmed frequency against 1.000 MHz | ≥ -2 and ≤ 2 % | +0.07 % | tt 27 C 1.8 V | transistors | met |
+| trim_range | best code of 4 to 59 against 1.000 MHz at 27 C, 1.8 V | ≥ -2 and ≤ 2 % | +1.37 % (codes 32, 17, 44 at tt, ss, ff) | ff | transistors | met |
+| gap | non-overlap gap, shortest tap, trimmed code | ≥ 10 ns | 50.1 ns (range 50.1 to 92.8) | ss | transistors | met |
+| gap_mismatch | gap in every one of 10 mismatch samples at typical | ≥ 10 ns | 75.7 ns (range 75.7 to 83.0) | tt sample 7 | transistors | met |
+| temp_drift | frequency at the trimmed code, -40 and 85 C against 27 C | ≥ -25 and ≤ 25 % | +7.83 % (range -5.32 to +7.83) | ss -40 C | transistors | met |
+| supply_drift | frequency at the trimmed code, 1.62 and 1.98 V against 1.8 V | ≥ -15 and ≤ 15 % | -8.48 % (range -8.48 to -0.98) | ss 1.62 V | transistors | met |
+| idd | VDD current at the trimmed code with both 1 pF loads | ≤ 60 uA | 24.6 uA | tt 27 C 1.8 V | transistors | met |
+| startup | full-swing cycles after a supply ramp, codes 4 and 59 | ≥ 3 | 4 (range 4 to 30) | ss code 59 | transistors | met |
+| startup_corners | the same at code 4 at each corner's own supply and temperature | ≥ 3 | 16 (range 16 to 29) | ss | transistors | met |
+| bias_stability | phase margin of A1, A3 and A2, codes 0 and 63 | ≥ 60 deg | 64.5 deg (range 64.5 to 70.8) | ss code 63 | transistors | met |
+| model_agreement | model against the transistor ring at four codes | ≥ -3 and ≤ 3 % | 0.38 % (0.35 tt, 0.20 ss, 0.38 ff) | ff | model against transistors | met |
+| trim_search | codes between the search's end and the code nearest 1.000 MHz | ≤ 0 | 0 (codes 32, 17, 44) | all | model | met |
 | trim_bench | failures of tp_trim's testbench around the model | ≤ 0 | 0 | - | logic | met |
 | trim_reset | unknown outputs in the reset test | ≤ 0 | 0 | - | logic | met |
 | trim_routed | route violations of tp_trim in the OpenROAD flow | ≤ 0 | 0 | - | flow | met |
-| trim_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 45.6 ns | slow | flow | met |
-| trim_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.19 ns | fast | flow | met |
-| cell_junction | largest forward bias of a pass-gate junction | ≤ 300 mV | 244 mV (range 185 to 244) | ff | transistors | met |
-| cell_charge | supply charge of one loaded cell a period | ≤ 0.8 pC | 0.256 pC | tt | transistors | met |
-| noc_taps | non-overlap gap at every tap, core on its own ring | ≥ 10 ns | 50.0 ns (range 50.0 to 227.6) | ff | transistors | met |
+| trim_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 45.3 ns | slow | flow | met |
+| trim_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.21 ns | fast | flow | met |
+| cell_junction | largest forward bias of a pass-gate junction | ≤ 300 mV | 202 mV (range 184 to 202) | ff | transistors | met |
+| cell_charge | supply charge of one loaded cell a period | ≤ 0.8 pC | 0.397 pC | tt | transistors | met |
+| noc_taps | non-overlap gap at every tap, core on its own ring | ≥ 10 ns | 47.2 ns (range 47.2 to 88.4) | ss | transistors | met |
 | noc_overlap | time with both phases above 10% VDD, any tap | ≤ 0 ns | 0 ns | all | transistors | met |
-| select_step | smallest gap around a step of S1 and S2 while running | ≥ 10 ns | 68.6 ns | tt | transistors | met |
-| dac_monotonic | smallest VB step between adjacent codes | ≥ 5 mV | 7.92 mV (range 7.92 to 7.97) | ss | transistors | met |
-| vb_ripple | VB kickback from the pass gates | ≤ 3.9 mV | 3.62 mV (range 2.11 to 3.62) | ff | transistors | met |
+| select_step | smallest gap around a step of S1 and S2 while running | ≥ 10 ns | 73.0 ns | tt | transistors | met |
+| dac_monotonic | smallest VB step between adjacent codes | ≥ 5 mV | 9.43 mV (range 9.43 to 9.45) | ff | transistors | met |
+| vb_ripple | VB kickback from the pass gates | ≤ 3.9 mV | 3.03 mV (range 1.64 to 3.03) | ff | transistors | met |
+| trim_reset_flops | flip-flops of tp_trim unknown after reset | ≤ 0 | 0 | - | logic | met |
 
-The three planted faults of the main configuration (a DAC tree tap, a DAC select pair
-swapped, the search reading its count without the acknowledge) were each caught, as
-were the layout configurations' own. The two drift rows are missed and are on
-`signoff/pending` with the attempts made; the design notes, the error budget and
-`doc/failures.md` give the reasons. The crossing corners, run outside CI by `make
-crossings`, are in the design notes, and their misses are on the pending list too.
+The drift rows at each corner's trimmed code, with the model's prediction made before
+the design was built (`make predict` at 3dd41cd) in parentheses:
+
+| Corner | -40 C | 85 C | 1.62 V | 1.98 V |
+|---|---|---|---|---|
+| tt, code 32 | +5.24 % (+5.19) | -2.94 % (-2.85) | -4.02 % (-4.06) | -4.99 % (-5.06) |
+| ss, code 17 | +7.83 % (+7.34) | -5.32 % (-5.35) | -8.48 % (-8.75) | -1.48 % (-1.70) |
+| ff, code 44 | +2.34 % (+2.42) | -0.45 % (-0.28) | -0.98 % (-0.63) | -6.91 % (-6.93) |
+
+The temperature stretch row (±12 %) is met and the supply stretch row (±5 %) is not,
+at -8.48 % at ss, 1.62 V; a stretch row gates nothing. The four planted faults of the
+main configuration (a DAC tree tap, a DAC select pair swapped, the search reading its
+count without the acknowledge, a register of tp_trim left out of reset) were each
+caught, as were the layout configurations' own. The crossing corners, run outside CI by
+`make crossings`, are in the design notes, and what they still miss is on
+`signoff/pending`: the spare at sf's and fs's ends of the trim window, one DAC step at
+code 0 at 85 C and 1.62 V, and the replica's inversion level.
 
 | Block | Area | Wiring (extracted) |
 |---|---|---|
-| tp_cell | 580 um2 | 68 fF |
+| tp_cell | 580 um2 | 70 fF |
 | tp_inv | 93 um2 | 8 fF |
-| tp_ring | 12 725 um2 | 974 fF |
+| tp_ring | 12 725 um2 | 1 003 fF |
 | tp_mux4 | 426 um2 | 62 fF |
-| tp_dline | 5 161 um2 | 472 fF |
+| tp_dline | 5 161 um2 | 483 fF |
 | tp_nor2 | 131 um2 | 15 fF |
 | tp_drv | 181 um2 | 22 fF |
-| tp_noc | 17 042 um2 | 1 108 fF |
-| tp_trim | 20 546 um2 die, 6 905 um2 of cells | routed by the flow |
+| tp_noc | 17 042 um2 | 1 130 fF |
+| tp_trim | 19 777 um2 die, 6 710 um2 of cells | routed by the flow |
 
 Areas and wiring are from the layout configurations in the same CI run
 (`signoff/tp_cell.toml`, `tp_ring.toml`, `tp_dline.toml`, `tp_noc.toml`, each SIGNOFF
@@ -146,7 +158,7 @@ module.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VREF | input | 1.2 V reference for the DAC string, about 1.7 uA |
+| VREF | input | 1.2 V reference for the DAC string and A2's network, about 2.1 uA |
 | IBIAS | input | 1 uA bias current, drawn out of the pin |
 | CODE5 to CODE0 | input | trim code, frequency falls as the code rises, reset code 4 |
 | S1, S2 | input | tap select of the gap, 00 shortest; static while running |

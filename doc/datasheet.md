@@ -11,12 +11,13 @@ phases that never overlap, with a gap that scales with the period.
 |---|---|---|
 | Supply | 1.62 to 1.98 V | |
 | Temperature | -40 to 85 C | |
-| Frequency after trim | 1.000 MHz, within ±0.63 % at tt, ss and ff | 27 C, 1.8 V |
-| Non-overlap gap, shortest tap | 78 ns or more | every corner, trimmed |
+| Frequency after trim | 1.000 MHz, within ±1.37 % at tt, ss and ff | 27 C, 1.8 V |
+| Drift after trim | -5.3 to +7.8 % over -40 to 85 C, -8.5 to -1.0 % over 1.62 to 1.98 V | trimmed at 27 C, 1.8 V |
+| Non-overlap gap, shortest tap | 50 ns or more | every corner, trimmed |
 | Phase duty | PHI1 45 %, PHI2 39 % | tt, trimmed |
-| Supply current | 18.3 uA | tt, 27 C, 1.8 V, two 1 pF loads |
+| Supply current | 24.6 uA | tt, 27 C, 1.8 V, two 1 pF loads |
 | Trim time | 47.9 ms typical, 55.9 ms at most | 32.768 kHz REFCLK |
-| Period jitter | 570 ps rms (estimate from .noise, make noise at 213d6a1) | tt, 27 C, 1.8 V, code 35 |
+| Period jitter | 812 ps rms (estimate from .noise, make noise at 722c18e) | tt, 27 C, 1.8 V, code 32 |
 | Phase load | 1 pF each | |
 
 Figures are from the whole circuit in ngspice with the ring, the delay lines, the
@@ -82,10 +83,10 @@ high for about 45 % of it and PHI2 for about 39 %.
    cycles in the trim_rtl testbench, 47.9 and 55.9 ms).
 4. err is set when the search ends on code 0 with the ring still slower than the
    target, or on code 63 with it still faster. Neither happens at tt, ss or ff with a
-   32.768 kHz reference (model: codes 35, 10 and 55).
+   32.768 kHz reference (model: codes 32, 17 and 44).
 
 The phases keep running during the search, at the trial codes. The frequency then
-steps between about 0.4 and 1.6 MHz at tt, so the ADC should stay idle until done.
+steps between about 0.5 and 1.5 MHz at tt, so the ADC should stay idle until done.
 A ring that stops at a trial code (at the slow corner, cold and at low supply, the top
 codes run below 0.2 MHz) counts zero and reads as too slow, and the search goes on.
 The frequency scales with REFCLK: the target is 1 MHz x f_REFCLK / 32768 Hz, and the
@@ -98,37 +99,39 @@ phases overlap, but it can cut one phase pulse short (12.9 ns at tt).
 
 From a 2 us supply ramp with the reference and bias current coming up together, the
 ring gives at least three full-swing cycles within 16 us at codes 4 and 59 at 27 C and
-1.8 V and at code 4 at each corner's own supply and temperature (at least 5 and 13
-cycles, startup and startup_corners, CI 83d9389). The phases follow the ring from the
+1.8 V and at code 4 at each corner's own supply and temperature (at least 4 and 16
+cycles, startup and startup_corners, CI 3dc6a97). The phases follow the ring from the
 first cycle. After that the trim takes 48 to 56 ms.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 83d9389 (whole circuit, extracted ring, lines
-and core, schematic bias), with the trim done at 27 C and 1.8 V on each corner.
+From `.ci/run` on a clean clone of commit 3dc6a97 (whole circuit, extracted ring, lines
+and core, schematic bias), with the trim done at 27 C and 1.8 V on each corner. The
+sign-off ended SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| main_tt | ±2 % | -0.03 % | tt | transistors | met |
-| trim_range | ±2 % | -0.63 % (range -0.63 to 0.29) | ff | transistors | met |
-| gap | ≥ 10 ns | 78.0 ns (range 78.0 to 110) | tt | transistors | met |
-| gap_mismatch | ≥ 10 ns | 74.1 ns, 10 samples | tt | transistors | met |
-| temp_drift | ±25 % | -26.46 % (range -26.46 to 16.14) | tt, -40 C | transistors | missed |
-| supply_drift | ±15 % | -20.37 % (range -20.37 to 10.06) | ff, 1.98 V | transistors | missed |
-| idd | ≤ 60 uA | 18.3 uA | tt | transistors | met |
-| startup | ≥ 3 cycles | 5 | ss, code 59 | transistors | met |
-| startup_corners | ≥ 3 cycles | 13 | ss | transistors | met |
-| bias_stability | ≥ 60 deg | 61.5 deg | ff, code 63 | transistors | met |
-| model_agreement | ±3 % | 0.94 % (0.36 tt, 0.94 ss, 0.40 ff) | ss | model against transistors | met |
-| trim_search | 0 codes | 0 (codes 35, 10, 55) | all | model | met |
+| main_tt | ±2 % | +0.07 % | tt | transistors | met |
+| trim_range | ±2 % | +1.37 % (codes 32, 17, 44) | ff | transistors | met |
+| gap | ≥ 10 ns | 50.1 ns (range 50.1 to 92.8) | ss | transistors | met |
+| gap_mismatch | ≥ 10 ns | 75.7 ns, 10 samples | tt | transistors | met |
+| temp_drift | ±25 % | +7.83 % (range -5.32 to +7.83) | ss, -40 C | transistors | met |
+| supply_drift | ±15 % | -8.48 % (range -8.48 to -0.98) | ss, 1.62 V | transistors | met |
+| idd | ≤ 60 uA | 24.6 uA | tt | transistors | met |
+| startup | ≥ 3 cycles | 4 (range 4 to 30) | ss, code 59 | transistors | met |
+| startup_corners | ≥ 3 cycles | 16 (range 16 to 29) | ss | transistors | met |
+| bias_stability | ≥ 60 deg | 64.5 deg | ss, code 63 | transistors | met |
+| model_agreement | ±3 % | 0.38 % (0.35 tt, 0.20 ss, 0.38 ff) | ff | model against transistors | met |
+| trim_search | 0 codes | 0 (codes 32, 17, 44) | all | model | met |
 | trim_bench | 0 failures | 0 | | logic, Icarus | met |
 | trim_reset | 0 unknown outputs | 0 | | logic, Icarus | met |
 | trim_routed | 0 violations | 0 | | OpenROAD flow, sky130hd | met |
-| trim_setup | ≥ 0 ns | 45.6 ns | slow | flow, 5 % derate | met |
-| trim_hold | ≥ 0 ns | 0.19 ns | fast | flow, 5 % derate | met |
+| trim_setup | ≥ 0 ns | 45.3 ns | slow | flow, 5 % derate | met |
+| trim_hold | ≥ 0 ns | 0.21 ns | fast | flow, 5 % derate | met |
 
-The two drift rows are missed at the corners shown, and the error budget
-(`doc/error-budget.md`) sets out why.
+The stretch row on temperature (±12 %) is met. The stretch row on supply (±5 %) is not:
+ss drifts by -8.48 % at 1.62 V and ff by -6.91 % at 1.98 V. The error budget
+(`doc/error-budget.md`) breaks the drift down by source.
 
 ## Curves
 
@@ -143,7 +146,7 @@ lines mark codes 4 and 59, between which every corner reaches 1.000 MHz.
 
 Drift at each corner's trimmed code against temperature at 1.8 V and against supply at
 27 C (model, make curves at 6341ebf). The model follows the whole circuit's drift rows
-within 0.4 % points at the corners where both were run (CI 83d9389).
+within 0.5 % points at all twelve drift points (CI 3dc6a97).
 
 ![Gap at every tap](plots/gap_taps.png)
 
@@ -157,11 +160,11 @@ make curves at 6341ebf).
 |---|---|---|
 | tp_ring | 12 725 um2 | layout |
 | tp_noc (two tp_dline, latch, drivers) | 17 042 um2 | layout |
-| tp_trim | 20 546 um2 die, 6 905 um2 of cells | OpenROAD flow, CI 83d9389 |
+| tp_trim | 19 777 um2 die, 6 710 um2 of cells | OpenROAD flow, CI 3dc6a97 |
 | tp_bias | not drawn; its Cdec alone is 14 400 um2 of MIM | estimate |
 
 ![Drawn ring](plots/tp_ring_layout.png)
 
 ![Drawn non-overlap core](plots/tp_noc_layout.png)
 
-Layout areas are from the layout configurations in CI 83d9389.
+Layout areas are from the layout configurations in CI 3dc6a97.

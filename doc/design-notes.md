@@ -660,21 +660,18 @@ table, from the cell bench's inverter drive at 1 MHz, ran 6 % slow at code 4 (fa
 notes). The model bench (`benches/model.tcl`) makes both tables through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the cell is the extracted one, and compares
 the model with the extracted ring on tp_bias at codes 4 to 59, or to the highest code
-that still runs at 0.2 MHz. In CI at 83d9389 it read (the same figures as its first
-runs with `signoff sim signoff/twophase.toml model`):
+that still runs at 0.2 MHz. On the third design (`signoff sim signoff/twophase.toml
+model` at commit 3dd41cd, the same figures as in CI at 3dc6a97) it read:
 
-| Corner | Codes | Model against ring | CPU time (one signoff sim run) |
-|---|---|---|---|
-| tt | 4, 22, 41, 59 | +0.34, +0.36, +0.10, -0.02 % | 172 s |
-| ss | 4, 17, 29, 42 | +0.46, +0.55, +0.94, +0.36 % | 266 s |
-| ff | 4, 22, 41, 59 | +0.40, +0.23, -0.07, -0.33 % | 160 s |
+| Corner | Codes | Model against ring |
+|---|---|---|
+| tt | 4, 22, 41, 59 | +0.35, +0.06, -0.17, +0.16 % |
+| ss | 4, 19, 34, 49 | +0.20, -0.05, -0.07, +0.03 % |
+| ff | 4, 22, 41, 59 | +0.38, +0.32, +0.13, +0.21 % |
 
-The model also follows the drift rows. At each corner's trimmed code it gives -26.6 %
-(tt, -40 C), -15.6 % (ss, 1.62 V) and -20.4 % (ff, 1.98 V), against -26.5 %, -15.7 %
-and -20.4 % from the whole circuit, and it is within 0.4 % points of the whole circuit
-at all twelve drift points (make curves at 411b8e9, CI 83d9389). That makes it a
-quick way to try a new bias law over supply and temperature before the whole circuit
-is run.
+The model also follows the drift rows. It predicted all twelve drift points of the
+third design before it was built, within 0.5 % points of the whole circuit in CI (the
+table in the README), which is how the law was chosen.
 
 ## Trim logic
 
