@@ -67,14 +67,7 @@ if {$from_given && ![is_number $from]} {
 
 # Read the file
 
-if {![file isfile $file]} {
-    fail "no such file: $file"
-}
-if {[catch {open $file r} channel]} {
-    fail $channel
-}
-set text [read $channel]
-close $channel
+set text [read_file $file]
 if {[string trim $text] eq ""} {
     fail "empty file: $file"
 }
