@@ -28,7 +28,7 @@ delay lines of the same cells makes the two phases.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 3dc6a97
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 94f50f0
 (2026-12-26) with an empty HOME: `signoff run signoff/twophase.toml`, which ended
 SIGNOFF PASS, after the tests (79 passed) and the four layout configurations (each
 SIGNOFF PASS). The ring, the delay lines, the non-overlap core and their cells are
@@ -37,7 +37,7 @@ string and switch tree) is not drawn and is simulated from its schematics, which
 the sign-off calls most rows "met on the schematic". The corners are tt (27 C, 1.8 V), ss
 (-40 C, 1.62 V) and ff (85 C, 1.98 V), with the trim done at 27 C and 1.8 V on each
 corner. The rows from cell_junction down are our own. The whole of `.ci/run` took
-135 CPU-minutes (8064 s user, 51 s system) and 21.7 minutes on 8 cores.
+134 CPU-minutes (8015 s user, 52 s system) and 21.1 minutes on 8 cores.
 
 | Row | What | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
