@@ -55,13 +55,17 @@ foreach current {0.8e-6 1.0e-6 1.2e-6} {
 }
 lassign [lindex $rows 32] - vb_mid vr_mid ir_mid
 
-# Copy of the replica device, source and well at its operating V_R and drain on
-# VSS, with its gate swept. The peak gm/Id, deep in weak inversion, is 1/(n UT),
+# Copy of the replica device, sized as in the netlist, source and well at its
+# operating V_R and drain on VSS, with its gate swept. The peak gm/Id, deep in weak inversion, is 1/(n UT),
 # and the inversion coefficient follows from the EKV interpolation
 # gm/Id = 2 / (n UT (1 + sqrt(1 + 4 IC))).
-set fingers 344
-set finger 0.42
-set width [expr {$finger * $fingers}]
+set handle [open $::env(SIGNOFF_NETLIST)]
+set netlist [read $handle]
+close $handle
+if {![regexp -line -nocase {^XMREP .* W=(\S+) nf=(\d+) } $netlist -> width fingers] || ![string is double -strict $width]} {
+    error "bias_table: no replica device (XMREP with W and nf) in $::env(SIGNOFF_NETLIST)"
+}
+set finger [expr {$width / $fingers}]
 set drain_area [expr {int(($fingers + 1) / 2) * $finger * 0.29}]
 set source_area [expr {int(($fingers + 2) / 2) * $finger * 0.29}]
 set drain_perimeter [expr {2 * int(($fingers + 1) / 2) * ($finger + 0.29)}]
