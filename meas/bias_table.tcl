@@ -2,10 +2,11 @@
 # Joins the bias_table bench's points into one table and prints a summary of the replica and of VB.
 # Usage: tclsh meas/bias_table.tcl RUN_FOLDER TABLE
 
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
 lassign $argv folder table_path
 if {$table_path eq ""} {
-    puts stderr "usage: tclsh meas/bias_table.tcl RUN_FOLDER TABLE"
-    exit 1
+    fail "usage: tclsh meas/bias_table.tcl RUN_FOLDER TABLE"
 }
 set corners {tt ss ff sf fs}
 set temps {-40 27 85}
@@ -13,25 +14,37 @@ set supplies {1.62 1.8 1.98}
 set own_points {tt {27 1.8} ss {-40 1.62} ff {85 1.98} sf {27 1.8} fs {27 1.8}}
 
 proc read_lines {path} {
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    return $lines
+    split [string trim [read_file $path]] \n
+}
+
+# every field but the corner a number
+proc check_line {path line count} {
+    if {[llength $line] != $count} {
+        fail "$path: unreadable line \"$line\""
+    }
+    foreach value [lrange $line 1 end] {
+        if {![is_number $value]} {
+            fail "$path: unreadable line \"$line\""
+        }
+    }
 }
 
 # points and replica lines, keyed by corner, temperature and supply
 set rows {}
 foreach path [glob -nocomplain -directory $folder */point.txt] {
     foreach line [read_lines $path] {
+        check_line $path $line 12
         lassign $line corner temp vdd code
         set key [list $corner [expr {double($temp)}] [expr {double($vdd)}]]
         lappend rows $line
         dict lappend points $key $line
     }
-    foreach line [read_lines [file join [file dirname $path] replica.txt]] {
+    set replica_path [file join [file dirname $path] replica.txt]
+    foreach line [read_lines $replica_path] {
         if {[regexp {^# n (\S+) gm/Id (\S+) 1/V at (\S+) uA, inversion coefficient (\S+)$} $line -> n gmid current inversion]} {
             dict set inversions $key [list $n $gmid $current $inversion]
         } else {
+            check_line $replica_path $line 6
             lassign $line corner temp vdd current vr ir
             dict set replicas $key [format %.2f $current] [list $vr $ir]
         }
@@ -40,8 +53,15 @@ foreach path [glob -nocomplain -directory $folder */point.txt] {
 set expected [expr {[llength $corners] * [llength $temps] * [llength $supplies]}]
 set found [expr {[info exists points] ? [dict size $points] : 0}]
 if {$found != $expected} {
-    puts stderr "bias_table: $found points in $folder, not $expected"
-    exit 1
+    fail "$found points in $folder, not $expected"
+}
+dict for {key lines} $points {
+    if {[llength $lines] != 64} {
+        fail "[join $key /]: [llength $lines] codes, not 64"
+    }
+    if {![dict exists $inversions $key] || [dict size [dict get $replicas $key]] != 3} {
+        fail "[join $key /]: no replica figures"
+    }
 }
 
 proc key {corner temp vdd} {
