@@ -28,16 +28,16 @@ delay lines of the same cells makes the two phases.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 94f50f0
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 1460f27
 (2026-12-26) with an empty HOME: `signoff run signoff/twophase.toml`, which ended
-SIGNOFF PASS, after the tests (79 passed) and the four layout configurations (each
+SIGNOFF PASS, after the tests (87 passed) and the four layout configurations (each
 SIGNOFF PASS). The ring, the delay lines, the non-overlap core and their cells are
 simulated from their extracted layouts. The bias (tp_bias with its op-amps, replica, DAC
 string and switch tree) is not drawn and is simulated from its schematics, which is why
 the sign-off calls most rows "met on the schematic". The corners are tt (27 C, 1.8 V), ss
 (-40 C, 1.62 V) and ff (85 C, 1.98 V), with the trim done at 27 C and 1.8 V on each
 corner. The rows from cell_junction down are our own. The whole of `.ci/run` took
-134 CPU-minutes (8015 s user, 52 s system) and 21.1 minutes on 8 cores.
+137 CPU-minutes (8165 s user, 52 s system) and 21.7 minutes on 8 cores.
 
 | Row | What | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|

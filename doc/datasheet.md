@@ -100,12 +100,12 @@ phases overlap, but it can cut one phase pulse short (12.9 ns at tt).
 From a 2 us supply ramp with the reference and bias current coming up together, the
 ring gives at least three full-swing cycles within 16 us at codes 4 and 59 at 27 C and
 1.8 V and at code 4 at each corner's own supply and temperature (at least 4 and 16
-cycles, startup and startup_corners, CI 94f50f0). The phases follow the ring from the
+cycles, startup and startup_corners, CI 1460f27). The phases follow the ring from the
 first cycle. After that the trim takes 48 to 56 ms.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 94f50f0 (whole circuit, extracted ring, lines
+From `.ci/run` on a clean clone of commit 1460f27 (whole circuit, extracted ring, lines
 and core, schematic bias), with the trim done at 27 C and 1.8 V on each corner. The
 sign-off ended SIGNOFF PASS.
 
@@ -146,7 +146,7 @@ lines mark codes 4 and 59, between which every corner reaches 1.000 MHz.
 
 Drift at each corner's trimmed code against temperature at 1.8 V and against supply at
 27 C (model, make curves at 6341ebf). The model follows the whole circuit's drift rows
-within 0.5 % points at all twelve drift points (CI 94f50f0).
+within 0.5 % points at all twelve drift points (CI 1460f27).
 
 ![Gap at every tap](plots/gap_taps.png)
 
@@ -160,11 +160,11 @@ make curves at 6341ebf).
 |---|---|---|
 | tp_ring | 12 725 um2 | layout |
 | tp_noc (two tp_dline, latch, drivers) | 17 042 um2 | layout |
-| tp_trim | 19 777 um2 die, 6 710 um2 of cells | OpenROAD flow, CI 94f50f0 |
+| tp_trim | 19 777 um2 die, 6 710 um2 of cells | OpenROAD flow, CI 1460f27 |
 | tp_bias | not drawn; its Cdec alone is 14 400 um2 of MIM | estimate |
 
 ![Drawn ring](plots/tp_ring_layout.png)
 
 ![Drawn non-overlap core](plots/tp_noc_layout.png)
 
-Layout areas are from the layout configurations in CI 94f50f0.
+Layout areas are from the layout configurations in CI 1460f27.

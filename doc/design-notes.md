@@ -661,7 +661,7 @@ notes). The model bench (`benches/model.tcl`) makes both tables through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the cell is the extracted one, and compares
 the model with the extracted ring on tp_bias at codes 4 to 59, or to the highest code
 that still runs at 0.2 MHz. On the third design (`signoff sim signoff/twophase.toml
-model` at commit 3dd41cd, the same figures as in CI at 94f50f0) it read:
+model` at commit 3dd41cd, the same figures as in CI at 1460f27) it read:
 
 | Corner | Codes | Model against ring |
 |---|---|---|
