@@ -30,7 +30,9 @@ rselect1 select1source s1 10k
 vselect2 select2source 0 {select2*vdd}
 rselect2 select2source s2 10k
 
-xring vb ck vdd 0 tp_ring
+* ring enabled, PD held low
+rpowerdown pd 0 1k
+xring vb pd ck vdd 0 tp_ring
 xcore ck vb s1 s2 phi1 phi2 vdd 0 tp_noc
 
 * CKO buffer input and the VB and CK runs, as in tp_clkgen

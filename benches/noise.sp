@@ -3,6 +3,7 @@
 .include ../build/netlist/tp_rstring.spice
 .include ../build/netlist/tp_dsw.spice
 .include ../build/netlist/tp_inv.spice
+.include ../build/netlist/tp_nor2.spice
 .include ../build/netlist/tp_opamp.spice
 .include ../build/netlist/tp_vrep.spice
 .include ../build/netlist/tp_cell.spice
@@ -80,7 +81,8 @@ rring ring_supply ring_vdd 2
 vbring ring_vb_source 0 0.45
 rbring ring_vb_source ring_vb 10k
 cbring ring_vb ring_vdd 36p
-xring ring_vb ck ring_vdd 0 tp_ring
+rpowerdown ring_pd 0 1k
+xring ring_vb ring_pd ck ring_vdd 0 tp_ring
 cck ck 0 50f
 
 .ic v(xring.n11)=0

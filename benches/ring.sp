@@ -2,6 +2,7 @@
 
 .include ../build/netlist/tp_cell.spice
 .include ../build/netlist/tp_inv.spice
+.include ../build/netlist/tp_nor2.spice
 .include ../spice/tp_ring.sp
 
 .param vbias=0.1
@@ -16,7 +17,9 @@ cbias vb 0 5p
 vhalf half 0 {vdd/2}
 rhalf half 0 1meg
 
-xring vb ck vdd 0 tp_ring
+* ring enabled, PD held low
+rpowerdown pd 0 1k
+xring vb pd ck vdd 0 tp_ring
 ccko ck 0 50f
 
 .ic v(xring.n11)=0

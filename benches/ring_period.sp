@@ -2,6 +2,7 @@
 
 .include ../build/netlist/tp_cell.spice
 .include ../build/netlist/tp_inv.spice
+.include ../build/netlist/tp_nor2.spice
 .include ../spice/tp_ring.sp
 
 * VB follows the supply as tp_bias makes it, 0.636 V a volt, from near the
@@ -16,7 +17,9 @@ vbsrc vbs 0 {bias_level}
 rbias vbs vb 10k
 cbias vb 0 5p
 
-xring vb ck vdd 0 tp_ring
+* ring enabled, PD held low
+rpowerdown pd 0 1k
+xring vb pd ck vdd 0 tp_ring
 ccko ck 0 50f
 
 .ic v(xring.n11)=0

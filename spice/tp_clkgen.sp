@@ -2,7 +2,7 @@
 
 .subckt tp_clkgen VDD VSS VREF IBIAS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 S1 S2 PHI1 PHI2 CKO
 xbias VREF IBIAS CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VB VDD VSS tp_bias
-xring VB CK VDD VSS tp_ring
+xring VB VSS CK VDD VSS tp_ring
 xcore CK VB S1 S2 PHI1 PHI2 VDD VSS tp_noc
 
 * CK to the trim logic, buffered so the pin load never reaches the ring

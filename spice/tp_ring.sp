@@ -1,7 +1,13 @@
-* tp_ring: eleven delay cells in a ring, CK buffered from stage 11
+* tp_ring: eleven delay cells in a ring, gated by PD, CK buffered from stage 11
 
-.subckt tp_ring VB CK VDD VSS
-x1 n11 n1 VB VDD VSS tp_cell
+.subckt tp_ring VB PD CK VDD VSS
+
+* PD high holds stage 1's input high, so the ring stops with every IN at a
+* rail and no cell left with IN low and X high
+xgate n11 PD gate VDD VSS tp_nor2
+xgateb gate n0 VDD VSS tp_inv
+
+x1 n0 n1 VB VDD VSS tp_cell
 x2 n1 n2 VB VDD VSS tp_cell
 x3 n2 n3 VB VDD VSS tp_cell
 x4 n3 n4 VB VDD VSS tp_cell
