@@ -33,7 +33,15 @@ rcode3 code3_source code3 1k
 rcode4 code4_source code4 1k
 rcode5 code5_source code5 1k
 
-xbias vref ibias code0 code1 code2 code3 code4 code5 vb vdd 0 tp_bias
+* awake, PD held low
+rpowerdown pd 0 1k
+xbias vref ibias code0 code1 code2 code3 code4 code5 pd vb vdd 0 vdacb followin vrepb repin minus diffin tp_bias
+
+* Zero-volt links close all three loops at their pin pairs, where the AC
+* test signal goes in.
+vfollowloop vdacb followin dc 0
+vreploop vrepb repin dc 0
+vdiffloop minus diffin dc 0
 
 * estimated wire load of the VB route to the ring and delay lines
 cwire_vb vb 0 200f
@@ -63,22 +71,22 @@ xcell19 in19 out19 vb vdd 0 tp_cell
 
 .control
 set num_threads=1
-save vb xbias.vdacb xbias.followin xbias.vrepb xbias.repin xbias.minus xbias.diffin xbias.plus
+save vb vdacb followin vrepb repin minus diffin xbias.plus
 
 * operating point of the three loops
 op
 let vb_v = v(vb)
-let vdacb_v = v(xbias.vdacb)
-let vrepb_v = v(xbias.vrepb)
+let vdacb_v = v(vdacb)
+let vrepb_v = v(vrepb)
 let plus_v = v(xbias.plus)
 print vb_v vdacb_v vrepb_v plus_v
 destroy all
 
 * Each loop is opened at its zero-volt link into a gate, so the injected
 * signal sees no load and the ratio is the exact loop gain.
-alter @v.xbias.vfollowloop[acmag] = 1
+alter @vfollowloop[acmag] = 1
 ac dec 40 1 100meg
-let loop = -v(xbias.vdacb) / v(xbias.followin)
+let loop = -v(vdacb) / v(followin)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let follow_dc_db = loop_db[0]
@@ -88,11 +96,11 @@ let follow_pm_deg = 180 + follow_phase_deg
 print follow_dc_db follow_pm_deg
 set follow_text = "$&follow_pm_deg"
 setplot const
-alter @v.xbias.vfollowloop[acmag] = 0
+alter @vfollowloop[acmag] = 0
 
-alter @v.xbias.vreploop[acmag] = 1
+alter @vreploop[acmag] = 1
 ac dec 40 1 100meg
-let loop = -v(xbias.vrepb) / v(xbias.repin)
+let loop = -v(vrepb) / v(repin)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let replica_dc_db = loop_db[0]
@@ -102,11 +110,11 @@ let replica_pm_deg = 180 + replica_phase_deg
 print replica_dc_db replica_pm_deg
 set replica_text = "$&replica_pm_deg"
 setplot const
-alter @v.xbias.vreploop[acmag] = 0
+alter @vreploop[acmag] = 0
 
-alter @v.xbias.vdiffloop[acmag] = 1
+alter @vdiffloop[acmag] = 1
 ac dec 40 1 100meg
-let loop = -v(xbias.minus) / v(xbias.diffin)
+let loop = -v(minus) / v(diffin)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let diff_dc_db = loop_db[0]

@@ -13,7 +13,7 @@ for {set code 0} {$code < 64} {incr code} {
     append text [tables::code_lines $code] \n
     append text "op\n"
     append text "let vb_now = v(vb)\nlet vr_now = v(xbias.vr)\nlet ir_now = $replica\[id\]\n"
-    append text "let plus_now = v(xbias.plus)\nlet minus_now = v(xbias.minus)\nlet vrepb_now = v(xbias.vrepb)\n"
+    append text "let plus_now = v(xbias.plus)\nlet minus_now = v(minus)\nlet vrepb_now = v(vrepb)\n"
     append text "echo \"code $code \$&vb_now \$&vr_now \$&ir_now \$&plus_now \$&minus_now \$&vrepb_now\"\n"
     append text "destroy all\n"
 }

@@ -36,7 +36,9 @@ rcode3 code3_source code3 1k
 rcode4 code4_source code4 1k
 rcode5 code5_source code5 1k
 
-xbias vref ibias code0 code1 code2 code3 code4 code5 vb vdd 0 tp_bias
+* awake, PD held low, and the three loops closed at their pin pairs
+rpowerdown pd 0 1k
+xbias vref ibias code0 code1 code2 code3 code4 code5 pd vb vdd 0 vdacb vdacb vrepb vrepb minus minus tp_bias
 
 .control
 set num_threads=1

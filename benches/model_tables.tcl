@@ -77,7 +77,8 @@ proc tables::header {title} {
         "rcode3 code3_source code3 1k" \
         "rcode4 code4_source code4 1k" \
         "rcode5 code5_source code5 1k" \
-        "xbias vref ibias code0 code1 code2 code3 code4 code5 vb vdd 0 tp_bias" \
+        "rpowerdown pd 0 1k" \
+        "xbias vref ibias code0 code1 code2 code3 code4 code5 pd vb vdd 0 vdacb vdacb vrepb vrepb minus minus tp_bias" \
         ""] \n]
 }
 

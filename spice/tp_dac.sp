@@ -1,7 +1,11 @@
 * tp_dac: 6-bit string DAC with an NMOS switch tree
-.subckt tp_dac VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDAC VDD VSS
+.subckt tp_dac VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PD VDAC VDD VSS
 
-xstring VREF T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
+* The string's top opens in power-down. 0.4 kOhm at ss, -40 C, 1.62 V with
+* the body at VDD, under 0.05% of the string's 0.92 MOhm.
+xstringswitch VREFSTRING PD VREF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
+
+xstring VREFSTRING T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23
 + T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 VSS tp_rstring
 
