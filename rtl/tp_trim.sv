@@ -4,9 +4,11 @@
 // counts ring cycles over 256 REFCLK cycles and keeps the bit while the ring is
 // still faster than 1.000 MHz (count above 7812.5). It then ends on whichever of
 // CODE and CODE+1 is nearer the target, reusing the counts of the bit trials, so
-// at most seven windows are opened. The counter runs on the ring clock and
-// acknowledges every window through synchronisers, so a ring that is stopped, or
-// stops inside a window, counts zero and reads as too slow.
+// at most seven windows are opened. A search needs the analog block's enable ens
+// high throughout: one started with ens low, or that sees it low, ends at once
+// with done and err high and CODE back at its value before the start. The counter
+// runs on the ring clock and acknowledges every window through synchronisers, so a
+// ring that is stopped, or stops inside a window, counts zero and reads as too slow.
 
 module tp_trim #(
     parameter int unsigned WINDOW_CYCLES = 256,
@@ -18,6 +20,7 @@ module tp_trim #(
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       ens,
     output logic [5:0] code,
     output logic       done,
     output logic       err
@@ -62,11 +65,13 @@ module tp_trim #(
         else if (request_sync[1] && ring_count != 16'hffff)
             ring_count <= ring_count + 16'd1;
 
-    // reference side: acknowledge and start in
+    // reference side: acknowledge, start and enable in
     logic [1:0] ack_sync;
     logic [1:0] start_sync;
     logic       start_seen;
+    logic [1:0] ens_sync;
     logic       acknowledged;
+    logic       enabled;
 
     always_ff @(posedge clk_ref or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -79,7 +84,14 @@ module tp_trim #(
             start_seen <= start_sync[1];
         end
 
+    // The ring may be stopped when ens falls, so ens is synchronised on REFCLK.
+    // It resets low like start, so a start and ens that rise together arrive together.
+    always_ff @(posedge clk_ref or negedge ref_rst_n)
+        if (!ref_rst_n) ens_sync <= 2'b00;
+        else            ens_sync <= {ens_sync[0], ens};
+
     assign acknowledged = ack_sync[1];
+    assign enabled      = ens_sync[1];
 
     // search
     typedef enum logic [2:0] {
@@ -88,11 +100,13 @@ module tp_trim #(
         OPEN,
         CLOSE,
         DECIDE,
-        FINISH
+        FINISH,
+        ABORT
     } state_t;
 
     state_t      state;
     logic [5:0]  base;          // bits kept so far
+    logic [5:0]  start_code;    // CODE before the search, restored by ABORT
     logic [2:0]  bit_index;
     logic        last_trial;    // the extra window at code 0
     logic [8:0]  timer;
@@ -122,6 +136,7 @@ module tp_trim #(
             err            <= 1'b0;
             window_request <= 1'b0;
             base           <= '0;
+            start_code     <= RESET_CODE;
             bit_index      <= 3'd5;
             last_trial     <= 1'b0;
             timer          <= '0;
@@ -129,19 +144,28 @@ module tp_trim #(
             count_low      <= '0;
             count_high     <= '0;
             have_high      <= 1'b0;
+        end else if (!enabled && state != IDLE && state != ABORT) begin
+            // powered down during the search: every state but IDLE gives up at once
+            window_request <= 1'b0;
+            state          <= ABORT;
         end else begin
             case (state)
                 IDLE:
                     if (start_sync[1] && !start_seen) begin
                         done       <= 1'b0;
                         err        <= 1'b0;
+                        start_code <= code;
                         base       <= '0;
                         bit_index  <= 3'd5;
                         last_trial <= 1'b0;
                         have_high  <= 1'b0;
-                        code       <= 6'd32;
                         timer      <= '0;
-                        state      <= SETTLE;
+                        if (enabled) begin
+                            code  <= 6'd32;
+                            state <= SETTLE;
+                        end else begin
+                            state <= ABORT;
+                        end
                     end
 
                 // The ring side must have seen the last window close, or its count
@@ -231,6 +255,15 @@ module tp_trim #(
                         code <= code + 6'd1;
                     end
                     done  <= 1'b1;
+                    state <= IDLE;
+                end
+
+                // A window left open on a stopped ring is closed by the next
+                // search's SETTLE, which waits for the acknowledge to fall.
+                ABORT: begin
+                    code  <= start_code;
+                    done  <= 1'b1;
+                    err   <= 1'b1;
                     state <= IDLE;
                 end
 

@@ -1,4 +1,4 @@
-// trim_reset_tb: no unknown output or register of tp_trim from reset on, with the ring running, stopped or late
+// trim_reset_tb: no unknown output or register of tp_trim from reset on, with the ring running, stopped, late or powered down
 //
 // Every change of code, done and err, and every clock edge, counts an unknown
 // sample, from 6 ns on: through reset, release, a search, a second reset in the
@@ -10,7 +10,7 @@
 
 module trim_reset_tb;
 
-    localparam int    COPIES = 4;
+    localparam int    COPIES = 5;
     localparam real   T_REF_NS  = 1.0e9 / 32768.0;
     localparam real   T_RING_NS = 997.0;          // near 1 MHz, no fixed ratio to REFCLK
     string NAMES [COPIES];
@@ -19,6 +19,7 @@ module trim_reset_tb;
         NAMES[1] = "stalled0";
         NAMES[2] = "stalled1";
         NAMES[3] = "late";
+        NAMES[4] = "asleep";
     end
 
     logic clk_ref = 1'b0;
@@ -29,11 +30,19 @@ module trim_reset_tb;
 
     logic late_run = 1'b0;
 
+    // The asleep copy is powered down through the first reset and search, wakes,
+    // sleeps again inside the second search and through the second reset, and
+    // wakes for the last search. ens moves only while its ring is low.
+    logic awake = 1'b0;
+
     wire [COPIES-1:0] clk_ring;
+    wire [COPIES-1:0] ens;
     assign clk_ring[0] = ring_free;
     assign clk_ring[1] = 1'b0;
     assign clk_ring[2] = 1'b1;
     assign clk_ring[3] = ring_free & late_run;
+    assign clk_ring[4] = ring_free & awake;
+    assign ens = {awake, 4'b1111};
 
     logic rst_n;                   // unknown until 5 ns
     logic start = 1'b0;
@@ -50,6 +59,7 @@ module trim_reset_tb;
                 .clk_ref (clk_ref),
                 .rst_n   (rst_n),
                 .start   (start),
+                .ens     (ens[copy]),
                 .code    (codes[6*copy +: 6]),
                 .done    (dones[copy]),
                 .err     (errs[copy])
@@ -115,6 +125,11 @@ module trim_reset_tb;
 
     // ---- sequence -----------------------------------------------------------
 
+    task automatic set_awake(input logic value);
+        @(negedge ring_free);
+        awake = value;
+    endtask
+
     task automatic pulse_start();
         @(posedge clk_ref);
         #(T_REF_NS / 3.0);
@@ -131,6 +146,13 @@ module trim_reset_tb;
             cycles++;
         end
     endtask
+
+    function automatic string code_list();
+        string text = "";
+        for (int index = 0; index < COPIES; index++)
+            text = {text, index ? " " : "", $sformatf("%0d", codes[6*index +: 6])};
+        return text;
+    endfunction
 
     initial begin
         int cycles;
@@ -161,26 +183,29 @@ module trim_reset_tb;
         phase = 2;
         pulse_start();
         wait_done(cycles);
-        $display("search: copies done %b after %0d REFCLK cycles, codes %0d %0d %0d %0d, err %b",
-                 dones, cycles, codes[5:0], codes[11:6], codes[17:12], codes[23:18], errs);
+        $display("search: copies done %b after %0d REFCLK cycles, codes %s, err %b",
+                 dones, cycles, code_list(), errs);
 
         phase = 3;
+        set_awake(1'b1);
         pulse_start();
-        repeat (3 * 256) @(posedge clk_ref);
+        repeat (400) @(posedge clk_ref);
+        set_awake(1'b0);
+        repeat (3 * 256 - 400) @(posedge clk_ref);
         #(T_REF_NS / 5.0);
         rst_n = 1'b0;
         repeat (10) @(posedge clk_ref);
-        $display("re-reset: codes %0d %0d %0d %0d, done %b, err %b",
-                 codes[5:0], codes[11:6], codes[17:12], codes[23:18], dones, errs);
+        $display("re-reset: codes %s, done %b, err %b", code_list(), dones, errs);
         #(T_REF_NS / 3.0);
         rst_n = 1'b1;
 
         phase = 4;
+        set_awake(1'b1);
         repeat (10) @(posedge clk_ref);
         pulse_start();
         wait_done(cycles);
-        $display("re-search: copies done %b after %0d REFCLK cycles, codes %0d %0d %0d %0d, err %b",
-                 dones, cycles, codes[5:0], codes[11:6], codes[17:12], codes[23:18], errs);
+        $display("re-search: copies done %b after %0d REFCLK cycles, codes %s, err %b",
+                 dones, cycles, code_list(), errs);
         repeat (10) @(posedge clk_ref);
         checking = 1'b0;
 

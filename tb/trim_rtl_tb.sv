@@ -2,7 +2,8 @@
 //
 // Expected results come from the model's frequencies and the search's rules,
 // never from the RTL's counters. A ring that does not run for a whole window
-// reads zero (too slow), and a search never ends on a reading of zero.
+// reads zero (too slow), and a search never ends on a reading of zero. A search
+// that sees ens low ends at once with err, on the code it started from.
 
 `timescale 1ns / 1ps
 
@@ -16,6 +17,9 @@ module trim_rtl_tb;
     // cycles) and 8 for the start synchroniser and the last step
     localparam int  CYCLES_PER_TRIAL = 20;
     localparam int  CYCLES_START     = 8;
+    // REFCLK cycles from ens falling to done: its two synchroniser flops and
+    // two steps of the search, with one to spare
+    localparam int  CYCLES_ENABLE    = 5;
 
     // ---- clocks and the design -----------------------------------------------
 
@@ -30,9 +34,10 @@ module trim_rtl_tb;
     logic       err;
 
     // The bench stops the ring two ways: at every code from gate_k up (case c), or
-    // from some instant, for good or for a while (case d).
+    // from some instant, for good or for a while (cases d and i).
     logic       ck_model;
     logic       ring_run = 1'b1;
+    logic       ens      = 1'b1;
     int         gate_k   = 64;
     wire        clk_ring = ck_model & ring_run & (int'(code) < gate_k);
 
@@ -43,6 +48,7 @@ module trim_rtl_tb;
         .clk_ref (clk_ref),
         .rst_n   (rst_n),
         .start   (start),
+        .ens     (ens),
         .code    (code),
         .done    (done),
         .err     (err)
@@ -330,6 +336,52 @@ module trim_rtl_tb;
         end
     end
 
+    // Power-down as the analog block does it: ENS falls at a ring edge and the
+    // ring parks low two cycles later. On wake the ring runs 16 cycles before
+    // ENS rises again.
+    real t_ens_fall;
+
+    task automatic power_down();
+        @(posedge clk_ring);
+        ens        = 1'b0;
+        t_ens_fall = $realtime;
+        repeat (2) @(negedge clk_ring);
+        ring_run = 1'b0;
+    endtask
+
+    task automatic wake_up();
+        @(negedge ck_model);
+        ring_run = 1'b1;
+        repeat (16) @(posedge clk_ring);
+        ens = 1'b1;
+    endtask
+
+    // power-down from at_share into the given window, for off_ns, then a wake
+    int   sleep_window;
+    real  sleep_share;
+    real  sleep_ns;
+    event sleep_armed;
+
+    task automatic sleep_in_window(input int window_index, input real at_share, input real off_ns);
+        windows      = 0;          // call it just before search()
+        search_over  = 1'b0;
+        sleep_window = window_index;
+        sleep_share  = at_share;
+        sleep_ns     = off_ns;
+        -> sleep_armed;
+    endtask
+
+    always begin
+        @(sleep_armed);
+        while (windows < sleep_window && !search_over) @(windows or search_over);
+        if (!search_over) begin
+            #(sleep_share * WINDOW_CYCLES * t_ref_ns());
+            power_down();
+            #(sleep_ns);
+            wake_up();
+        end
+    end
+
     // the checks that every search shares
     task automatic check_search(input real target, input bit exact);
         int  bound;
@@ -393,6 +445,8 @@ module trim_rtl_tb;
         int    hit;
         int    max_windows;
         string counts;
+        int    code_before;
+        real   after_ens;
 
         if (!$value$plusargs("tables=%s", tables_arg))
             $fatal(1, "trim_rtl_tb: no +tables=");
@@ -579,6 +633,63 @@ module trim_rtl_tb;
         expect_that("done did not fall after the start", t_done_fall > t_start);
         end_case("h", {"second start after done, no reset: ", search_summary(target),
                        $sformatf(", done fell %.1f REFCLK cycles after start", (t_done_fall - t_start) / t_ref_ns())});
+
+        // i1. power-down at half of the first window that reads fast with room
+        //     to spare, for 40 REFCLK cycles: done and err within CYCLES_ENABLE of ens
+        //     falling, no later window, and h's code held through the wake
+        start_case(1.0);
+        hit = 1;
+        for (int trial = ref_trials; trial >= 1; trial--)
+            if (ref_trial_mhz[trial] > target * 1.01) hit = trial;
+        code_before = int'(code);
+        sleep_in_window(hit, 0.5, 40.0 * t_ref_ns());
+        search();
+        after_ens   = got_done ? (t_done - t_ens_fall) / t_ref_ns() : -1.0;
+        hold_code   = code;
+        hold_err    = err;
+        hold_misses = 0;
+        watch_hold  = 1'b1;
+        wait (ens === 1'b1);
+        repeat (20) @(posedge clk_ref);
+        watch_hold = 1'b0;
+        expect_that("done never rose", got_done);
+        expect_that($sformatf("code %0d, expected %0d from before the search", got_code, code_before),
+                    got_code == code_before);
+        expect_that("err low", got_err);
+        expect_that($sformatf("%0d windows, expected %0d", got_windows, hit), got_windows == hit);
+        expect_that($sformatf("done %.1f REFCLK cycles after ens fell, bound %0d", after_ens, CYCLES_ENABLE),
+                    got_done && after_ens >= 0.0 && after_ens <= CYCLES_ENABLE);
+        expect_that($sformatf("code, done or err moved %0d times after done", hold_misses), hold_misses == 0);
+        end_case("i1", $sformatf("power-down at 50%% of window %0d (code %0d) for 40 REFCLK cycles, expected code %0d with done and err at most %0d REFCLK cycles after ens fell: code %0d, err %0d, %0d windows, done %.1f cycles after ens fell, held through the wake (%0d moves)",
+                                 hit, ref_trial_code[hit], code_before, CYCLES_ENABLE, got_code, got_err,
+                                 got_windows, after_ens, hold_misses));
+
+        // i2. start while powered down: done and err without a window, code held
+        begin_case();
+        code_before = int'(code);
+        power_down();
+        repeat (4) @(posedge clk_ref);
+        search();
+        expect_that("done never rose", got_done);
+        expect_that($sformatf("code %0d, expected %0d from before the search", got_code, code_before),
+                    got_code == code_before);
+        expect_that("err low", got_err);
+        expect_that($sformatf("%0d windows, expected 0", got_windows), got_windows == 0);
+        expect_that($sformatf("done after %.1f REFCLK cycles, bound %0d", got_cycles, CYCLES_START),
+                    got_done && got_cycles <= CYCLES_START);
+        expect_that("done did not fall after the start", t_done_fall > t_start);
+        end_case("i2", $sformatf("start with ens low, expected code %0d with done and err within %0d REFCLK cycles: code %0d, err %0d, %0d windows, done after %.1f REFCLK cycles",
+                                 code_before, CYCLES_START, got_code, got_err, got_windows, got_cycles));
+
+        // i3. wake, then a search without a reset ends as in a
+        start_case(1.0);
+        nearest = nearest_code(target);
+        wake_up();
+        repeat (4) @(posedge clk_ref);
+        search();
+        check_search(target, 1'b0);
+        expect_that($sformatf("code %0d, nearest %0d", got_code, nearest), as_near(got_code, target));
+        end_case("i3", {"search after the wake, no reset: ", search_summary(target)});
 
         // g. windows of every search above
         begin_case();

@@ -23,6 +23,7 @@ module trim_search_tb;
         .clk_ref (clk_ref),
         .rst_n   (rst_n),
         .start   (start),
+        .ens     (1'b1),
         .code    (code),
         .done    (done),
         .err     (err)
