@@ -12,13 +12,13 @@ set_clock_uncertainty -setup 0.2  [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
 
 # Every crossing goes through a two-flop synchroniser (reset release, window request,
-# acknowledge, start), or is the ring count read by the reference side only while the
-# handshake holds it still, so no path between the two clocks is timed.
+# acknowledge, start, enable), or is the ring count read by the reference side only
+# while the handshake holds it still, so no path between the two clocks is timed.
 set_clock_groups -asynchronous -group [get_clocks clk_ring] -group [get_clocks clk_ref]
 
-# Ports against REFCLK: 20% of its period at most, 0 at least. rst_n and start are
-# asynchronous and synchronised inside; code, done and err come from clk_ref flops.
-set inputs  [get_ports {rst_n start}]
+# Ports against REFCLK: 20% of its period at most, 0 at least. rst_n, start and ens
+# are asynchronous and synchronised inside; code, done and err come from clk_ref flops.
+set inputs  [get_ports {rst_n start ens}]
 set outputs [all_outputs]
 set_input_delay  -clock clk_ref -max [expr {0.2 * $ref_period}] $inputs
 set_input_delay  -clock clk_ref -min 0.0 $inputs
