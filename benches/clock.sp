@@ -31,12 +31,14 @@ rcode2 code2_source code2 1k
 rcode3 code3_source code3 1k
 rcode4 code4_source code4 1k
 rcode5 code5_source code5 1k
+* enabled, EN from the supply
+ren sup en 1k
 vs1 s1_source 0 0
 vs2 s2_source 0 0
 rs1 s1_source s1 1k
 rs2 s2_source s2 1k
 
-xdut vdd 0 vref ib code5 code4 code3 code2 code1 code0 s1 s2 phi1 phi2 cko tp_clkgen
+xdut vdd 0 vref ib en code5 code4 code3 code2 code1 code0 s1 s2 phi1 phi2 cko tp_clkgen
 
 * estimated 1 pF switch loads and the trim logic's clock input
 xload1 phi1 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
@@ -44,6 +46,10 @@ xload2 phi2 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
 ccko cko 0 10f
 
 .ic v(xdut.xring.n11)=0
+
+* The enable starts awake, with its synchroniser and wake count already
+* done, so the phases run from the first CK edge.
+.ic v(xdut.xenable.sync1)={supply} v(xdut.xenable.sync2)={supply} v(xdut.xenable.done)={supply}
 
 .control
 set wr_singlescale
@@ -133,6 +139,11 @@ while (slow - fast gt 1) and (trials lt 12)
   destroy all
   let freq[$&trial] = $f_text
   echo "trial code $&trial f $f_text"
+
+  * the first trial is code 32 in every run, the untrimmed figure of a sample
+  if trials eq 0
+    echo "untrimmed_f_hz = $f_text"
+  end
 
   * move one end of the bracket
   let before = last

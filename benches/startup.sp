@@ -29,12 +29,14 @@ rcode2 code2_source code2 1k
 rcode3 code3_source code3 1k
 rcode4 code4_source code4 1k
 rcode5 code5_source code5 1k
+* EN held high, rising with the supply
+ren sup en 1k
 vs1 s1_source 0 0
 vs2 s2_source 0 0
 rs1 s1_source s1 1k
 rs2 s2_source s2 1k
 
-xdut vdd 0 vref ib code5 code4 code3 code2 code1 code0 s1 s2 phi1 phi2 cko tp_clkgen
+xdut vdd 0 vref ib en code5 code4 code3 code2 code1 code0 s1 s2 phi1 phi2 cko tp_clkgen
 
 * estimated 1 pF switch loads and the trim logic's clock input
 xload1 phi1 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1

@@ -347,6 +347,31 @@ The clock bench on the whole circuit at ff, 85 C and 1.98 V trimmed to code 44 w
 +1.37% (the model +1.47%) and read a VB ripple of 3.03 mV (commit 3dd41cd). The sign-off
 run's figures are in the README.
 
+## Fourth round: an enable, and the bias repaired
+
+The fourth design adds an enable pin (EN) and repairs three faults of the bias that no
+row caught: the untrimmed mismatch spread, a Cdec that tied VB to VDD one for one, and
+sf's start at code 59. EN is taken into the CK domain by two flip-flops (tp_enable), and
+ENS gates the NOR latch so that a phase pulse is whole or absent. PD stops the ring with
+one gated stage, parks VB at VSS and opens every DC path of tp_bias at its top end.
+
+### Prediction
+
+These figures were written down before the blocks were built, from hand estimates and
+block DC runs at the corner, and are compared with the built design further down.
+
+| Row | Predicted | Basis |
+|---|---|---|
+| supply_step | 0.35% at tt | Cdec split 3 : 5, so VB jumps 18.75 mV against the law's 17.7 mV, times d ln f / dVB = 3.36 /V |
+| sleep_idd | about 0.01 uA at tt | operating point of tp_bias and the ring with PD high and VREF and IBIAS off: 6.5 nA at tt |
+| sleep_idd_corners | about 1 uA at ff | the same run: 0.16 nA at ss, 830 nA at ff (85 C leakage) |
+| wake_time | 11 to 13 us at tt | A2 slews VB from VSS at 2 uA into 29 pF (7 us to 0.5 V), then settles with a 1.6 us loop time constant to 2% of f |
+| enable_gap | 47 ns or more | the delay lines take the loaded phase nodes as before, so the gate adds no overlap path |
+| enable_runts, enable_overlap | 0 | ENS moves just after a CK rise, at least 47 ns before PHI2 can rise |
+
+The supply_step prediction missed (the failure notes give the cause and the fix), and
+the fix was predicted from a run of tp_bias alone before it was put into the block.
+
 ## Trend against the published cell
 
 ![Cell delay against VB](plots/ring_trend.png)

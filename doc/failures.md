@@ -212,3 +212,17 @@ the ramp, because the model put ss at code 59 near 8.7 us a period. The fast cor
 then counted up to 60 cycles a run, and the nine startup runs cost about 50 CPU-minutes
 more. The 14 us window already reads 4 cycles at ss, code 59 (the start-up transient
 runs faster than the settled ring), so the window went back to 14 us.
+
+## The split Cdec alone left a 3 % supply step
+
+With Cdec split three plates to VDD and five to VSS, a 50 mV supply step lifted VB at
+once by about the 17.7 mV that the law settles to, as planned (0.35% predicted). The
+period still moved by 2.98% at tt (supply_step bench, schematic ring). A run of tp_bias
+without the ring showed VB falling 10 mV below its settled value a microsecond after the
+step and taking about 5 us to come back. The cause is A2's Miller capacitor, which
+carries VB's jump into A2's first-stage node and makes the output device pull VB down
+until the loop recovers. Doubling Cdec (9.2 mV), halving the Miller capacitor (7.4 mV)
+or tripling its series resistor (8.7 mV) barely helped, and A2 on a quiet supply of its
+own dipped as far, so A2's supply rejection is not the path. A 0.45 pF MIM capacitor from
+VDD to A2's PLUS input steps the input by as much as the first stage was kicked, and it
+sits outside A2's loop. With it the bench reads 0.82% at tt, 0.38% at ss and 0.82% at ff.
