@@ -108,12 +108,20 @@ ss_low_rc_at := vdd=1.62 temp=-40
 ff_high_rc_at := vdd=1.98 temp=85
 
 # The startup and clock rows also ask for 27 C and 1.8 V, so both benches are pinned
-# to the corner's own point, and startup to the reset code.
-startup_at = $($(1)_at) code=4
+# to the corner's own point, and startup to the reset code, or at sf and fs to both
+# ends of the trim window. The enable bench runs at sf's and fs's trimmed codes.
+CROSS_ENABLE := sf fs
+startup_codes = $(if $(filter sf fs,$(1)),4$(comma)59,4)
+startup_at = $($(1)_at) code=$(startup_codes)
 clock_at = $($(1)_at)
+enable_code_sf := 6
+enable_code_fs := 57
+enable_at = $($(1)_at) code=$(enable_code_$(1))
+comma := ,
 
 CROSS_RUNS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(corner)/$(bench))) \
-    $(foreach corner,$(CROSS_CLOCK),$(corner)/clock)
+    $(foreach corner,$(CROSS_CLOCK),$(corner)/clock) \
+    $(foreach corner,$(CROSS_ENABLE),$(corner)/enable)
 
 define cross_run
 cross-$(1)/$(2): netlists layout

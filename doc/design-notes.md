@@ -416,7 +416,7 @@ The delay cell is drawn by `layout/tp_cell.tcl` from the kit's Magic device gene
 each transistor in its own guard ring. The pass gate and its two well switches sit in
 their own n-well at the left of the lower row, next to the NMOS of the trip stage, the
 keeper and the inverters. The upper row holds the VDD-well PMOS, with the 16 um long
-pull-up limit taking most of its length. C_X (2 x 2 um) and the well MIM (3 x 3 um)
+pull-up limit taking most of its length. C_X (4 x 4 um) and the well MIM (3 x 3 um)
 sit in cap_mim_m3_1 over the lower row. Sources and drains are taken down or up in metal 2
 to metal 3 tracks below and above the rows, gates to the tracks between them, and a net on
 more than one channel is joined by a metal 2 spine at its own column. The script stops
