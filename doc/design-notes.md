@@ -734,6 +734,14 @@ first cut with 0.1 ns of hold margin in the flow left 0.09 ns, so the margin is 
 Every run uses trtol = 1 (`[spice]` in the sign-off configuration). At the default of 7
 the ring period was 8% short at a 4 ns step.
 
+Every run also uses ngspice's KLU solver, except the .noise benches, which name the
+sparse solver because KLU breaks .noise. The enable logic's 200 or so transistors doubled
+the whole circuit's time a step with the sparse solver, and KLU took it back: 3 us of the
+whole circuit at tt took 193 s with the sparse solver and 85 s with KLU, and a clock run
+at tt, 27 C and 1.8 V about 9 minutes against 3. The two solvers trimmed the schematic
+ring to codes 40 and 39, whose frequencies differ by 0.24% between the solvers and lie
+1.5% either side of 1 MHz.
+
 The clock bench looks for the code nearest 1 MHz with a secant search on ln f against
 the code. Each trial starts from the operating point with the ring held, runs until two
 CK periods can be measured, and moves one end of the bracket. Three or four trials
