@@ -104,7 +104,9 @@ let period_ns = period*1e9
 echo "settled_period_ns = $&period_ns"
 echo "pd_delay_ns = $&pd_delay_ns"
 echo "sleep_idd_ua = $&sleep_idd_ua"
-echo "$&ck_b $&ck_a $&fall_phi1" > window.txt
+* the settled window, from a period before the first EN fall's placement
+let settled_from = ck_b - 100n
+echo "$&settled_from $&fall_phi1" > settled.txt
 wrdata enable.txt v(en) v(phi1) v(phi2)
 .endc
 
