@@ -3,7 +3,11 @@
 .include ../build/netlist/tp_cell.spice
 .include ../build/netlist/tp_inv.spice
 
-.param vdd=1.8 vbias=0.38
+.param vdd=1.8
+
+* VB from tp_bias at each corner's trimmed code (tt 32, ss 17, ff 44 by the
+* present law; bias_offsets bench), keyed on the corner's supply
+.param vbias={vdd < 1.7 ? 0.326 : (vdd > 1.9 ? 0.550 : 0.448)}
 
 * supplies: the cell under test has its own source so its charge can be read
 vsup sup 0 {vdd}
