@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {PBIAS is the gate line of the one IBIAS diode in tp_bias, so every op-amp gets its own mirrored branch.} -560 -340 0 0 0.3 0.3 {}
-T {M2: the bias diode unit (W=2 L=4), tail current equal to IBIAS} -160 -280 0 0 0.2 0.2 {}
+T {M2: the bias diode unit (W=8 L=4), tail current equal to IBIAS.
+W/L of 2 keeps Vsd - Vdsat above zero at code 63 at ss, 1.62 V} -160 -300 0 0 0.2 0.2 {}
 T {M3, M4 lvt W=4 L=2, body on VDD. The body effect lifts TAIL so that
 the pair stays saturated with its gates at 0.05 V, and the lvt threshold
 keeps TAIL low enough for M2 up to the 0.64 V of code 63 at 1.62 V (bias_loop at ss).} -560 -130 0 0 0.2 0.2 {}
@@ -13,7 +14,7 @@ T {M5, M6 lvt W=4 L=2: the low Vgs of MIRROR leaves the input pair
 its Vsd at 0.05 V in, hot and fast} -560 160 0 0 0.2 0.2 {}
 T {M7 lvt: four fingers of the M5 unit at four times its current,
 so FIRST sits at the voltage of MIRROR} 360 120 0 0 0.2 0.2 {}
-T {M8: two fingers of the diode unit, twice IBIAS, sets gm of M7} 360 -220 0 0 0.2 0.2 {}
+T {M8: two fingers of the diode unit (W=16 L=4), twice IBIAS, sets gm of M7} 360 -220 0 0 0.2 0.2 {}
 T {R1 L=60, about 60 kohm, above 1/gm of M7:
 the zero moves into the left half plane} 180 -80 0 0 0.2 0.2 {}
 T {C1 35 x 35, about 2.5 pF, for 60 deg or more
@@ -26,7 +27,7 @@ C {iopin.sym} -560 -400 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -560 240 0 1 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -200 0 0 {name=M2
 L=4
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,7 +135,7 @@ C {lab_pin.sym} 320 100 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 320 130 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M8
 L=4
-W=4
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

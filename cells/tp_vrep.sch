@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {VR = Vsg of a pass-gate replica fed a copy of IBIAS. It rises about 2 mV/K toward the cold with the pass gate's |Vtp|.} -300 -340 0 0 0.3 0.3 {}
-T {M1: the bias diode unit (W=2 L=4), so its current copies IBIAS} -300 -280 0 0 0.2 0.2 {}
+T {M1: the bias diode unit (W=8 L=4), so its current copies IBIAS} -300 -280 0 0 0.2 0.2 {}
 T {MREP lvt, the pass gate's L=4 and 0.42 um fingers. 344 fingers (W/L = 36) at a copy of IBIAS,
 so that V_R falls about 2 mV/K as the pass gate's |Vtp| does and IBIAS's corner values move it
 by about 10 mV only (make bias-table).
@@ -17,7 +17,7 @@ C {iopin.sym} -300 -240 0 1 {name=p3 lab=VDD}
 C {iopin.sym} -300 -60 0 1 {name=p4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1
 L=4
-W=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
