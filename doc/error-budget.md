@@ -28,6 +28,8 @@ The figures come from six sources, named in each line:
   -40, 27 and 85 C and 1.8 V.
 - **make bias-table 2407c32**: tp_bias at every code, five corners, three
   temperatures and three supplies.
+- **make bias-offsets 44df6c2**, **make noise 44df6c2** and **clock 44df6c2**: the
+  same after the op-amps grew, and the clock bench at tt in its ten mismatch samples.
 - **make noise 722c18e**: the .noise estimate of period jitter at tt and ss
   (`make noise`, `make noise-ss`), and **make noise-ff 2407c32** at ff, whose noise
   benches are those of 722c18e.
@@ -62,29 +64,32 @@ corners fall short on one side each. At sf code 4 reaches only 1.053 MHz, and at
 
 ## Removed by the trim
 
-All figures are at tt, code 32 and 27 C (make bias-offsets d66974d). A1's and A3's
-offsets are their output against their input, A2's is its non-inverting input against
-its inverting one, and A2's output error is VB against the law above evaluated on the
-actual VDD, VDACB, VREPB and VREF from the unit counts.
+All figures are at tt, code 32 and 27 C (make bias-offsets 44df6c2, after the op-amps'
+pair grew to 24/6 um and their mirror to 16/8 um). A1's and A3's offsets are their
+output against their input, A2's is its non-inverting input against its inverting one.
 
 | Source | Nominal | Ten mismatch samples | Reaches VB with |
 |---|---|---|---|
-| A1 offset | -0.100 mV | sigma 8.23 mV (-16.62 to +8.44 mV) | 1.132 |
-| A2 input offset | +0.044 mV | sigma 4.87 mV (-10.41 to +4.74 mV) | 3.75 (noise gain) |
-| A2 output error | -0.164 mV | sigma 18.1 mV (-19.44 to +36.26 mV) | 1 |
-| A3 offset | +0.018 mV | sigma 8.07 mV (-15.73 to +9.52 mV) | 0.377 |
-| Replica's VR | 0.3735 V | sigma 1.72 mV (0.3716 to 0.3766 V) | 0.377 |
-| VB at code 32, all mismatch together | 0.4480 V | sigma 20.2 mV (0.4269 to 0.4896 V) | |
+| A1 offset | +0.04 mV | sigma 1.92 mV (8.23 mV with the old 4/2 um pair) | 1.132 |
+| A2 input offset | -0.07 mV | sigma 1.13 mV (4.87 mV before) | 3.75 (noise gain) |
+| A3 offset | +0.10 mV | sigma 1.84 mV (8.07 mV before) | 0.377 |
+| VB at code 32, all mismatch together | 0.4485 V | sigma 4.83 mV (20.2 mV before) | |
 | Kickback on VB | 3.03 mV peak at ff, 85 C, 1.98 V, the same every cycle | | clock 3dd41cd |
 
-A2's output error is its input offset times the noise gain (3.75 times 4.87 mV is 18.3
-mV), so the resistor network's own mismatch adds little. A2 dominates VB's spread,
-followed by A1. A3's offset and the replica's spread each come in at 0.377, so together
-they are worth about 3 mV of VB (one sigma).
+A2's input offset times the noise gain still dominates VB's spread (4.2 mV of the 4.8),
+followed by A1. The offsets follow Pelgrom's law with the kit's mismatch coefficients
+(10.9 mV um for the LVT PMOS pair, 5.5 mV um for the LVT NMOS mirror, with the mirror
+weighted by its gm against the pair's), which predicted 1.1 mV for A2 before the
+samples were run.
 
-At 0.30 %/mV an untrimmed VB spread of 20 mV would move f by about 6 % (one sigma), or
-about two codes. The trim window of 56 codes has ample room for it. The mismatch samples
-of the whole circuit were not rerun on this design.
+In the ten samples of the whole circuit at tt and code 32 (the first trial of each
+sample's trim search, clock bench at 44df6c2) the ring runs at 0.9738 to 1.0195 MHz,
+with sigma 16.8 kHz, 1.68 % of the mean. The sign-off prints this as the row
+untrimmed_spread. With the old pair it was 6.2 %, and then the window was not wide
+enough: sf's code 4 sits at 1.053 MHz and fs's code 59 at 0.954 MHz by the model (make
+predict 3dd41cd), so a die more than about 5 % off at sf or fs had no code within the
+window. At 1.68 % the spare at those ends (5.3 % and 4.6 %) covers 2 sigma (3.4 %) and
+more.
 
 The kickback ripple is periodic and identical in every cycle, so it shifts the period
 and the trim takes it out with the rest. At 3.03 mV it is under half a code step (4.7
@@ -214,6 +219,13 @@ and its slow edge carries more noise (119 against 87 ps). At 883 ppm rms at wors
 jitter is still under a twentieth of the ±2 % trim row and has no bearing on the drift
 rows.
 
+After the op-amps grew (make noise, noise-ss and noise-ff at 44df6c2, same codes),
+the period jitter estimate is 745 ppm at tt, 509 ppm at ss and 818 ppm at ff. A2 gives
+52, 48 and 55 % of VB's noise variance, and the op-amps together 41, 28 and 48 % of the
+period's. With A2 noiseless the estimate would be 591, 439 and 614 ppm, so about 600 ppm
+is the floor that the cells and the resistor network leave. The table above is the run
+at 722c18e, before the op-amps grew.
+
 ## Sum against the rows
 
 | Row | Limit | Budget | Measured | Status |
@@ -224,7 +236,7 @@ rows.
 | supply_drift | ±15 % | -8.75 % (ss, 1.62 V) | model only | holds |
 | supply_drift_stretch | ±5 % | -8.75 % (ss), -6.93 % (ff), -5.37 % (fs), -5.20 % (sf), -5.06 % (tt) | model only | missed |
 | vb_ripple | 3.9 mV | under half a step (4.7 mV) | 3.03 mV at ff, clock 3dd41cd | holds |
-| (no row) | | period jitter 812 ppm rms at tt and 883 ppm at ff, an estimate | | |
+| (no row) | | period jitter 745 ppm rms at tt and 818 ppm at ff, an estimate (make noise 44df6c2) | | |
 
 The offsets' drift and the jitter are each a few tenths of a percent, so the drift rows
 are set by the cell against the replica's slope and by the supply. The mismatch drift

@@ -226,3 +226,24 @@ or tripling its series resistor (8.7 mV) barely helped, and A2 on a quiet supply
 own dipped as far, so A2's supply rejection is not the path. A 0.45 pF MIM capacitor from
 VDD to A2's PLUS input steps the input by as much as the first stage was kicked, and it
 sits outside A2's loop. With it the bench reads 0.82% at tt, 0.38% at ss and 0.82% at ff.
+
+## A1's tail out of saturation at ss, code 63
+
+With the bias diode and its copies at W/L 0.5, A1's tail at ss, code 63 sat 46 mV short
+of saturation and passed 0.685 of its 0.80 uA. The narrow diode unit had a large Vdsat.
+The unit is now 8/4 um (W/L 2), and the wider input pair lowers the tail node, so the
+tail has 40 mV to spare there (320 mV at tt).
+
+## The larger input pair cost A2 6 degrees
+
+The 24/6 um pair raised gm1 by 15 % and moved A2's crossover from 88 to 97 kHz, and its
+0.32 pF of gate sits on MINUS. A2 read 58.1 degrees at ss, code 63. The Miller capacitor
+went from 35 x 35 to 39 x 39 um and its resistor from 60 to 80 um, for 65.9 degrees.
+A 38 x 38 um capacitor gave 64.7 degrees at ss but 60.3 at the ss_low_rc crossing.
+
+## The long mirror gave a systematic offset
+
+With the mirror at L = 8 um and the output device at L = 2 um with the same W/L, FIRST
+sat 20 to 30 mV above MIRROR, an offset of about 0.3 mV at each op-amp and 1.8 mV on VB
+at code 32. The output device went to W = 24 um, and the offsets are now 0.04, -0.07 and
+0.10 mV.
