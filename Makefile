@@ -26,13 +26,16 @@ $(NETLIST)/%.spice: cells/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := $(BUILD)/layout
 
-layout: $(LAYOUT)/tp_cell.gds $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds $(LAYOUT)/tp_noc.gds
+layout: $(LAYOUT)/tp_cell.gds $(LAYOUT)/tp_nor2.gds $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds $(LAYOUT)/tp_noc.gds
 
-$(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds: $(LAYOUT)/tp_cell.gds
+# tp_cell's script starts by clearing every .mag, so every other block is drawn after it
+$(LAYOUT)/tp_nor2.gds $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds: $(LAYOUT)/tp_cell.gds
+
+$(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_noc.gds: $(LAYOUT)/tp_nor2.gds
 
 $(LAYOUT)/tp_noc.gds: $(LAYOUT)/tp_dline.gds
 
-$(LAYOUT)/tp_cell.gds $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds $(LAYOUT)/tp_noc.gds: layout/primitives.tcl
+$(LAYOUT)/tp_cell.gds $(LAYOUT)/tp_nor2.gds $(LAYOUT)/tp_ring.gds $(LAYOUT)/tp_dline.gds $(LAYOUT)/tp_noc.gds: layout/primitives.tcl
 
 $(LAYOUT)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT)

@@ -1,4 +1,4 @@
-# Drawing primitives and m2/m3 wiring for the cell, line, core and ring scripts
+# Drawing primitives, m2/m3 wiring and the two-row leaf for the cell, line, core and ring scripts
 
 proc um {value} {
     return "[expr {round($value / 0.005)}]i"
@@ -159,4 +159,71 @@ proc draw_tracks {width rails} {
             }
         }
     }
+}
+
+# ---- two-row leaf ----
+
+# Columns of an NMOS under a PMOS at the cell's height, with the VSS, VB
+# and VDD rails where tp_cell has them. Gates are taken to channel B,
+# sources and drains to A and C. A net on more than one channel is joined
+# by a spine in the gap before a column, and the pins run on to both edges.
+proc draw_leaf {name row_n row_p channels route_table columns spines} {
+    global base route
+    load $name
+    reset_wiring
+    array set base $channels
+    array unset route
+    array set route $route_table
+
+    set x 0
+    set placed {}
+    set gaps {}
+    foreach {gap n_spec p_spec} $columns {
+        lappend gaps [expr {$x + $gap / 2.0}]
+        if {$n_spec eq ""} {
+            break
+        }
+        set x [expr {$x + $gap}]
+        lassign $n_spec model w l nets
+        set n [device $model $w $l $nets $x $row_n 1]
+        lassign $p_spec model w l nets
+        set p [device $model $w $l $nets $x $row_p 0]
+        foreach d [list $n $p] outer {A C} {
+            terminal [dict get $d left] $outer y
+            terminal [dict get $d right] $outer y
+            terminal [dict get $d gate] B x
+        }
+        lappend placed $n $p
+        set x [expr {max([dict get $n x1], [dict get $p x1])}]
+    }
+    set width [expr {$x + $gap}]
+    set height [expr {$base(C) + 4 * 0.7 + 0.6}]
+
+    set first [lindex $placed 0]
+    set last [lindex $placed end]
+    terminal [list VSS [dict get $first x0] [expr {$row_n + 0.4}]] A y
+    terminal [list VDD [dict get $last x1] [expr {$row_p + 0.4}]] C y
+    set pmos [lmap {n p} $placed {set p}]
+    rect nwell [expr {[dict get [lindex $pmos 0] x0] - 0.38}] [expr {$row_p - 0.38}] \
+        [expr {[dict get [lindex $pmos end] x1] + 0.38}] \
+        [expr {[tcl::mathfunc::max {*}[lmap d $pmos {dict get $d y1}]] + 0.38}]
+
+    set pins {}
+    foreach {net gap ends} $spines {
+        set x [lindex $gaps $gap]
+        if {$ends eq "both"} {
+            spine $net $x [list 0.16 [expr {$height - 0.16}]]
+            label_port $net m2 $x [expr {$height - 0.2}]
+            dict set pins $net $x
+        } else {
+            spine $net $x
+        }
+    }
+
+    draw_tracks $width {A,VSS C,VDD}
+    rect m3 0 [expr {9.55 - $::half}] $width [expr {9.55 + $::half}]
+    property FIXED_BBOX "0 0 [expr {round($width / 0.005)}] [expr {round($height / 0.005)}]"
+    label_port VSS m3 0.3 [track_y A 0]
+    label_port VDD m3 0.3 [track_y C 4]
+    return [list $width $pins]
 }

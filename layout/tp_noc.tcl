@@ -1,10 +1,10 @@
-# tp_noc with its latch gate tp_nor2 and phase driver tp_drv, placed on two drawn tp_dline
+# tp_noc with its phase driver tp_drv, placed on two drawn tp_dline with the drawn latch gate tp_nor2
 
 set pitch 0.7
 set half  0.17
 
 # Magic would read back a .mag left from an earlier run under the new drawing.
-file delete -force tp_nor2.mag tp_drv.mag tp_noc.mag
+file delete -force tp_drv.mag tp_noc.mag
 set read_only [glob -nocomplain *.mag]
 
 drc off
@@ -14,79 +14,15 @@ source [file join [file dirname [info script]] primitives.tcl]
 
 # ---- tp_nor2 and tp_drv ----
 
-# Columns of an NMOS under a PMOS at the cell's height, with the VSS, VB
-# and VDD rails where tp_cell has them. Gates are taken to channel B,
-# sources and drains to A and C. A net on more than one channel is joined
-# by a spine in the gap before a column, and the pins run on to both edges.
-proc draw_leaf {name row_n row_p channels route_table columns spines} {
-    global base route
-    load $name
-    reset_wiring
-    array set base $channels
-    array unset route
-    array set route $route_table
-
-    set x 0
-    set placed {}
-    set gaps {}
-    foreach {gap n_spec p_spec} $columns {
-        lappend gaps [expr {$x + $gap / 2.0}]
-        if {$n_spec eq ""} {
-            break
-        }
-        set x [expr {$x + $gap}]
-        lassign $n_spec model w l nets
-        set n [device $model $w $l $nets $x $row_n 1]
-        lassign $p_spec model w l nets
-        set p [device $model $w $l $nets $x $row_p 0]
-        foreach d [list $n $p] outer {A C} {
-            terminal [dict get $d left] $outer y
-            terminal [dict get $d right] $outer y
-            terminal [dict get $d gate] B x
-        }
-        lappend placed $n $p
-        set x [expr {max([dict get $n x1], [dict get $p x1])}]
-    }
-    set width [expr {$x + $gap}]
-    set height [expr {$base(C) + 4 * 0.7 + 0.6}]
-
-    set first [lindex $placed 0]
-    set last [lindex $placed end]
-    terminal [list VSS [dict get $first x0] [expr {$row_n + 0.4}]] A y
-    terminal [list VDD [dict get $last x1] [expr {$row_p + 0.4}]] C y
-    set pmos [lmap {n p} $placed {set p}]
-    rect nwell [expr {[dict get [lindex $pmos 0] x0] - 0.38}] [expr {$row_p - 0.38}] \
-        [expr {[dict get [lindex $pmos end] x1] + 0.38}] \
-        [expr {[tcl::mathfunc::max {*}[lmap d $pmos {dict get $d y1}]] + 0.38}]
-
-    set pins {}
-    foreach {net gap ends} $spines {
-        set x [lindex $gaps $gap]
-        if {$ends eq "both"} {
-            spine $net $x [list 0.16 [expr {$height - 0.16}]]
-            label_port $net m2 $x [expr {$height - 0.2}]
-            dict set pins $net $x
-        } else {
-            spine $net $x
-        }
-    }
-
-    draw_tracks $width {A,VSS C,VDD}
-    rect m3 0 [expr {9.55 - $::half}] $width [expr {9.55 + $::half}]
-    property FIXED_BBOX "0 0 [expr {round($width / 0.005)}] [expr {round($height / 0.005)}]"
-    label_port VSS m3 0.3 [track_y A 0]
-    label_port VDD m3 0.3 [track_y C 4]
-    return [list $width $pins]
+# tp_nor2 comes from its own script. Its pins are read from its labels.
+load tp_nor2
+select top cell
+set nor_width [expr {[lindex [cellname list property tp_nor2 FIXED_BBOX] 2] * 0.005}]
+set nor_pins {}
+foreach net {A Y B} {
+    findlabel $net
+    dict set nor_pins $net [expr {[lindex [box values] 0] * 0.005}]
 }
-
-# NOR: the NMOS in parallel, the PMOS in series through mid
-lassign [draw_leaf tp_nor2 3.6 12.9 {A 0.35 B 6.05 C 16.0} {
-        A,VSS 0 A,Y 1  B,A 0 B,B 0  C,mid 0 C,Y 1 C,VDD 4
-    } {
-        1.2 {nfet_01v8 0.5 0.15 {VSS A Y}} {pfet_01v8 1.5 0.15 {VDD A mid}}
-        1.2 {nfet_01v8 0.5 0.15 {Y B VSS}} {pfet_01v8 1.5 0.15 {mid B Y}}
-        1.2 {} {}
-    } {A 0 both  Y 1 both  B 2 both}] nor_width nor_pins
 
 # The driver's output stage has two fingers, each drawn as its own
 # device, since the generator alternates the gate contacts of a
@@ -227,12 +163,12 @@ set height [expr {($top - $bottom) * 0.005}]
 puts "tp_noc [format %.1f $width] x [format %.1f $height] um, core row [format %.1f [expr {$core_right - $core_x}]] um"
 
 # only the cells drawn here, as in the line script
-foreach name [concat [cellname list children tp_nor2] [cellname list children tp_drv] tp_nor2 tp_drv tp_noc] {
+foreach name [concat [cellname list children tp_drv] tp_drv tp_noc] {
     if {"$name.mag" ni $read_only} {
         writeall force $name
     }
 }
-foreach name {tp_nor2 tp_drv tp_noc} {
+foreach name {tp_drv tp_noc} {
     load $name
     gds write $name
 }
