@@ -1,0 +1,180 @@
+#!/usr/bin/env tclsh
+# Synthetic two-phase clock and EN waveforms in ngspice wrdata form (times in ns)
+
+set options {
+    -period 1000 -high1 430 -gap12 40 -gap21 90 -rise 4 -fall 4
+    -offset -300 -cycles 6 -starts {} -stop {} -step 20 -vdd 1.8
+    -en {} -drop1 {} -drop2 {} -width1 {} -width2 {} -peak1 {} -peak2 {}
+    -gap12at {} -gap21at {} -swap 0 -columns {time v(en) v(phi1) v(phi2)}
+    -cut-row {} -garble {} -repeat-time {}
+}
+
+if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
+    puts stderr "usage: tclsh enable_waves.tcl FILE ?-option value ...?"
+    exit 1
+}
+set argv [lassign $argv path]
+foreach {name value} $argv {
+    if {![dict exists $options $name]} {
+        puts stderr "enable_waves.tcl: unknown option $name"
+        exit 1
+    }
+    dict set options $name $value
+}
+dict with options {}
+
+# Cycles
+
+# A cycle starts where PHI1's rising ramp starts and runs to the next start.
+# -starts lists the starts; otherwise there are -cycles of -period from
+# -offset. The last cycle is -period long. PHI1's width at 50% VDD is -high1
+# scaled by the cycle's share of -period, and the gaps run from 10% VDD to
+# 10% VDD. Per-cycle changes are lists of cycle index and value.
+if {${-starts} eq ""} {
+    for {set k 0} {$k < ${-cycles}} {incr k} {
+        lappend -starts [expr {${-offset} + $k * ${-period}}]
+    }
+}
+if {${-stop} eq ""} {
+    set -stop [expr {[lindex ${-starts} end] + ${-period}}]
+}
+
+proc lookup {pairs index default} {
+    foreach {k value} $pairs {
+        if {$k == $index} {
+            return $value
+        }
+    }
+    return $default
+}
+
+set pulses1 {}
+set pulses2 {}
+set count [llength ${-starts}]
+for {set k 0} {$k < $count} {incr k} {
+    set start [lindex ${-starts} $k]
+    set length [expr {$k + 1 < $count ? [lindex ${-starts} $k+1] - $start : ${-period}}]
+    set high1 [lookup ${-width1} $k [expr {${-high1} * $length / double(${-period})}]]
+    set gap12 [lookup ${-gap12at} $k ${-gap12}]
+    set gap21 [lookup ${-gap21at} $k ${-gap21}]
+    set rise1 $start
+    set fall1 [expr {$rise1 + $high1 + 0.5 * ${-rise} - 0.5 * ${-fall}}]
+    set rise2 [expr {$fall1 + 0.9 * ${-fall} + $gap12 - 0.1 * ${-rise}}]
+    set width2 [lookup ${-width2} $k ""]
+    if {$width2 eq ""} {
+        set fall2 [expr {$start + $length + 0.1 * ${-rise} - $gap21 - 0.9 * ${-fall}}]
+    } else {
+        set fall2 [expr {$rise2 + $width2 + 0.5 * ${-rise} - 0.5 * ${-fall}}]
+    }
+    if {[lsearch -exact ${-drop1} $k] < 0} {
+        lappend pulses1 $rise1 $fall1 [lookup ${-peak1} $k ${-vdd}]
+    }
+    if {[lsearch -exact ${-drop2} $k] < 0} {
+        lappend pulses2 $rise2 $fall2 [lookup ${-peak2} $k ${-vdd}]
+    }
+}
+
+# Ramps are straight at the slope of a full swing, so a pulse that peaks
+# below VDD turns at its peak.
+proc corners {pulses} {
+    global -rise -fall -vdd
+    set points {}
+    foreach {rise fall peak} $pulses {
+        set up [expr {${-rise} * $peak / ${-vdd}}]
+        set down [expr {${-fall} * $peak / ${-vdd}}]
+        lappend points $rise 0.0 [expr {$rise + $up}] $peak $fall $peak [expr {$fall + $down}] 0.0
+    }
+    set previous ""
+    foreach {t v} $points {
+        if {$previous ne "" && $t <= $previous} {
+            puts stderr "enable_waves.tcl: pulses overlap at $t ns"
+            exit 1
+        }
+        set previous $t
+    }
+    return $points
+}
+
+set corners1 [corners $pulses1]
+set corners2 [corners $pulses2]
+set corners_en [expr {${-en} eq "" ? [list 0 ${-vdd}] : ${-en}}]
+
+# Samples
+
+# Times are rounded to 1 fs so that a corner on the grid gives one row.
+set samples {}
+for {set k 0} {$k * ${-step} <= ${-stop}} {incr k} {
+    lappend samples [expr {$k * ${-step}}]
+}
+foreach {t v} [concat $corners1 $corners2 $corners_en] {
+    if {$t >= 0 && $t <= ${-stop}} {
+        lappend samples $t
+    }
+}
+set rounded {}
+foreach t $samples {
+    lappend rounded [expr {round($t * 1e6) / 1e6}]
+}
+set samples [lsort -real -unique $rounded]
+
+# Piecewise-linear value at each sample, held flat outside the corners
+proc evaluate {points times} {
+    set values {}
+    set i 0
+    set last [expr {[llength $points] - 2}]
+    foreach t $times {
+        while {$i < $last && [lindex $points $i+2] <= $t} {
+            incr i 2
+        }
+        lassign [lrange $points $i $i+3] t0 v0 t1 v1
+        if {$t <= $t0 || $i == $last} {
+            lappend values $v0
+        } else {
+            lappend values [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $values
+}
+
+set phi1 [expr {[llength $corners1] ? [evaluate $corners1 $samples] : [lrepeat [llength $samples] 0.0]}]
+set phi2 [expr {[llength $corners2] ? [evaluate $corners2 $samples] : [lrepeat [llength $samples] 0.0]}]
+set en [evaluate $corners_en $samples]
+if {${-swap}} {
+    lassign [list $phi2 $phi1] phi1 phi2
+}
+set waves [dict create v(en) $en v(phi1) $phi1 v(phi2) $phi2]
+
+# File
+
+set channel [open $path w]
+puts $channel [string trimright "# Generated by tests/cases/enable_waves.tcl [regsub -all {\s+} $argv { }]"]
+set line ""
+foreach name ${-columns} {
+    append line [format " %-15s" $name]
+}
+puts $channel [string trimright $line]
+set row 0
+foreach t $samples {
+    incr row
+    set fields [list [format %.12e [expr {$t * 1e-9}]]]
+    if {$row == ${-repeat-time}} {
+        set fields [list $previous]
+    }
+    set previous [lindex $fields 0]
+    foreach name [lrange ${-columns} 1 end] {
+        lappend fields [format %.10e [lindex [dict get $waves $name] $row-1]]
+    }
+    if {${-garble} ne "" && $row == [lindex ${-garble} 0]} {
+        lset fields 1 [lindex ${-garble} 1]
+    }
+    if {$row == ${-cut-row}} {
+        puts -nonewline $channel " [lindex $fields 0]  [string range [lindex $fields 1] 0 4]"
+        break
+    }
+    set line ""
+    foreach field $fields {
+        append line [format " %-15s" $field]
+    }
+    puts $channel [string trimright $line]
+}
+close $channel
