@@ -50,7 +50,8 @@ rselect2 selectsource s2 10k
 * ring enabled, PD held low
 rpowerdown pd 0 1k
 xring vb pd ck vdd 0 tp_ring
-xcore ck vb s1 s2 phi1 phi2 vdd 0 tp_noc
+rphaseenable supply ens 1k
+xcore ck ens vb s1 s2 phi1 phi2 vdd 0 tp_noc
 
 * CKO buffer input and the VB and CK runs, as in tp_clkgen
 xckob ck ckob vdd 0 tp_inv
