@@ -9,10 +9,9 @@ tp_noc non-overlap core clocked by its own ring, every tap
 .include ../spice/tp_dline.sp
 .include ../spice/tp_noc.sp
 
-* VB follows the supply as tp_bias makes it, 0.636 V a volt, from near the
-* typical trimmed bias (code 30)
-.param vbias=0.42
-.param bias_level={vbias + 0.636*(vdd - 1.8)}
+* VB from tp_bias at each corner's trimmed code (tt 32, ss 17, ff 44 by the
+* present law; bias_offsets bench), keyed on the corner's supply
+.param bias_level={vdd < 1.7 ? 0.326 : (vdd > 1.9 ? 0.551 : 0.448)}
 .param select1=0 select2=0
 
 * supply

@@ -9,10 +9,9 @@ tp_noc on its own ring with S2 S1 stepped between 00 and 11 while running
 .include ../spice/tp_dline.sp
 .include ../spice/tp_noc.sp
 
-* VB follows the supply as tp_bias makes it, 0.636 V a volt, from near the
-* typical trimmed bias (code 30)
-.param vbias=0.42
-.param bias_level={vbias + 0.636*(vdd - 1.8)}
+* VB from tp_bias at each corner's trimmed code (tt 32, ss 17, ff 44 by the
+* present law; bias_offsets bench), keyed on the corner's supply
+.param bias_level={vdd < 1.7 ? 0.326 : (vdd > 1.9 ? 0.551 : 0.448)}
 
 * Step timing, set from a first run without steps. Step j falls in ring
 * cycle 2j+1 after the second CK rise, at point floor(j/2) of the cycle, and
