@@ -6,12 +6,18 @@
 ctop top bottom {2f*W*L*MF}
 .ends
 
-* holds the node that the bench's initial condition names
+* hold the nodes that the bench's initial conditions name
 .subckt stand_in_ring VSS
 rnode n11 VSS 1k
 .ends
 
-.subckt tp_clkgen VDD VSS VREF IBIAS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 S1 S2 PHI1 PHI2 CKO
+.subckt stand_in_enable VSS
+rsync1 sync1 VSS 1k
+rsync2 sync2 VSS 1k
+rdone done VSS 1k
+.ends
+
+.subckt tp_clkgen VDD VSS VREF IBIAS EN CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 S1 S2 PHI1 PHI2 CKO
 bcode code VSS v = (v(CODE0) + 2*v(CODE1) + 4*v(CODE2) + 8*v(CODE3) + 16*v(CODE4) + 32*v(CODE5))/max(v(VDD), 0.1)
 bwave wave VSS v = sin(6.283185*{f_top}*pow({f_ratio}, floor(v(code) + 0.5))*time)
 
@@ -22,4 +28,5 @@ bphi2 PHI2 VSS v = v(VDD)*(0.5 + 0.5*tanh(20*(-v(wave) - 0.3)))
 bcko CKO VSS v = v(CK)
 vvb VB VSS 0.4
 xring VSS stand_in_ring
+xenable VSS stand_in_enable
 .ends
