@@ -69,13 +69,14 @@ let period = ck_a - ck_b
 * middle of PHI1 is a quarter period before a CK rise and the middle of PHI2
 * a quarter period after one, and a gap follows each CK rise. The first two
 * lows last one period, so EN is back before the synchroniser lets PD rise
-* and the phases resume without a power-down. The third stays low, and VREF
-* and IBIAS go off once the IP is down.
+* and the phases resume without a power-down, two cycles later. The third
+* falls once they have run again for two cycles and stays low, and VREF and
+* IBIAS go off once the IP is down.
 let fall_phi1 = ck_a + 3*period - period/4
 let rise_phi1 = fall_phi1 + period
 let fall_phi2 = ck_a + 6*period + period/4
 let rise_phi2 = fall_phi2 + period
-let fall_gap = ck_a + 9*period + 20n
+let fall_gap = ck_a + 11*period + 20n
 let sources_off = fall_gap + 4u
 let finish = sources_off + 2.5u
 let on = v(vdd)[0]
