@@ -8,7 +8,9 @@ sets how slowly the pass gate pulls the stage's input down, and so the cell dela
 eleven-cell ring makes the clock. A 6-bit DAC, a follower and a difference stage set VB.
 A replica of the pass gate, buffered by a third op-amp, lifts VB in the cold by about
 as much as the cell needs, and a supply term moves VB with VDD. A NOR latch with two
-delay lines of the same cells makes the two phases.
+delay lines of the same cells makes the two phases. EN powers the IP down: the phases
+park at the next gap, then the ring stops and the bias opens every path from VDD and
+VREF, and on wake the phases start only after the ring has run sixteen whole cycles.
 
 ```
  VREF 1.2 V ─┐            IBIAS 1 uA (one diode, mirrored to A1, A2, A3 and the replica)
@@ -16,14 +18,15 @@ delay lines of the same cells makes the two phases.
  CODE[5:0] ─> tp_dac ─VDAC─> A1 follower ─VDACB─┐
               string, NMOS tree                 v
  tp_vrep replica ─VR─> A3 follower ─VREPB──> A2 difference stage ──> VB
- 344 x 0.42/4 LVT PMOS                        VB = 0.354 VDD + 1.132 VDACB    ║ Cdec 29 pF
-                                                 + 0.377 VREPB - 0.750 VREF   ║ to VDD
-                                                 (9.5 mV a code)              │
+ 344 x 0.42/4 LVT PMOS                        VB = 0.354 VDD + 1.132 VDACB    ║ Cdec 29 pF,
+                                                 + 0.377 VREPB - 0.750 VREF   ║ 3/8 to VDD,
+                                                 (9.5 mV a code)              ║ 5/8 to VSS
                                   ┌───────────────────────────────────────────┤
                                   v                                           v
-                              tp_ring ──CK──┬───────────────────────────> tp_noc ──> PHI1, PHI2
-                              11 cells      │                             NOR latch, drivers,    1 pF each
-                                            └──> CKO (trim logic)         two tp_dline, taps S2 S1
+ EN ─> tp_enable ──PD──────> tp_ring ──CK──┬───────────────────────────> tp_noc ──> PHI1, PHI2
+       two flip-flops,   (bias, ring)      │                             NOR latch gated by ENS,   1 pF each
+       wake count ───────ENS───────────────┼────────────────────────────> drivers, two tp_dline
+                                           └──> CKO (trim logic)
 ```
 
 ## Results
@@ -159,7 +162,8 @@ module.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | input | 1.2 V reference for the DAC string and A2's network, about 2.1 uA |
-| IBIAS | input | 1 uA bias current, drawn out of the pin |
+| IBIAS | input | 1 uA bias current, drawn out of the pin; cut off in power-down |
+| EN | input | enable, 1.8 V CMOS, asynchronous; low powers the IP down |
 | CODE5 to CODE0 | input | trim code, frequency falls as the code rises, reset code 4 |
 | S1, S2 | input | tap select of the gap, 00 shortest; static while running |
 | PHI1, PHI2 | output | non-overlapping phases, each for a 1 pF switch load |
