@@ -1,4 +1,4 @@
-# tp_noc with its phase driver tp_drv, placed on two drawn tp_dline with the drawn latch gate tp_nor2
+# tp_noc with its phase driver tp_drv, placed on two drawn tp_dline with the drawn latch and phase gates
 
 set pitch 0.7
 set half  0.17
@@ -52,10 +52,16 @@ proc place {cell x y {flip 0}} {
     return $width
 }
 
-# The line's ports are read from its labels. Without a selection,
-# findlabel leaves the box in another coordinate system.
+# The ports of the line and the inverter are read from their labels.
+# Without a selection, findlabel leaves the box in another coordinate system.
 load tp_inv
+select top cell
 set inverter_width [expr {[lindex [cellname list property tp_inv FIXED_BBOX] 2] * 0.005}]
+set inverter_pins {}
+foreach net {IN OUT} {
+    findlabel $net
+    dict set inverter_pins $net [expr {[lindex [box values] 0] * 0.005}]
+}
 load tp_dline
 select top cell
 foreach net {IN OUT S1 S2} {
@@ -67,25 +73,40 @@ set line_height [expr {[lindex [cellname list property tp_dline FIXED_BBOX] 3] *
 # The lines are one drawing placed twice, line 1 below and line 2 above.
 # Line 1 is wired from its upper edge through channel L, line 2 from its
 # lower edge through channel U, and the core row sits between the two
-# channels. The row holds drive1, gate1, the CK inverter, gate2 and
-# drive2, centred on the lines' output column, with the PHI2 half flipped.
+# channels. The row is mirrored about the CK inverter, which sits on the
+# lines' output column, with drive1, gate1, stop1 and go1 to its left and
+# their mirror images to its right. gate1, stop1 and go1 are flipped, so
+# go1's A input sits beside the CK inverter and gate1's beside stop1's
+# output. The ENS inverter that both go gates share ends the row on the left.
+array unset route
+array set route {
+    L,PHI1 0 L,late1 0 L,S1 1 L,S2 2 L,gate1 3 L,gate2 3
+    U,ENS 0 U,stop1 0 U,go1 0 U,CK 0 U,CKB 0 U,go2 0 U,stop2 0
+    U,ENSB 1 U,late2 2 U,S2 3 U,S1 4 U,PHI2 5
+}
+foreach channel {L U} {
+    set tracks($channel) [expr {[tcl::mathfunc::max {*}[lmap {key index} [array get route $channel,*] {set index}]] + 1}]
+}
 set core_height 19.4
 set base(L) [expr {$line_height + 0.8}]
-set core_y [expr {$base(L) + 3 * $pitch + 0.8}]
+set core_y [expr {$base(L) + ($tracks(L) - 1) * $pitch + 0.8}]
 set base(U) [expr {$core_y + $core_height + 0.8}]
-set line2_y [expr {$base(U) + 2 * $pitch + 0.8}]
+set line2_y [expr {$base(U) + ($tracks(U) - 1) * $pitch + 0.8}]
 
 load tp_noc
 reset_wiring
 place tp_dline 0 0
 place tp_dline 0 $line2_y
 
-set half_core [expr {$drv_width + $nor_width + $inverter_width / 2.0}]
-set core_x [expr {$line_pin(OUT) - $half_core}]
-set pin_offsets [dict create tp_drv $drv_pins tp_nor2 $nor_pins \
-    tp_inv [list IN 0.6 OUT [expr {$inverter_width - 0.6}]]]
+set half_core [expr {$drv_width + 2 * $nor_width + 1.5 * $inverter_width}]
+set core_x [expr {$line_pin(OUT) - $half_core - $inverter_width}]
+set pin_offsets [dict create tp_drv $drv_pins tp_nor2 $nor_pins tp_inv $inverter_pins]
 set x $core_x
-foreach {cell name flip} {tp_drv drive1 0 tp_nor2 gate1 0 tp_inv clockbar 0 tp_nor2 gate2 1 tp_drv drive2 1} {
+foreach {cell name flip} {
+    tp_inv ensbar 0  tp_drv drive1 0  tp_nor2 gate1 1  tp_inv stop1 1  tp_nor2 go1 1
+    tp_inv clockbar 0
+    tp_nor2 go2 0  tp_inv stop2 0  tp_nor2 gate2 0  tp_drv drive2 1
+} {
     set width [place $cell $x $core_y $flip]
     dict for {pin offset} [dict get $pin_offsets $cell] {
         set at($name.$pin) [expr {$flip ? $x + $width - $offset : $x + $offset}]
@@ -95,11 +116,6 @@ foreach {cell name flip} {tp_drv drive1 0 tp_nor2 gate1 0 tp_inv clockbar 0 tp_n
 set core_right $x
 
 # channel wiring: edge pins down or up to their tracks
-array unset route
-array set route {
-    L,PHI1 0 L,late1 0 L,gate2 0 L,S1 1 L,S2 2 L,gate1 3
-    U,CK 0 U,CKB 0 U,S1 0 U,S2 1 U,late2 1 U,PHI2 2
-}
 set core_top [expr {$core_y + $core_height}]
 proc edge {net channel x y} {
     riser $net $x $y [on_track $net $channel $x]
@@ -116,8 +132,15 @@ foreach {net pin} {
 } {
     edge $net L $at($pin) $core_y
 }
+
+# tp_inv's IN and OUT reach only its upper edge, so every net of an
+# inverter, the phase gate's among them, runs in channel U.
 foreach {net pin} {
-    CK gate1.A late2 gate1.B CK clockbar.IN CKB clockbar.OUT CKB gate2.A PHI2 drive2.Y
+    ENS ensbar.IN ENSB ensbar.OUT
+    late2 gate1.B stop1 gate1.A stop1 stop1.OUT go1 stop1.IN go1 go1.Y ENSB go1.B CK go1.A
+    CK clockbar.IN CKB clockbar.OUT
+    CKB go2.A ENSB go2.B go2 go2.Y go2 stop2.IN stop2 stop2.OUT stop2 gate2.A
+    PHI2 drive2.Y
 } {
     edge $net U $at($pin) $core_top
 }
@@ -130,6 +153,10 @@ foreach net {S1 S2} {
     riser $net $x [on_track $net L $x] [on_track $net U $x]
     label_port $net m2 $x [expr {$core_y + 9.0}]
 }
+
+# ENS runs on past its riser to a label
+set ens_x [expr {$at(ensbar.IN) + 1.5}]
+on_track ENS U $ens_x 0
 
 draw_tracks 0 {}
 
@@ -152,7 +179,8 @@ foreach {net offset} {VSS 0.35 VB 9.55 VDD 18.8} {
     label_port $net m3 [expr {$x + 0.5}] $offset
 }
 
-foreach {net channel x} [list PHI1 L 40 PHI2 U 40 CK U $at(gate1.A)] {
+set ck_x [expr {($at(go1.A) + $at(clockbar.IN)) / 2.0}]
+foreach {net channel x} [list PHI1 L 40 PHI2 U 40 CK U $ck_x ENS U [expr {$ens_x - 0.5}]] {
     label_port $net m3 $x [track_y $channel $route($channel,$net)]
 }
 
