@@ -1,4 +1,4 @@
-* enable_core: tp_enable and tp_noc on a bench clock, EN falling in PHI1, PHI2 and a gap, a short EN low and three counted wakes
+* enable_core: tp_enable and tp_noc on a bench clock, short EN lows in PHI1 and PHI2, a power-down from a gap and a counted wake
 
 .include ../build/netlist/tp_cell.spice
 .include ../build/netlist/tp_inv.spice
@@ -15,18 +15,17 @@
 .param vbias={vdd < 1.7 ? 0.326 : (vdd > 1.9 ? 0.551 : 0.49)}
 
 * EN timing
-* CK rises at first_rise + k*period. EN falls in the PHI1 of cycle 2, the PHI2
-* of cycle 21, the PHI1 of cycle 40 for a low shorter than a cycle, and 30 ns
-* after the CK rise of cycle 44, in the gap before PHI2. The other three lows
-* outlast two CK rises, so PD rises, and each rise of EN wakes the core
-* through the whole count.
+* CK rises at first_rise + k*period. EN falls in the PHI1 of cycle 2 and the
+* PHI2 of cycle 6, each time back before the second CK rise, so the phases
+* park and resume without a power-down. It falls again 30 ns after the CK
+* rise of cycle 11, in the gap before PHI2, and stays low past two CK rises,
+* so PD rises, and its rise wakes the core through the whole count.
 .param period=1u first_rise=0.2u edge=3n en_edge=5n
-.param fall1={first_rise + 2.75*period} rise1={first_rise + 4.4*period}
-.param fall2={first_rise + 21.25*period} rise2={first_rise + 23.4*period}
-.param fall3={first_rise + 40.75*period} rise3={first_rise + 41.4*period}
-.param fall4={first_rise + 44*period + 30n} rise4={first_rise + 46.4*period}
-.param stop_time={first_rise + 64.75*period}
-.csparam stop_time={stop_time} wake_time={rise4}
+.param fall1={first_rise + 2.75*period} rise1={first_rise + 3.4*period}
+.param fall2={first_rise + 6.25*period} rise2={first_rise + 7.4*period}
+.param fall3={first_rise + 11*period + 30n} rise3={first_rise + 15.4*period}
+.param stop_time={first_rise + 35.75*period}
+.csparam stop_time={stop_time} wake_time={rise3}
 
 * supply
 vsupply supply 0 {vdd}
@@ -45,8 +44,7 @@ rclock clocksource ck 1k
 venable enablesource 0 pwl(0 {vdd}
 + {fall1 - en_edge/2} {vdd} {fall1 + en_edge/2} 0 {rise1 - en_edge/2} 0 {rise1 + en_edge/2} {vdd}
 + {fall2 - en_edge/2} {vdd} {fall2 + en_edge/2} 0 {rise2 - en_edge/2} 0 {rise2 + en_edge/2} {vdd}
-+ {fall3 - en_edge/2} {vdd} {fall3 + en_edge/2} 0 {rise3 - en_edge/2} 0 {rise3 + en_edge/2} {vdd}
-+ {fall4 - en_edge/2} {vdd} {fall4 + en_edge/2} 0 {rise4 - en_edge/2} 0 {rise4 + en_edge/2} {vdd})
++ {fall3 - en_edge/2} {vdd} {fall3 + en_edge/2} 0 {rise3 - en_edge/2} 0 {rise3 + en_edge/2} {vdd})
 renable enablesource en 1k
 
 * tap selects at 00, the shortest gap
@@ -74,7 +72,7 @@ xload2 phi2 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
 .option chgtol=1e-15
 
 * running at the start, with both synchroniser flops and DONE at 1
-.ic v(xenable.xsync1.s)=0 v(xenable.xsync2.s)=0 v(xenable.xdone.s)=0
+.ic v(xenable.sync1)={vdd} v(xenable.sync2)={vdd} v(xenable.done)={vdd}
 
 .control
 set num_threads=1
@@ -91,7 +89,7 @@ let half = 0.5*v(supply)[0]
 let points = length(time)
 
 * phase levels where EN falls
-foreach number 1 2 3 4
+foreach number 1 2 3
   meas tran falling when v(en)=$&half fall=$number
   meas tran level1 find v(phi1) at=$&falling
   meas tran level2 find v(phi2) at=$&falling
@@ -108,8 +106,8 @@ echo "pd_rises = $&pd_rises"
 echo "ens_falls = $&ens_falls"
 
 * CK rises from PD falling to ENS rising in the last wake
-meas tran released when v(pd)=$&half fall=3
-meas tran enabled when v(ens)=$&half rise=4
+meas tran released when v(pd)=$&half fall=1
+meas tran enabled when v(ens)=$&half rise=3
 let above = v(ck) gt half
 let inside = (time gt released)*(time le enabled)
 let wake_cycles = floor(0.5 + mean(above[1,points - 1]*(1 - above[0,points - 2])*inside[1,points - 1])*(points - 1))
