@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout layout-plots rstring bias-network bias-offsets bias-table test signoff signoff-layout check main sim trend crossings curves predict model-table flow noise clean
+.PHONY: sleep-estimate all netlists layout layout-plots rstring bias-network bias-offsets bias-table test signoff signoff-layout check main sim trend crossings curves predict model-table flow noise clean
 
 all: netlists
 
@@ -274,3 +274,15 @@ bias-table: netlists layout $(BIAS_TABLE)/bias_table.toml
 
 clean:
 	rm -rf $(BUILD)
+
+# The sleep current from the operating point of the whole circuit asleep, with VREF
+# and IBIAS off, at tt, ss and ff, outside CI: the estimate written down before the
+# enable bench's transient reads the same point.
+SLEEP := $(BUILD)/sleep
+$(SLEEP)/sleep.toml:
+	@mkdir -p $(SLEEP)
+	@printf '%s\n' '# written by make sleep-estimate, kept out of signoff/ because CI runs every configuration there' \
+	    'include = "signoff/twophase.toml"' '' '[[bench]]' 'name = "sleep_probe"' 'deck = "benches/sleep_probe.sp"' > $@
+
+sleep-estimate: netlists layout $(SLEEP)/sleep.toml
+	signoff sim $(SLEEP)/sleep.toml sleep_probe --corner tt,ss,ff -j 1 --out $(SLEEP)/run

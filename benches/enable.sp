@@ -51,6 +51,11 @@ ccko cko 0 10f
 * the power-down held for the operating point, so it starts asleep and settled
 .ic v(xdut.pd)={vdd}
 
+* The flops' inner nodes hold a few fC, under the default chgtol, and ngspice
+* can flip a closed latch at the first step of a CK edge. A 1 fC charge
+* tolerance with steps of at most 5 ns keeps every count.
+.option chgtol=1e-15
+
 .control
 set num_threads=1
 set wr_singlescale
