@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had only the requirement
 the plan, and a second reading of the plan added two cases (C1 and C2). The third
 version of the plan (a cell that leaves the period to the pass gate and a bias that
 follows a replica) was reviewed the same way and added R19 to R23. R24 was found while
-building. Each row gives the failing case, its severity, the fix now in the design, and
+building. A review of the built third design found R25 to R27, and the fourth version
+of the plan (an enable and a bias repaired) was reviewed and added R28 to R32. Each row gives the failing case, its severity, the fix now in the design, and
 the bench or run that covers it. Rows whose part is not built yet say so, and their
 check is in ``signoff/pending``.
 
@@ -238,3 +239,69 @@ check is in ``signoff/pending``.
        plan was found while building the replica and was not put to a separate
        review.
      - ``make bias-table`` at commit 28b5240 (A3's input loads VR by no current).
+   * - R25
+     - The untrimmed mismatch spread (sigma about 6 % of f in the ten samples at tt,
+       mostly A2's 4.87 mV offset times the noise gain of 3.75) is larger than the
+       window's spare at sf and fs, and the error budget called the room ample.
+     - serious
+     - tp_opamp's pair 24/6 um and mirror 16/8 um. A2's offset sigma is 1.13 mV, the
+       ten samples spread by 1.68 %, and sf's and fs's ends of the window keep 5.3 and
+       4.6 % against 2 sigma of 3.4 %. The error budget's text is corrected.
+     - ``make bias-offsets`` and the clock bench in ten samples at 44df6c2, ``make
+       predict`` at c33ae93; row ``untrimmed_spread`` in the sign-off.
+   * - R26
+     - Cdec ties VB to VDD one for one, so a 50 mV supply step moves the period by
+       about 4 % for microseconds.
+     - serious
+     - Cdec split three plates to VDD and five to VSS. That alone left 2.98 %,
+       because A2's Miller capacitor carried VB's jump into its first stage, and a
+       0.45 pF capacitor from VDD to A2's PLUS input cancels that kick.
+     - ``supply_step`` bench and row (0.76 % at tt, 0.29 % at ss, 0.70 % at ff on
+       the schematic bias).
+   * - R27
+     - At sf the ring makes one cycle in the start-up window at code 59.
+     - serious
+     - None in this round (R31). The case is on the pending list with its figure.
+     - ``make cross-sf/startup`` and ``cross-fs/startup`` at codes 4 and 59.
+   * - R28
+     - A2's network and the DAC string conduct in power-down (about 0.57 uA from VDD
+       and 2.1 uA from VREF), six times sleep_idd's 0.1 uA.
+     - serious
+     - PMOS switches at the top ends of the supply and reference legs and of the
+       string, VB parked at VSS, the IBIAS pin cut off and the mirror gate pulled to
+       VDD, all driven by PD. The whole circuit asleep draws 13 nA at tt and 1.95 uA
+       at ff from its operating point, where the drivers' and flip-flops' leakage at
+       85 C dominates.
+     - ``enable`` bench, rows ``sleep_idd`` and ``sleep_idd_corners``; ``make
+       sleep-estimate``.
+   * - R29
+     - A supply-step row of 3 % fails at ss on the DC slope alone, and stepping both
+       ways leaves the supply range at ss and ff.
+     - serious
+     - supply_step judges the excursion against the period settled after the step,
+       from periods that start after the step's edge, stepping up from 1.62 V at ss,
+       down from 1.98 V at ff and both ways at tt, with a 2 % limit.
+     - ``supply_step`` bench at tt, ss and ff.
+   * - R30
+     - The new benches overrun the CI budget.
+     - serious
+     - One enable run a corner holds every EN placement, the sleep point and one
+       wake. The fault is aimed at the short enable_core bench on a bench clock,
+       which was cut from 65 to 36 us. Every run uses the KLU solver, which took
+       the whole circuit's time a step back to under half.
+     - The CPU time of ``.ci/run`` in the README.
+   * - R31
+     - No fixed ceiling on VB mends sf's start at code 59 without breaking fs's trim
+       or the temperature row.
+     - serious
+     - None. sf's code-59 start is listed with this analysis; a ceiling that tracks
+       the replica would be a new block with its own review.
+     - ``make crossings`` (startup at codes 4 and 59 at sf and fs).
+   * - R32
+     - The larger pair costs A2 about 5 degrees of margin.
+     - serious
+     - The Miller capacitor grew from 35 x 35 to 39 x 39 um and its resistor from 60
+       to 80 um. A2 reads 65.9 degrees at ss, code 63, and at least 61.6 at every
+       corner and crossing.
+     - ``bias_loop`` at tt, ss, ff and the six crossings at 44df6c2, row
+       ``bias_stability``.
