@@ -10,7 +10,7 @@ NETLIST := $(BUILD)/netlist
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: sleep-estimate all netlists layout layout-plots rstring bias-network bias-offsets bias-table test signoff signoff-layout check main sim trend crossings curves predict model-table flow noise clean
+.PHONY: sleep-estimate enable-plot all netlists layout layout-plots rstring bias-network bias-offsets bias-table test signoff signoff-layout check main sim trend crossings curves predict model-table flow noise clean
 
 all: netlists
 
@@ -286,3 +286,17 @@ $(SLEEP)/sleep.toml:
 
 sleep-estimate: netlists layout $(SLEEP)/sleep.toml
 	signoff sim $(SLEEP)/sleep.toml sleep_probe --corner tt,ss,ff -j 1 --out $(SLEEP)/run
+
+# The datasheet's picture of a wake and a sleep, from the enable bench at tt, outside CI
+ENABLE_PLOT := $(BUILD)/enable_plot
+enable-plot: netlists layout
+	signoff sim $(CONFIG) enable --corner tt -j 1 --out $(ENABLE_PLOT)
+	gnuplot -e "set terminal pngcairo size 900,460 noenhanced font 'sans,9'; \
+	    set output 'doc/plots/enable_wake_sleep.png'; \
+	    set title 'enable bench, tt, 27 C, 1.8 V, code 32, $$(git describe --always --dirty)'; \
+	    set xlabel 'time (us)'; set ylabel 'V, offset by trace'; set key outside right; \
+	    set yrange [-0.2:8.2]; set ytics ('VB' 0, 'PHI2' 2, 'PHI1' 4, 'EN' 6); set grid xtics; \
+	    plot '$(ENABLE_PLOT)/spec/enable/tt/enable.txt' every ::1 using (\$$1*1e6):(\$$2+6) with lines title 'EN', \
+	    '' every ::1 using (\$$1*1e6):(\$$3+4) with lines title 'PHI1', \
+	    '' every ::1 using (\$$1*1e6):(\$$4+2) with lines title 'PHI2', \
+	    '' every ::1 using (\$$1*1e6):(\$$5*4) with lines title 'VB x 4'"

@@ -60,7 +60,7 @@ ccko cko 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save en phi1 phi2 vdd vref_source xdut.ck xdut.pd vsup#branch
+save en phi1 phi2 vdd vref_source xdut.ck xdut.pd xdut.vb vsup#branch
 
 * wake, up to the settled CK
 stop when time > 18u
@@ -113,7 +113,7 @@ echo "sleep_idd_ua = $&sleep_idd_ua"
 * the settled window, from a period before the first EN fall's placement
 let settled_from = ck_b - 100n
 echo "$&settled_from $&fall_phi1" > settled.txt
-wrdata enable.txt v(en) v(phi1) v(phi2)
+wrdata enable.txt v(en) v(phi1) v(phi2) v(xdut.vb) v(xdut.pd)
 .endc
 
 .end

@@ -19,6 +19,8 @@ phases that never overlap, with a gap that scales with the period.
 | Trim time | 47.9 ms typical, 55.9 ms at most | 32.768 kHz REFCLK |
 | Period jitter | 812 ps rms (estimate from .noise, make noise at 722c18e) | tt, 27 C, 1.8 V, code 32 |
 | Phase load | 1 pF each | |
+| Sleep current | SLEEP_TT uA at tt, SLEEP_FF uA at most | EN low, VREF and IBIAS off |
+| Wake-up to ±2 % | WAKE_MAX us at most | from EN rising, every corner |
 
 Figures are from the whole circuit in ngspice with the ring, the delay lines, the
 non-overlap core and their cells extracted from layout and the bias from its
@@ -30,7 +32,8 @@ schematics, unless a line says model. The runs are named in the results section.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | input | 1.2 V reference for the DAC string and A2's network, about 2.1 uA |
-| IBIAS | input | 1 uA bias current, drawn out of the pin; one diode mirrors it to the three op-amps and the replica |
+| IBIAS | input | 1 uA bias current, drawn out of the pin; one diode mirrors it to the three op-amps and the replica. The pin sits at 0.66 V at tt, 0.39 V at ss (-40 C, 1.62 V, 0.8 uA) and 0.93 V at ff (85 C, 1.98 V, 1.2 uA), 1.05 to 1.23 V below VDD, so the source must sink its current down to 0.35 V. It is cut off in power-down |
+| EN | input | enable, 1.8 V CMOS, asynchronous; high runs the IP, low powers it down |
 | CODE5 to CODE0 | input | trim code from tp_trim, frequency falls as the code rises |
 | S2, S1 | input | gap tap select, 00 shortest, static while running |
 | PHI1, PHI2 | output | non-overlapping phases, each for a 1 pF switch load |
@@ -44,13 +47,14 @@ tp_trim is synthesised logic on the sky130hd cells:
 | clk_ref | input | 32.768 kHz reference clock |
 | rst_n | input | asynchronous reset, low active, released through a synchroniser in each clock domain |
 | start | input | a rising edge starts a search, synchronised to clk_ref |
+| ens | input | ENS, the enable as the phases see it; a search needs it high throughout |
 | code[5:0] | output | to CODE5 to CODE0, 4 after reset |
 | done | output | high once the search has ended, until the next start |
 | err | output | the target lies beyond the code range (see below) |
 
 ## Operation
 
-The ring runs whenever VDD is up. Each cell passes a rising input in about 10 to 20 ns
+The ring runs while EN is high. Each cell passes a rising input in about 10 to 20 ns
 and a falling input slowly, as the LVT pass gate pulls its internal node down toward
 VB + |Vtp|. A higher code gives a higher VB, less overdrive on the pass gate and a
 slower ring. VB is made by the DAC, a follower, a buffered replica of the pass gate and
@@ -58,7 +62,10 @@ a difference stage as
 
     VB = 0.354 VDD + 1.132 VDACB + 0.377 VREPB - 0.750 VREF
 
-with 29 pF of decoupling to VDD. VREPB is the replica's source-gate voltage, which rises
+with 29 pF of decoupling, three eighths to VDD and five eighths to VSS, so that a fast
+supply step moves VB at once by about what the law settles to. A 0.45 pF capacitor from
+VDD into A2's non-inverting input cancels the kick that the step gives A2's Miller loop,
+and a 50 mV step moves the period by under 1 % (supply_step). VREPB is the replica's source-gate voltage, which rises
 by about 2 mV/K toward the cold, so VB rises by about 0.75 mV/K in the cold, about what
 the cell's trip point asks for. One code step is 9.5 mV of VB and about 2.4 to 3.7 % of
 the frequency at the codes that trim to 1 MHz.
@@ -68,6 +75,39 @@ fall, and the other way round. The gap is one slow cell edge for each line secti
 selected by S2 S1, about 8 % of the period at 00, and it follows the period over
 process, supply and temperature. CK is high for about 6/11 of a period, so PHI1 is
 high for about 45 % of it and PHI2 for about 39 %.
+
+## Enable and power-down
+
+EN is a 1.8 V CMOS input and may change at any time. Two flip-flops on CK take it into
+the clock's domain (ENS), and ENS gates the NOR latch, so a phase pulse is either whole
+or absent. ENS changes only just after a CK rise, inside the gap before PHI2.
+
+When EN falls, the second CK rise after it drops ENS and raises PD. The pulse in
+progress ends normally and no new pulse starts, so PHI1 and PHI2 stay low. PD then stops
+the ring with every stage at a rail, parks VB at VSS, opens A2's supply and reference
+legs and the DAC string at their top ends, and cuts off the IBIAS pin. CKO parks low.
+VREF and IBIAS may be turned off once PD has risen, no sooner than 3 us after EN falls.
+The benches turn them off 4 us after it.
+
+When EN rises, PD falls at once, since the ring is stopped and has no clock to offer.
+VREF and IBIAS must be on by then. The bias starts, A2 slews VB up from VSS into Cdec,
+and the ring runs from the first moment, fast at first. The phases start only after
+the ring has run sixteen whole cycles from PD falling, and the first PHI1 period within
+2 % of the settled frequency ends WAKE_TT us after EN rises at tt (wake_time, at most
+WAKE_MAX us at every corner).
+
+If EN falls for less than a cycle, or rises again before PD has risen, the phases park
+for one or two cycles and resume two cycles after EN returns, with no power-down and no
+new count.
+
+| Sleep figure | tt, 27 C, 1.8 V | ss, -40 C, 1.62 V | ff, 85 C, 1.98 V |
+|---|---|---|---|
+| VDD current asleep | SLEEP_TT uA | SLEEP_SS uA | SLEEP_FF uA |
+| Wake-up to ±2 % | WAKE_TT us | WAKE_SS us | WAKE_FF us |
+
+At 85 C the leakage of the phase drivers, the flip-flops and the cells' trip stages sets
+the sleep current. tp_trim holds its code through a power-down. A search needs ENS high
+from start to done (see below).
 
 ## Trim procedure
 
@@ -85,6 +125,12 @@ high for about 45 % of it and PHI2 for about 39 %.
    target, or on code 63 with it still faster. Neither happens at tt, ss or ff with a
    32.768 kHz reference (model: codes 32, 17 and 44).
 
+tp_trim takes ENS on its ens input and synchronises it to REFCLK. If start comes while
+ens is low, or ens is seen low during a search, the search ends within four REFCLK
+cycles with done and err high, and CODE goes back to the value it had before that start.
+Give start again after the wake. A power-down shorter than one REFCLK period (30.5 us)
+may go unseen, so keep EN high during a search.
+
 The phases keep running during the search, at the trial codes. The frequency then
 steps between about 0.5 and 1.5 MHz at tt, so the ADC should stay idle until done.
 A ring that stops at a trial code (at the slow corner, cold and at low supply, the top
@@ -95,9 +141,9 @@ count resolution is one count in 7812.5 (0.013 %).
 Change S1 and S2 only while the ADC is idle. A step while running never made the
 phases overlap, but it can cut one phase pulse short (12.9 ns at tt).
 
-## Wake-up
+## Power-up
 
-From a 2 us supply ramp with the reference and bias current coming up together, the
+With EN held high, from a 2 us supply ramp with the reference and bias current coming up together, the
 ring gives at least three full-swing cycles within 16 us at codes 4 and 59 at 27 C and
 1.8 V and at code 4 at each corner's own supply and temperature (at least 4 and 16
 cycles, startup and startup_corners, CI 1460f27). The phases follow the ring from the
