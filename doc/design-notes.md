@@ -435,12 +435,16 @@ every terminal on its own rail, so LVS drops it as a shorted dummy.
 |---|---|---|
 | tp_cell | 29.6 x 19.6 um | 580 um2 |
 | tp_inv | 4.7 x 19.6 um | 93 um2 |
-| tp_ring | 442.1 x 28.8 um | 12 725 um2 |
+| tp_ring | 453.6 x 28.8 um | 13 056 um2 |
 
 `layout/tp_ring.tcl` places the eleven stages in one row in the order 1 11 2 10 3 9 4 8
 5 7 6, each followed by its tap inverter and with a dummy at each end, so the return
-from stage 11 to stage 1 spans no more cells than the other stage wires. The stage nets
-run on metal 3 tracks above the row, one track a net.
+from stage 11 to stage 1 spans no more cells than the other stage wires. The power-down
+stage (tp_nor2 of n11 and PD, then a tp_inv into stage 1) sits between the left dummy
+and stage 1, so stage 1 has an inverter on each side like every stage. The stage nets
+run on metal 3 tracks above the row. The short nets of the power-down stage share the two
+lowest tracks with CK and its inverse, and the shared riser and track procedures stop the
+script if two nets would touch.
 
 ![Drawn ring](plots/tp_ring_layout.png)
 
@@ -537,11 +541,14 @@ path stay on the middle channel. IN, OUT, S1 and S2 reach both edges of the line
 
 ![Drawn delay line](plots/tp_dline_layout.png)
 
-`layout/tp_noc.tcl` draws tp_nor2 and tp_drv at the same height and with the same rails,
-and places the core from the line as drawn: line 1 below, line 2 above, and between them
-a row of drive1, gate1, the CK inverter, gate2 and drive2. The row is centred on the
-lines' output column with the PHI2 half flipped, so the core is mirror-symmetric between
-PHI1 and PHI2, and late1 and late2 run the same distance to their gates. Line 1 is wired
+`layout/tp_nor2.tcl` draws tp_nor2, which the ring and the core both use, and
+`layout/tp_noc.tcl` draws tp_drv at the same height and with the same rails and places
+the core from the line as drawn: line 1 below, line 2 above, and between them a row of
+the ENS inverter, drive1, gate1, stop1, go1, the CK inverter, go2, stop2, gate2 and
+drive2. The row is centred on the lines' output column, and the PHI2 half mirrors the
+PHI1 half, so the core is symmetric between PHI1 and PHI2 and late1 and late2 run the
+same distance to their gates. The phase gate's nets run in the channel above the row,
+which has six metal 3 tracks, ENS on the lowest. Line 1 is wired
 from its upper edge and line 2 from its lower edge. The selects pass the core row on its
 left, and supply straps at the left edge join the rails of the three rows. The band
 beside the core row is empty apart from the channel tracks and the rails.
@@ -558,7 +565,7 @@ device on alternate sides. LVS merges the two fingers back into one device.
 | tp_dline | 218.7 x 23.6 um | 5 161 um2 | 472 fF |
 | tp_nor2 | 6.8 x 19.4 um | 131 um2 | 15 fF |
 | tp_drv | 9.3 x 19.4 um | 181 um2 | 22 fF |
-| tp_noc | 232.5 x 73.3 um | 17 042 um2 | 1108 fF |
+| tp_noc | 244.0 x 75.4 um | 18 396 um2 | 1193 fF |
 
 As with the ring, the estimated wire loads of both netlists (5 fF on each tap in
 `spice/tp_dline.sp`, 10 fF on late1, late2, PHI1 and PHI2 and 3 fF on CKB in
