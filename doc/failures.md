@@ -247,3 +247,39 @@ With the mirror at L = 8 um and the output device at L = 2 um with the same W/L,
 sat 20 to 30 mV above MIRROR, an offset of about 0.3 mV at each op-amp and 1.8 mV on VB
 at code 32. The output device went to W = 24 um, and the offsets are now 0.04, -0.07 and
 0.10 mV.
+
+## The wake count lost states in the simulator
+
+The first enable_core runs counted 10 to 14 cycles instead of 16, and once both
+synchroniser flops fell at the same edge. The flips came in latches whose inputs were
+not moving, at the first step of a CK edge: the flops' inner nodes hold a few fC, under
+ngspice's default charge tolerance, and it stepped across a whole flop switch at once.
+Other integration methods, trtol from 2 to 7 and smooth clocks all still failed
+somewhere. A charge tolerance of 1 fC with steps of at most 10 ns gave 16 at every
+corner, and both enable benches now run with it. While chasing this the flop's master
+and slave were given clock inverters with different switching points, so the master
+closes before the slave opens whatever CK's slope, and that change was kept.
+
+## The enable logic doubled the whole circuit's run time
+
+With tp_enable's seven flip-flops the whole circuit took 193 s for 3 us at tt against
+92 s without them, and a clock run about 9 minutes, which would have put CI far over its
+CPU budget. The time went into each step, not into more steps. ngspice's KLU solver
+brought it to 85 s, and every sign-off run now uses it (design notes, simulation
+settings).
+
+## Sleep current read while VB was still falling
+
+The first enable run read 0.20 uA asleep at tt against 13 nA from the operating point.
+VB's park switch (W 0.42, L 8, about 8 uA) emptied Cdec with a time constant of about
+1.6 us, and the three plates to VDD were still drawing current in the measuring window.
+The switch is now L 1 (about 7 kOhm, 0.2 us), and the same run reads 0.032 uA.
+
+## Sleep leakage at 85 C
+
+From its operating point the whole circuit asleep drew 2.04 uA at ff, 85 C and 1.98 V,
+against 2 uA for sleep_idd_corners. The phase drivers' output PMOS, the flip-flops and
+the cells' LVT trip pull-ups leak most of it. The supply-leg switch went from L 0.15 to
+0.5 um, for 1.95 uA. Lengthening every device of the flip-flop to L 0.5 took it to 1.49
+uA but upset the flop at ss (the enable_core bench at ss started with the phases
+parked), so that change was not kept.
