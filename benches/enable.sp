@@ -53,7 +53,7 @@ ccko cko 0 10f
 
 * The flops' inner nodes hold a few fC, under the default chgtol, and ngspice
 * can flip a closed latch at the first step of a CK edge. A 1 fC charge
-* tolerance with steps of at most 5 ns keeps every count.
+* tolerance with steps of at most 10 ns keeps every count.
 .option chgtol=1e-15
 
 .control
@@ -64,7 +64,7 @@ save en phi1 phi2 vdd vref_source xdut.ck xdut.pd xdut.vb vsup#branch
 
 * wake, up to the settled CK
 stop when time > 18u
-tran 2n 45u 0 5n
+tran 2n 45u 0 10n
 let half = v(vdd)[0]/2
 meas tran ck_b when v(xdut.ck)=$&half rise=1 from=15.5u
 meas tran ck_a when v(xdut.ck)=$&half rise=2 from=15.5u

@@ -372,6 +372,39 @@ block DC runs at the corner, and are compared with the built design further down
 The supply_step prediction missed (the failure notes give the cause and the fix), and
 the fix was predicted from a run of tp_bias alone before it was put into the block.
 
+### Built against the prediction
+
+| Row | Predicted | Built | Run |
+|---|---|---|---|
+| untrimmed_spread | 1.5 to 1.75 % (Pelgrom, A2 about 1.1 mV) | 1.68 % of f, A2's offset sigma 1.13 mV | clock in ten samples and make bias-offsets at 44df6c2 |
+| supply_step | 0.35 % | 2.98 % with the split alone, then 0.76 / 0.29 / 0.70 % at tt / ss / ff with the supply feedforward | supply_step bench at 9a1a531 and c33ae93 |
+| sleep_idd | about 0.01 uA | 0.033 uA at tt, 0.019 uA at ss | enable bench at ef4af56 |
+| sleep_idd_corners | about 1 uA at ff | 1.98 uA at ff | the same |
+| wake_time | 11 to 13 us at tt | 14.1 / 18.5 / 13.7 us at tt / ss / ff | the same |
+| enable_gap | 47 ns or more | 80.1 / 50.1 / 92.3 ns | the same |
+| enable_runts, enable_overlap | 0 | 0 and 0 ns at every corner | the same |
+
+Two predictions missed. The split Cdec alone did not hold the period through a supply
+step, because A2's Miller capacitor carried VB's jump into the first stage and pulled VB
+down 10 mV for microseconds; a 0.45 pF capacitor from VDD to PLUS cancels it (failure
+notes). The sleep estimate took only tp_bias and the ring, and at 85 C the phase
+drivers, the flip-flops and the delay lines leak about as much again. The whole circuit
+asleep draws 13 nA at tt and 1.95 uA at ff from its operating point (make
+sleep-estimate), so sleep_idd_corners is met at ff with little to spare.
+
+The wake takes longer than the hand estimate because A2 slews VB up from VSS and then
+overshoots by about 135 mV at tt before it settles (VB reaches 0.583 V against 0.448 V
+at 9.5 us). The ring is then slow rather than fast, so the first phase pulses after the
+count are wide, never narrow, and no pulse is a runt. At ss the wake takes 18.5 us of the
+20 allowed.
+
+EN is asynchronous, so one race is left that the benches do not place. If EN rises just
+as the second synchroniser flop falls, NOR(EN, sync2) can give PD a pulse of a few
+nanoseconds that clears the flops part of the way. ENS is low then, so the phases stay
+parked, VB moves by well under a millivolt, and the flops settle either to the count's
+start or to its end. In both cases the phases resume whole, either two cycles after EN
+or after a full count of sixteen.
+
 ## Trend against the published cell
 
 ![Cell delay against VB](plots/ring_trend.png)
