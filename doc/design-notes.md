@@ -401,9 +401,9 @@ count are wide, never narrow, and no pulse is a runt. At ss the wake takes 18.5 
 EN is asynchronous, so one race is left that the benches do not place. If EN rises just
 as the second synchroniser flop falls, NOR(EN, sync2) can give PD a pulse of a few
 nanoseconds that clears the flops part of the way. ENS is low then, so the phases stay
-parked, VB moves by well under a millivolt, and the flops settle either to the count's
-start or to its end. In both cases the phases resume whole, either two cycles after EN
-or after a full count of sixteen.
+parked, and VB moves by well under a millivolt. The count may be left anywhere between
+its start and its end, so the phases resume after up to sixteen cycles, with VB where it
+was, and each pulse is whole. This case was worked by hand and not simulated.
 
 ## Trend against the published cell
 
