@@ -33,7 +33,7 @@ foreach code $codes {
 # node pulled low to start it. Each run lasts the model's five periods and two
 # microseconds more, for two whole cycles after the start.
 set text [tables::header "model_ring: tp_ring on tp_bias at four codes"]
-append text "rpowerdown pd 0 1k\nxring vb pd ck vdd 0 tp_ring\ncck ck 0 50f\n.ic v(xring.n11)=0\n"
+append text "xring vb pd ck vdd 0 tp_ring\ncck ck 0 50f\n.ic v(xring.n11)=0\n"
 append text "\n.control\nset num_threads=1\nsave ck vb\n"
 foreach code $codes {
     set stop [format %.3fu [expr {5.0 / $model($code) + 2.0}]]

@@ -790,6 +790,26 @@ CK has two whole periods and each phase three rises after settling. At tt, 27 C 
 1.8 V a run takes 1.5 CPU-minutes on the schematic (run cpu_tt at commit 26871de, 87 s of
 user time) and 1.7 on the drawn blocks (run ext_tt, 99 s).
 
+## Crossings of the fourth design
+
+`make crossings` now runs the startup bench at both ends of the trim window at sf and
+fs, and the enable bench at their trimmed codes (6 and 57). The startup runs were made
+at commit 694be96 (`make cross-sf/startup cross-fs/startup`), the bias_loop runs at the
+six crossings at 44df6c2 (A2 at least 61.6 degrees, at ss_low_rc), and the other
+benches of the crossings were not rerun on this design.
+
+| Corner, 27 C, 1.8 V | Start-up cycles at code 4 | At code 59 |
+|---|---|---|
+| sf | 14 | 1 (missed) |
+| fs | 29 | 14 |
+
+sf does not start at code 59. VB there comes to about 0.75 V, where the ring runs far
+below 0.2 MHz, and no fixed ceiling on VB can serve sf's start and fs's trim together
+(design review R31), so the case is on the pending list. sf trims at code 6, where it
+starts with 14 cycles.
+
+ENABLE_CROSSINGS
+
 ## Crossings on the third design
 
 `make crossings` was run on the third design at commit 3dd41cd (every block's shortest
