@@ -47,26 +47,41 @@ ccko cko 0 10f
 .control
 set num_threads=1
 save xdut.xring.n6 sup
+
+* Count rises through 90% and falls through 10% from the end of the ramp, in
+* a window of 14 us. The run stops early once eight cycles are counted, more
+* than the row's three, so the fast corners do not run the whole window. The
+* slowest case, ss at code 59, 27 C and 1.8 V, reads 4 cycles in it.
+stop when time > 4u
 tran 2n 16u 0 5n
 let level_high = 0.9*v(sup)[length(v(sup))-1]
 let level_low = 0.1*v(sup)[length(v(sup))-1]
-
-* Count rises through 90% and falls through 10% from the end of the ramp.
-* The slowest case, ss at code 59, 27 C and 1.8 V, reads 4 cycles in these
-* 14 us.
-let rises = 0
-let falls = 0
-let k = 1
-while k le 60
-  let rise_k = -1
-  let fall_k = -1
-  meas tran rise_k when v(xdut.xring.n6)=$&level_high rise=$&k from=2u to=16u
-  meas tran fall_k when v(xdut.xring.n6)=$&level_low fall=$&k from=2u to=16u
-  let rises = rises + (rise_k gt 0)
-  let falls = falls + (fall_k gt 0)
-  let k = k + 1
+let counting = 1
+while counting
+  let rises = 0
+  let falls = 0
+  let k = 1
+  let looking = 1
+  while looking
+    let rise_k = -1
+    let fall_k = -1
+    meas tran rise_k when v(xdut.xring.n6)=$&level_high rise=$&k from=2u to=16u
+    meas tran fall_k when v(xdut.xring.n6)=$&level_low fall=$&k from=2u to=16u
+    let rises = rises + (rise_k gt 0)
+    let falls = falls + (fall_k gt 0)
+    let k = k + 1
+    let looking = ((rise_k gt 0) or (fall_k gt 0)) and (k le 60)
+  end
+  let cycles = (rises lt falls)*rises + (rises ge falls)*falls
+  let now = time[length(time)-1]
+  let counting = (cycles lt 8) and (now lt 15.99u)
+  if counting
+    let next = now + 2u
+    delete all
+    stop when time > $&next
+    resume
+  end
 end
-let cycles = (rises lt falls)*rises + (rises ge falls)*falls
 echo "cycles = $&cycles"
 .endc
 

@@ -147,6 +147,12 @@ corners), outside CI:
 
     make noise
 
+The sleep current from the operating point of the whole circuit asleep at tt, ss and ff,
+and the datasheet's picture of a wake and a sleep from the enable bench at tt, outside CI:
+
+    make sleep-estimate
+    make enable-plot
+
 `make check` needs `signoff`, the project's tested sign-off command, which judges the
 benches against the locked limits and prints a verdict as its last line. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
