@@ -12,6 +12,7 @@
 
 * Asleep at first. EN rises at 1 us, and the microcontroller turns VREF and
 * IBIAS on with it. The later EN edges are placed once the clock has settled.
+* The sleep current is read 1.5 to 2.5 us after VREF and IBIAS go off.
 vsup sup 0 {vdd}
 rsup sup vdd 1
 ven en_source 0 pwl(0 0 1u 0 1.005u {vdd})
@@ -53,7 +54,8 @@ ccko cko 0 10f
 
 * The flops' inner nodes hold a few fC, under the default chgtol, and ngspice
 * can flip a closed latch at the first step of a CK edge. A 1 fC charge
-* tolerance with steps of at most 10 ns keeps every count.
+* tolerance with steps of at most 5 ns keeps every count (at 10 ns the second
+* synchroniser flop once took the first one's new value at the same edge).
 .option chgtol=1e-15
 
 .control
@@ -62,12 +64,27 @@ set wr_singlescale
 set wr_vecnames
 save en phi1 phi2 vdd vref_source xdut.ck xdut.pd xdut.vb vsup#branch
 
-* wake, up to the settled CK
+* Wake, up to the settled CK: from 18 us on, the run goes on 2 us at a time
+* until the last two CK periods agree within 0.3%, at most to 34 us.
 stop when time > 18u
-tran 2n 45u 0 10n
+tran 2n 60u 0 5n
 let half = v(vdd)[0]/2
-meas tran ck_b when v(xdut.ck)=$&half rise=1 from=15.5u
-meas tran ck_a when v(xdut.ck)=$&half rise=2 from=15.5u
+let settling = 1
+while settling
+  let now = time[length(time)-1]
+  let from = now - 3.5u
+  meas tran ck_c when v(xdut.ck)=$&half rise=1 from=$&from
+  meas tran ck_b when v(xdut.ck)=$&half rise=2 from=$&from
+  meas tran ck_a when v(xdut.ck)=$&half rise=3 from=$&from
+  let change = abs((ck_a - ck_b)/(ck_b - ck_c) - 1)
+  let settling = (change gt 0.003) and (now lt 34u)
+  if settling
+    let next = now + 2u
+    delete all
+    stop when time > $&next
+    resume
+  end
+end
 let period = ck_a - ck_b
 
 * EN edges. PHI1 is high while CK is low and PHI2 while CK is high, so the
@@ -111,7 +128,7 @@ echo "settled_period_ns = $&period_ns"
 echo "pd_delay_ns = $&pd_delay_ns"
 echo "sleep_idd_ua = $&sleep_idd_ua"
 * the settled window, from a period before the first EN fall's placement
-let settled_from = ck_b - 100n
+let settled_from = ck_c - 100n
 echo "$&settled_from $&fall_phi1" > settled.txt
 wrdata enable.txt v(en) v(phi1) v(phi2) v(xdut.vb) v(xdut.pd)
 .endc
