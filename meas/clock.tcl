@@ -133,30 +133,6 @@ if {[llength $times] < 2} {
 
 # Crossings
 
-# A sample exactly on the level counts as above it, so rising and falling
-# crossings always alternate.
-proc crossings {times values level} {
-    set above [expr {[lindex $values 0] >= $level}]
-    set rises {}
-    set falls {}
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        set value [lindex $values $i]
-        if {($value >= $level) == $above} {
-            continue
-        }
-        set above [expr {!$above}]
-        set t0 [lindex $times $i-1]
-        set v0 [lindex $values $i-1]
-        set t [expr {$t0 + ($level - $v0) * ([lindex $times $i] - $t0) / ($value - $v0)}]
-        if {$above} {
-            lappend rises $t
-        } else {
-            lappend falls $t
-        }
-    }
-    return [list [expr {[lindex $values 0] >= $level}] $rises $falls]
-}
-
 proc first_after {times limit} {
     foreach t $times {
         if {$t > $limit} {
@@ -223,23 +199,6 @@ set gap12 [least_gap $edges 1 2]
 set gap21 [least_gap $edges 2 1]
 
 # Overlap
-
-proc high_spans {times start rises falls} {
-    set spans {}
-    set begin [expr {$start ? [lindex $times 0] : ""}]
-    foreach t [lsort -real [concat $rises $falls]] {
-        if {$begin eq ""} {
-            set begin $t
-        } else {
-            lappend spans [list $begin $t]
-            set begin ""
-        }
-    }
-    if {$begin ne ""} {
-        lappend spans [list $begin [lindex $times end]]
-    }
-    return $spans
-}
 
 set spans1 [high_spans $times {*}[dict get $edges 1 10]]
 set spans2 [high_spans $times {*}[dict get $edges 2 10]]

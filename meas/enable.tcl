@@ -182,52 +182,6 @@ if {$end ne "" && $last < $end * (1 - 1e-9)} {
 
 # Crossings
 
-# A sample exactly on the level counts as above it, so rising and falling
-# crossings always alternate.
-proc crossings {times values level} {
-    set above [expr {[lindex $values 0] >= $level}]
-    set rises {}
-    set falls {}
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        set value [lindex $values $i]
-        if {($value >= $level) == $above} {
-            continue
-        }
-        set above [expr {!$above}]
-        set t0 [lindex $times $i-1]
-        set v0 [lindex $values $i-1]
-        set t [expr {$t0 + ($level - $v0) * ([lindex $times $i] - $t0) / ($value - $v0)}]
-        if {$above} {
-            lappend rises $t
-        } else {
-            lappend falls $t
-        }
-    }
-    return [list [expr {[lindex $values 0] >= $level}] $rises $falls]
-}
-
-# Spans above a level, each as {begin end opened closed}. A span open at
-# either end of the file begins or ends there, and opened or closed says
-# whether that end is a crossing.
-proc high_spans {times start rises falls} {
-    set spans {}
-    set begin [expr {$start ? [lindex $times 0] : ""}]
-    set opened [expr {!$start}]
-    foreach t [lsort -real [concat $rises $falls]] {
-        if {$begin eq ""} {
-            set begin $t
-            set opened 1
-        } else {
-            lappend spans [list $begin $t $opened 1]
-            set begin ""
-        }
-    }
-    if {$begin ne ""} {
-        lappend spans [list $begin [lindex $times end] $opened 0]
-    }
-    return $spans
-}
-
 set low [expr {0.1 * $vdd}]
 set half [expr {0.5 * $vdd}]
 foreach phase {1 2} values [list $phi1 $phi2] {

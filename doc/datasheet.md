@@ -19,8 +19,8 @@ phases that never overlap, with a gap that scales with the period.
 | Trim time | 47.9 ms typical, 55.9 ms at most | 32.768 kHz REFCLK |
 | Period jitter | 812 ps rms (estimate from .noise, make noise at 722c18e) | tt, 27 C, 1.8 V, code 32 |
 | Phase load | 1 pF each | |
-| Sleep current | SLEEP_TT uA at tt, SLEEP_FF uA at most | EN low, VREF and IBIAS off |
-| Wake-up to ±2 % | WAKE_MAX us at most | from EN rising, every corner |
+| Sleep current | 0.033 uA at tt, 1.98 uA at most | EN low, VREF and IBIAS off |
+| Wake-up to ±2 % | 18.5 us at most | from EN rising, every corner |
 
 Figures are from the whole circuit in ngspice with the ring, the delay lines, the
 non-overlap core and their cells extracted from layout and the bias from its
@@ -93,17 +93,29 @@ When EN rises, PD falls at once, since the ring is stopped and has no clock to o
 VREF and IBIAS must be on by then. The bias starts, A2 slews VB up from VSS into Cdec,
 and the ring runs from the first moment, fast at first. The phases start only after
 the ring has run sixteen whole cycles from PD falling, and the first PHI1 period within
-2 % of the settled frequency ends WAKE_TT us after EN rises at tt (wake_time, at most
-WAKE_MAX us at every corner).
+2 % of the settled frequency ends 14.1 us after EN rises at tt (wake_time, at most
+18.5 us at every corner).
 
 If EN falls for less than a cycle, or rises again before PD has risen, the phases park
 for one or two cycles and resume two cycles after EN returns, with no power-down and no
 new count.
 
-| Sleep figure | tt, 27 C, 1.8 V | ss, -40 C, 1.62 V | ff, 85 C, 1.98 V |
+The enable bench runs the whole circuit through a wake from power-down, EN dropped for
+one cycle in PHI1 and in PHI2, EN dropped in a gap and the sleep that follows (run at
+commit ef4af56, tp_bias from its schematics and the ring, lines and core extracted):
+
+| Figure | tt, 27 C, 1.8 V | ss, -40 C, 1.62 V | ff, 85 C, 1.98 V |
 |---|---|---|---|
-| VDD current asleep | SLEEP_TT uA | SLEEP_SS uA | SLEEP_FF uA |
-| Wake-up to ±2 % | WAKE_TT us | WAKE_SS us | WAKE_FF us |
+| VDD current asleep | 0.033 uA | 0.019 uA | 1.98 uA |
+| Wake-up to ±2 % | 14.1 us | 18.5 us | 13.7 us |
+| Phase pulses shorter than 90 % of the settled width | 0 | 0 | 0 |
+| Smallest gap over the EN edges | 80.1 ns | 50.1 ns | 92.3 ns |
+
+![A wake, three EN lows and a sleep at tt](plots/enable_wake_sleep.png)
+
+The picture is the same bench at tt at commit c732571, whose steps of up to 10 ns let the
+synchroniser's second flop take the first one's new value once (the second EN low then
+raised PD for 230 ns and the core woke through a new count); the sign-off runs at 5 ns.
 
 At 85 C the leakage of the phase drivers, the flip-flops and the cells' trip stages sets
 the sleep current. tp_trim holds its code through a power-down. A search needs ENS high
