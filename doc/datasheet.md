@@ -113,9 +113,9 @@ commit ef4af56, tp_bias from its schematics and the ring, lines and core extract
 
 ![A wake, three EN lows and a sleep at tt](plots/enable_wake_sleep.png)
 
-The picture is the same bench at tt at commit c732571, whose steps of up to 10 ns let the
-synchroniser's second flop take the first one's new value once (the second EN low then
-raised PD for 230 ns and the core woke through a new count); the sign-off runs at 5 ns.
+The picture is the same bench at tt at commit d6c5a14. VB (times four) slews up from VSS
+after EN rises, overshoots and settles, the phases start after the count, each short EN
+low parks them for two cycles, and the last low parks them for good and parks VB.
 
 At 85 C the leakage of the phase drivers, the flip-flops and the cells' trip stages sets
 the sleep current. tp_trim holds its code through a power-down. A search needs ENS high
