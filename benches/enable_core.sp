@@ -1,4 +1,4 @@
-* enable_core: tp_enable and tp_noc on a bench clock, short EN lows in PHI1 and PHI2, a power-down from a gap and a counted wake
+* enable_core: tp_enable and tp_noc on a bench clock, a counted wake, short EN lows in PHI1 and PHI2 and a power-down from a gap
 
 .include ../build/netlist/tp_cell.spice
 .include ../build/netlist/tp_inv.spice
@@ -15,17 +15,20 @@
 .param vbias={vdd < 1.7 ? 0.326 : (vdd > 1.9 ? 0.551 : 0.49)}
 
 * EN timing
-* CK rises at first_rise + k*period. EN falls in the PHI1 of cycle 2 and the
-* PHI2 of cycle 6, each time back before the second CK rise, so the phases
-* park and resume without a power-down. It falls again 30 ns after the CK
-* rise of cycle 11, in the gap before PHI2, and stays low past two CK rises,
-* so PD rises, and its rise wakes the core through the whole count.
+* The core starts asleep, with PD held for the operating point, and EN rises
+* at 0.5 us, so the count of sixteen CK rises wakes it. CK rises at first_rise
+* + k*period. EN then falls in the PHI1 of cycle 21 and the PHI2 of cycle 25,
+* each time back before the second CK rise, so the phases park and resume
+* without a power-down. It falls again 30 ns after the CK rise of cycle 30, in
+* the gap before PHI2, and stays low, so PD rises and the core sleeps.
 .param period=1u first_rise=0.2u edge=3n en_edge=5n
-.param fall1={first_rise + 2.75*period} rise1={first_rise + 3.4*period}
-.param fall2={first_rise + 6.25*period} rise2={first_rise + 7.4*period}
-.param fall3={first_rise + 11*period + 30n} rise3={first_rise + 15.4*period}
-.param stop_time={first_rise + 35.75*period}
-.csparam stop_time={stop_time} wake_time={rise3}
+.param wake=0.5u
+.param fall1={first_rise + 21.75*period} rise1={first_rise + 22.4*period}
+.param fall2={first_rise + 25.25*period} rise2={first_rise + 26.4*period}
+.param fall3={first_rise + 30*period + 30n}
+.param settled_from={first_rise + 18.5*period}
+.param stop_time={first_rise + 33.75*period}
+.csparam stop_time={stop_time} wake_time={wake} settled_from={settled_from} settled_to={fall1}
 
 * supply
 vsupply supply 0 {vdd}
@@ -41,10 +44,10 @@ vclock clocksource 0 pulse(0 {vdd} {first_rise - edge/2} {edge} {edge} {period/2
 rclock clocksource ck 1k
 
 * enable pin
-venable enablesource 0 pwl(0 {vdd}
+venable enablesource 0 pwl(0 0 {wake - en_edge/2} 0 {wake + en_edge/2} {vdd}
 + {fall1 - en_edge/2} {vdd} {fall1 + en_edge/2} 0 {rise1 - en_edge/2} 0 {rise1 + en_edge/2} {vdd}
 + {fall2 - en_edge/2} {vdd} {fall2 + en_edge/2} 0 {rise2 - en_edge/2} 0 {rise2 + en_edge/2} {vdd}
-+ {fall3 - en_edge/2} {vdd} {fall3 + en_edge/2} 0 {rise3 - en_edge/2} 0 {rise3 + en_edge/2} {vdd})
++ {fall3 - en_edge/2} {vdd} {fall3 + en_edge/2} 0)
 renable enablesource en 1k
 
 * tap selects at 00, the shortest gap
@@ -71,8 +74,8 @@ xload2 phi2 0 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1
 * of at most 10 ns kept every count at every corner.
 .option chgtol=1e-15
 
-* running at the start, with both synchroniser flops and DONE at 1
-.ic v(xenable.sync1)={vdd} v(xenable.sync2)={vdd} v(xenable.done)={vdd}
+* asleep at the start, the power-down held for the operating point
+.ic v(pd)={vdd}
 
 .control
 set num_threads=1
@@ -84,6 +87,7 @@ tran 10n $&stop_time
 wrdata phases.txt v(en) v(phi1) v(phi2)
 echo "$&wake_time" > wake.txt
 echo "$&stop_time" > end.txt
+echo "$&settled_from $&settled_to" > settled.txt
 
 let half = 0.5*v(supply)[0]
 let points = length(time)
@@ -105,9 +109,9 @@ let ens_falls = floor(0.5 + mean(above[0,points - 2]*(1 - above[1,points - 1]))*
 echo "pd_rises = $&pd_rises"
 echo "ens_falls = $&ens_falls"
 
-* CK rises from PD falling to ENS rising in the last wake
+* CK rises from PD falling to ENS rising in the wake
 meas tran released when v(pd)=$&half fall=1
-meas tran enabled when v(ens)=$&half rise=3
+meas tran enabled when v(ens)=$&half rise=1
 let above = v(ck) gt half
 let inside = (time gt released)*(time le enabled)
 let wake_cycles = floor(0.5 + mean(above[1,points - 1]*(1 - above[0,points - 2])*inside[1,points - 1])*(points - 1))
