@@ -808,7 +808,18 @@ below 0.2 MHz, and no fixed ceiling on VB can serve sf's start and fs's trim tog
 (design review R31), so the case is on the pending list. sf trims at code 6, where it
 starts with 14 cycles.
 
-ENABLE_CROSSINGS
+The enable bench at sf's and fs's trimmed codes (`make cross-sf/enable` at c732571 with
+steps of up to 10 ns, `make cross-fs/enable` at d6c5a14):
+
+| Corner, code | Runts | Gap | Wake | Asleep |
+|---|---|---|---|---|
+| sf, 6 | 0 | 83.7 ns | 16.9 us | 0.026 uA |
+| fs, 57 | 3 (missed) | 55.0 ns | 17.6 us | 0.170 uA |
+
+At fs the count of sixteen cycles ends 8.2 us after EN rises, while VB is still on its
+way up to 0.63 V, so the first three pulses are 80 to 85% of the settled width. Sixteen
+more cycles would cover it, but ss would then wake in more than 20 us. The case is on
+the pending list. The sleep limit of 0.1 uA is a tt figure; fs reads 0.17 uA at 27 C.
 
 ## Crossings on the third design
 
