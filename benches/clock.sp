@@ -187,6 +187,13 @@ alterparam trim_code=$&code
 alterparam trimming=0
 reset
 delete all
+
+* The enable's flip-flops hold a few fC on their inner nodes, under the
+* default charge tolerance, and ngspice once flipped a synchroniser flop at a
+* CK edge here (a PHI1 pulse went missing at tt, -40 C). The trials read CK
+* alone, which the flops cannot stop while EN is high, so only this run takes
+* the 1 fC tolerance.
+option chgtol=1e-15
 save phi1 phi2 vdd xdut.ck xdut.vb vsup#branch vref#branch
 stop when time > 0.3u
 tran 1n 50u 0 4n
