@@ -283,3 +283,14 @@ the cells' LVT trip pull-ups leak most of it. The supply-leg switch went from L 
 0.5 um, for 1.95 uA. Lengthening every device of the flip-flop to L 0.5 took it to 1.49
 uA but upset the flop at ss (the enable_core bench at ss started with the phases
 parked), so that change was not kept.
+
+## The clock bench lost a phase pulse at tt, -40 C
+
+The first CI run of the fourth design (commit 9a8ced9) failed three rows: clock.tcl found
+no PHI1 rise between two PHI2 rises at tt, -40 C, 1.8 V, and one mismatch sample went the
+same way, so temp_drift, gap_mismatch and untrimmed_spread had no value. The clock
+bench ran without the 1 fC charge tolerance of the enable benches, and ngspice flipped a
+synchroniser flop at a CK edge, which parked the phases for a cycle. The final run of the
+clock bench now takes that tolerance (its trials read CK alone, which the flops cannot
+stop while EN is high). To pay for it, the trim search starts from the corner's trimmed
+code, and ss and ff take two trials instead of six and four.
