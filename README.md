@@ -31,79 +31,91 @@ VREF, and on wake the phases start only after the ring has run sixteen whole cyc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 1460f27
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 84fac2b
 (2026-12-26) with an empty HOME: `signoff run signoff/twophase.toml`, which ended
-SIGNOFF PASS, after the tests (87 passed) and the four layout configurations (each
+SIGNOFF PASS, after the tests (120 passed) and the four layout configurations (each
 SIGNOFF PASS). The ring, the delay lines, the non-overlap core and their cells are
 simulated from their extracted layouts. The bias (tp_bias with its op-amps, replica, DAC
-string and switch tree) is not drawn and is simulated from its schematics, which is why
-the sign-off calls most rows "met on the schematic". The corners are tt (27 C, 1.8 V), ss
-(-40 C, 1.62 V) and ff (85 C, 1.98 V), with the trim done at 27 C and 1.8 V on each
-corner. The rows from cell_junction down are our own. The whole of `.ci/run` took
-137 CPU-minutes (8165 s user, 52 s system) and 21.7 minutes on 8 cores.
+string and switch tree) and the enable logic (tp_enable and its flip-flops) are not drawn
+and are simulated from their schematics, which is why the sign-off calls most rows "met
+on the schematic". The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V) and ff (85 C,
+1.98 V), with the trim done at 27 C and 1.8 V on each corner. The rows from cell_junction
+down are our own. The whole of `.ci/run` took CI_CPU CPU-minutes (CI_USER s user, CI_SYS s
+system) and CI_WALL minutes on 8 cores.
 
 | Row | What | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| main_tt | whole circuit at typical, trimmed frequency against 1.000 MHz | ≥ -2 and ≤ 2 % | +0.07 % | tt 27 C 1.8 V | transistors | met |
-| trim_range | best code of 4 to 59 against 1.000 MHz at 27 C, 1.8 V | ≥ -2 and ≤ 2 % | +1.37 % (codes 32, 17, 44 at tt, ss, ff) | ff | transistors | met |
-| gap | non-overlap gap, shortest tap, trimmed code | ≥ 10 ns | 50.1 ns (range 50.1 to 92.8) | ss | transistors | met |
-| gap_mismatch | gap in every one of 10 mismatch samples at typical | ≥ 10 ns | 75.7 ns (range 75.7 to 83.0) | tt sample 7 | transistors | met |
-| temp_drift | frequency at the trimmed code, -40 and 85 C against 27 C | ≥ -25 and ≤ 25 % | +7.83 % (range -5.32 to +7.83) | ss -40 C | transistors | met |
-| supply_drift | frequency at the trimmed code, 1.62 and 1.98 V against 1.8 V | ≥ -15 and ≤ 15 % | -8.48 % (range -8.48 to -0.98) | ss 1.62 V | transistors | met |
-| idd | VDD current at the trimmed code with both 1 pF loads | ≤ 60 uA | 24.6 uA | tt 27 C 1.8 V | transistors | met |
-| startup | full-swing cycles after a supply ramp, codes 4 and 59 | ≥ 3 | 4 (range 4 to 30) | ss code 59 | transistors | met |
-| startup_corners | the same at code 4 at each corner's own supply and temperature | ≥ 3 | 16 (range 16 to 29) | ss | transistors | met |
-| bias_stability | phase margin of A1, A3 and A2, codes 0 and 63 | ≥ 60 deg | 64.5 deg (range 64.5 to 70.8) | ss code 63 | transistors | met |
-| model_agreement | model against the transistor ring at four codes | ≥ -3 and ≤ 3 % | 0.38 % (0.35 tt, 0.20 ss, 0.38 ff) | ff | model against transistors | met |
-| trim_search | codes between the search's end and the code nearest 1.000 MHz | ≤ 0 | 0 (codes 32, 17, 44) | all | model | met |
+| main_tt | whole circuit at typical, trimmed frequency against 1.000 MHz | ≥ -2 and ≤ 2 % | -0.47 % | tt 27 C 1.8 V | transistors | met |
+| trim_range | best code of 4 to 59 against 1.000 MHz at 27 C, 1.8 V | ≥ -2 and ≤ 2 % | +0.90 % (codes 32, 17, 44 at tt, ss, ff) | ff | transistors | met |
+| gap | non-overlap gap, shortest tap, trimmed code | ≥ 10 ns | 50.3 ns (range 50.3 to 92.9) | ss | transistors | met |
+| gap_mismatch | gap in every one of 10 mismatch samples at typical | ≥ 10 ns | 74.5 ns (range 74.5 to 83.2) | tt sample 10 | transistors | met |
+| temp_drift | frequency at the trimmed code, -40 and 85 C against 27 C | ≥ -25 and ≤ 25 % | +7.44 % (range -5.34 to +7.44) | ss -40 C | transistors | met |
+| supply_drift | frequency at the trimmed code, 1.62 and 1.98 V against 1.8 V | ≥ -15 and ≤ 15 % | -8.79 % (range -8.79 to -1.15) | ss 1.62 V | transistors | met |
+| idd | VDD current at the trimmed code with both 1 pF loads | ≤ 60 uA | 24.8 uA | tt 27 C 1.8 V | transistors | met |
+| startup | full-swing cycles after a supply ramp, codes 4 and 59 (counting stops at 8) | ≥ 3 | 4 (range 4 to 10) | ss code 59 | transistors | met |
+| startup_corners | the same at code 4 at each corner's own supply and temperature | ≥ 3 | 8 (range 8 to 10) | ss | transistors | met |
+| bias_stability | phase margin of A1, A3 and A2, codes 0 and 63 | ≥ 60 deg | 65.9 deg (range 65.9 to 71.8) | ff code 63 | transistors | met |
+| model_agreement | model against the transistor ring at four codes | ≥ -3 and ≤ 3 % | 1.33 % (range 1.21 to 1.33) | ss | model against transistors | met |
+| trim_search | codes between the search's end and the code nearest 1.000 MHz | ≤ 0 | 0 | all | model | met |
 | trim_bench | failures of tp_trim's testbench around the model | ≤ 0 | 0 | - | logic | met |
 | trim_reset | unknown outputs in the reset test | ≤ 0 | 0 | - | logic | met |
 | trim_routed | route violations of tp_trim in the OpenROAD flow | ≤ 0 | 0 | - | flow | met |
 | trim_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 45.3 ns | slow | flow | met |
 | trim_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.21 ns | fast | flow | met |
-| cell_junction | largest forward bias of a pass-gate junction | ≤ 300 mV | 202 mV (range 184 to 202) | ff | transistors | met |
-| cell_charge | supply charge of one loaded cell a period | ≤ 0.8 pC | 0.397 pC | tt | transistors | met |
-| noc_taps | non-overlap gap at every tap, core on its own ring | ≥ 10 ns | 47.2 ns (range 47.2 to 88.4) | ss | transistors | met |
+| cell_junction | largest forward bias of a pass-gate junction | ≤ 300 mV | 215 mV (range 183 to 215) | ff | transistors | met |
+| cell_charge | supply charge of one loaded cell a period | ≤ 0.8 pC | 0.417 pC | tt | transistors | met |
+| noc_taps | non-overlap gap at every tap, core on its own ring | ≥ 10 ns | 50.2 ns (range 50.2 to 92.9) | ss | transistors | met |
 | noc_overlap | time with both phases above 10% VDD, any tap | ≤ 0 ns | 0 ns | all | transistors | met |
-| select_step | smallest gap around a step of S1 and S2 while running | ≥ 10 ns | 73.0 ns | tt | transistors | met |
-| dac_monotonic | smallest VB step between adjacent codes | ≥ 5 mV | 9.43 mV (range 9.43 to 9.45) | ff | transistors | met |
-| vb_ripple | VB kickback from the pass gates | ≤ 3.9 mV | 3.03 mV (range 1.64 to 3.03) | ff | transistors | met |
+| select_step | smallest gap around a step of S1 and S2 while running | ≥ 10 ns | 80.2 ns | tt | transistors | met |
+| dac_monotonic | smallest VB step between adjacent codes | ≥ 5 mV | 9.46 mV | ff | transistors | met |
+| vb_ripple | VB kickback from the pass gates | ≤ 3.9 mV | 2.29 mV (range 0.45 to 2.29) | ff | transistors | met |
+| untrimmed_spread | sigma over mean of the frequency at code 32 before trim, ten samples | ≤ 0.025 | 0.0219 | tt | transistors | met |
+| supply_step | period excursion after a 50 mV supply step, against its settled value | ≤ 2 % | 0.70 % (range 0.27 to 0.70) | tt | transistors | met |
+| enable_runts | phase pulses under 90 % of the settled width through EN edges, whole circuit | ≤ 0 | 0 | all | transistors | met |
+| enable_overlap | both phases above 10 % VDD through the same EN edges | ≤ 0 ns | 0 ns | all | transistors | met |
+| enable_gap | smallest gap through the same EN edges | ≥ 10 ns | 50.2 ns (range 50.2 to 92.3) | ss | transistors | met |
+| wake_time | EN rising to the first period within 2 % of the settled one | ≤ 20 us | 18.5 us (range 13.7 to 18.5) | ss | transistors | met |
+| sleep_idd | VDD current asleep | ≤ 0.1 uA | 0.035 uA | tt 27 C 1.8 V | transistors | met |
+| sleep_idd_corners | the same at each corner | ≤ 2 uA | 1.98 uA (range 0.020 to 1.98) | ff | transistors | met |
+| enable_core_runts | runts through EN edges, tp_enable and tp_noc on a bench clock | ≤ 0 | 0 | all | transistors | met |
+| enable_core_overlap | overlap through the same EN edges | ≤ 0 ns | 0 ns | all | transistors | met |
+| enable_core_gap | smallest gap through the same EN edges | ≥ 10 ns | 49.8 ns (range 49.8 to 92.9) | ss | transistors | met |
 | trim_reset_flops | flip-flops of tp_trim unknown after reset | ≤ 0 | 0 | - | logic | met |
 
 The drift rows at each corner's trimmed code, with the model's prediction made before
-the design was built (`make predict` at 3dd41cd) in parentheses:
+this round's changes were built (`make predict` at c33ae93) in parentheses:
 
 | Corner | -40 C | 85 C | 1.62 V | 1.98 V |
 |---|---|---|---|---|
-| tt, code 32 | +5.24 % (+5.19) | -2.94 % (-2.85) | -4.02 % (-4.06) | -4.99 % (-5.06) |
-| ss, code 17 | +7.83 % (+7.34) | -5.32 % (-5.35) | -8.48 % (-8.75) | -1.48 % (-1.70) |
-| ff, code 44 | +2.34 % (+2.42) | -0.45 % (-0.28) | -0.98 % (-0.63) | -6.91 % (-6.93) |
+| tt, code 32 | +5.07 % (+4.94) | -2.95 % (-2.82) | -4.25 % (-3.93) | -4.96 % (-5.15) |
+| ss, code 17 | +7.44 % (+7.28) | -5.34 % (-5.20) | -8.79 % (-8.76) | -1.47 % (-1.74) |
+| ff, code 44 | +2.20 % (+2.28) | -0.46 % (-0.30) | -1.15 % (-0.81) | -6.88 % (-7.10) |
 
 The temperature stretch row (±12 %) is met and the supply stretch row (±5 %) is not,
-at -8.48 % at ss, 1.62 V; a stretch row gates nothing. The four planted faults of the
+at -8.79 % at ss, 1.62 V; a stretch row gates nothing. The five planted faults of the
 main configuration (a DAC tree tap, a DAC select pair swapped, the search reading its
-count without the acknowledge, a register of tp_trim left out of reset) were each
-caught, as were the layout configurations' own. The crossing corners, run outside CI by
-`make crossings`, are in the design notes, and what they still miss is on
-`signoff/pending`: the spare at sf's and fs's ends of the trim window, one DAC step at
-code 0 at 85 C and 1.62 V, and the replica's inversion level.
+count without the acknowledge, a register of tp_trim left out of reset, ENS taken from
+EN without the synchroniser) were each caught, as were the layout configurations' own.
+The crossing corners, run outside CI, are in the design notes, and what they still miss
+is on `signoff/pending`: sf's start at code 59, fs's first pulses after a wake at code
+57, one DAC step at code 0 at 85 C and 1.62 V, and the replica's inversion level.
 
 | Block | Area | Wiring (extracted) |
 |---|---|---|
 | tp_cell | 580 um2 | 70 fF |
 | tp_inv | 93 um2 | 8 fF |
-| tp_ring | 12 725 um2 | 1 003 fF |
+| tp_nor2 | 131 um2 | 15 fF |
+| tp_ring | 13 056 um2 | 1 027 fF |
 | tp_mux4 | 426 um2 | 62 fF |
 | tp_dline | 5 161 um2 | 483 fF |
-| tp_nor2 | 131 um2 | 15 fF |
 | tp_drv | 181 um2 | 22 fF |
-| tp_noc | 17 042 um2 | 1 130 fF |
-| tp_trim | 19 777 um2 die, 6 710 um2 of cells | routed by the flow |
+| tp_noc | 18 396 um2 | 1 193 fF |
+| tp_trim | 21 934 um2 die, 7 397 um2 of cells | routed by the flow |
 
-Areas and wiring are from the layout configurations in the same CI run
-(`signoff/tp_cell.toml`, `tp_ring.toml`, `tp_dline.toml`, `tp_noc.toml`, each SIGNOFF
-PASS), and tp_trim's from its flow in that run. tp_bias is not drawn, so the whole
-block has no area yet.
+Areas and wiring are from the layout configurations (`signoff/tp_cell.toml`,
+`tp_ring.toml`, `tp_dline.toml`, `tp_noc.toml`, each SIGNOFF PASS) and tp_trim's from its
+flow, in the same CI run. tp_bias and tp_enable are not drawn, so the whole block has no
+area yet.
 
 ![Drawn ring](doc/plots/tp_ring_layout.png)
 

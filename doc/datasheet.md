@@ -11,15 +11,15 @@ phases that never overlap, with a gap that scales with the period.
 |---|---|---|
 | Supply | 1.62 to 1.98 V | |
 | Temperature | -40 to 85 C | |
-| Frequency after trim | 1.000 MHz, within ±1.37 % at tt, ss and ff | 27 C, 1.8 V |
-| Drift after trim | -5.3 to +7.8 % over -40 to 85 C, -8.5 to -1.0 % over 1.62 to 1.98 V | trimmed at 27 C, 1.8 V |
+| Frequency after trim | 1.000 MHz, within ±0.90 % at tt, ss and ff | 27 C, 1.8 V |
+| Drift after trim | -5.3 to +7.4 % over -40 to 85 C, -8.8 to -1.2 % over 1.62 to 1.98 V | trimmed at 27 C, 1.8 V |
 | Non-overlap gap, shortest tap | 50 ns or more | every corner, trimmed |
 | Phase duty | PHI1 45 %, PHI2 39 % | tt, trimmed |
-| Supply current | 24.6 uA | tt, 27 C, 1.8 V, two 1 pF loads |
+| Supply current | 24.8 uA | tt, 27 C, 1.8 V, two 1 pF loads |
 | Trim time | 47.9 ms typical, 55.9 ms at most | 32.768 kHz REFCLK |
-| Period jitter | 812 ps rms (estimate from .noise, make noise at 722c18e) | tt, 27 C, 1.8 V, code 32 |
+| Period jitter | 745 ps rms (estimate from .noise, make noise at 44df6c2) | tt, 27 C, 1.8 V, code 32 |
 | Phase load | 1 pF each | |
-| Sleep current | 0.033 uA at tt, 1.98 uA at most | EN low, VREF and IBIAS off |
+| Sleep current | 0.035 uA at tt, 1.98 uA at most | EN low, VREF and IBIAS off |
 | Wake-up to ±2 % | 18.5 us at most | from EN rising, every corner |
 
 Figures are from the whole circuit in ngspice with the ring, the delay lines, the
@@ -101,15 +101,16 @@ for one or two cycles and resume two cycles after EN returns, with no power-down
 new count.
 
 The enable bench runs the whole circuit through a wake from power-down, EN dropped for
-one cycle in PHI1 and in PHI2, EN dropped in a gap and the sleep that follows (run at
-commit ef4af56, tp_bias from its schematics and the ring, lines and core extracted):
+one cycle in PHI1 and in PHI2, EN dropped in a gap and the sleep that follows (CI run at
+commit 84fac2b, tp_bias and tp_enable from their schematics and the ring, lines and core
+extracted):
 
 | Figure | tt, 27 C, 1.8 V | ss, -40 C, 1.62 V | ff, 85 C, 1.98 V |
 |---|---|---|---|
-| VDD current asleep | 0.033 uA | 0.019 uA | 1.98 uA |
+| VDD current asleep | 0.035 uA | 0.020 uA | 1.98 uA |
 | Wake-up to ±2 % | 14.1 us | 18.5 us | 13.7 us |
 | Phase pulses shorter than 90 % of the settled width | 0 | 0 | 0 |
-| Smallest gap over the EN edges | 80.1 ns | 50.1 ns | 92.3 ns |
+| Smallest gap over the EN edges | 80.1 ns | 50.2 ns | 92.3 ns |
 
 ![A wake, three EN lows and a sleep at tt](plots/enable_wake_sleep.png)
 
@@ -155,47 +156,54 @@ phases overlap, but it can cut one phase pulse short (12.9 ns at tt).
 
 ## Power-up
 
-With EN held high, from a 2 us supply ramp with the reference and bias current coming up together, the
-ring gives at least three full-swing cycles within 16 us at codes 4 and 59 at 27 C and
-1.8 V and at code 4 at each corner's own supply and temperature (at least 4 and 16
-cycles, startup and startup_corners, CI 1460f27). The phases follow the ring from the
-first cycle. After that the trim takes 48 to 56 ms.
+With EN held high, from a 2 us supply ramp with the reference and bias current coming up
+together, the ring gives at least three full-swing cycles within 16 us at codes 4 and 59
+at 27 C and 1.8 V and at code 4 at each corner's own supply and temperature (at least 4
+and 8 cycles, startup and startup_corners, CI 84fac2b, whose count stops at eight). The
+phases start once the synchroniser and the wake count have seen the ring run, at most
+eighteen cycles after power-up. After that the trim takes 48 to 56 ms. At sf, code 59
+does not start within the window (pending list).
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 1460f27 (whole circuit, extracted ring, lines
-and core, schematic bias), with the trim done at 27 C and 1.8 V on each corner. The
-sign-off ended SIGNOFF PASS.
+From `.ci/run` on a clean clone of commit 84fac2b (whole circuit, extracted ring, lines
+and core, schematic bias and enable logic), with the trim done at 27 C and 1.8 V on each
+corner. The sign-off ended SIGNOFF PASS. The README's table gives every row.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| main_tt | ±2 % | +0.07 % | tt | transistors | met |
-| trim_range | ±2 % | +1.37 % (codes 32, 17, 44) | ff | transistors | met |
-| gap | ≥ 10 ns | 50.1 ns (range 50.1 to 92.8) | ss | transistors | met |
-| gap_mismatch | ≥ 10 ns | 75.7 ns, 10 samples | tt | transistors | met |
-| temp_drift | ±25 % | +7.83 % (range -5.32 to +7.83) | ss, -40 C | transistors | met |
-| supply_drift | ±15 % | -8.48 % (range -8.48 to -0.98) | ss, 1.62 V | transistors | met |
-| idd | ≤ 60 uA | 24.6 uA | tt | transistors | met |
-| startup | ≥ 3 cycles | 4 (range 4 to 30) | ss, code 59 | transistors | met |
-| startup_corners | ≥ 3 cycles | 16 (range 16 to 29) | ss | transistors | met |
-| bias_stability | ≥ 60 deg | 64.5 deg | ss, code 63 | transistors | met |
-| model_agreement | ±3 % | 0.38 % (0.35 tt, 0.20 ss, 0.38 ff) | ff | model against transistors | met |
+| main_tt | ±2 % | -0.47 % | tt | transistors | met |
+| trim_range | ±2 % | +0.90 % (codes 32, 17, 44) | ff | transistors | met |
+| gap | ≥ 10 ns | 50.3 ns (range 50.3 to 92.9) | ss | transistors | met |
+| gap_mismatch | ≥ 10 ns | 74.5 ns, 10 samples | tt | transistors | met |
+| temp_drift | ±25 % | +7.44 % (range -5.34 to +7.44) | ss, -40 C | transistors | met |
+| supply_drift | ±15 % | -8.79 % (range -8.79 to -1.15) | ss, 1.62 V | transistors | met |
+| idd | ≤ 60 uA | 24.8 uA | tt | transistors | met |
+| startup | ≥ 3 cycles | 4 (range 4 to 10, counting stops at 8) | ss, code 59 | transistors | met |
+| startup_corners | ≥ 3 cycles | 8 (range 8 to 10) | ss | transistors | met |
+| bias_stability | ≥ 60 deg | 65.9 deg | ff, code 63 | transistors | met |
+| model_agreement | ±3 % | 1.33 % (range 1.21 to 1.33) | ss | model against transistors | met |
 | trim_search | 0 codes | 0 (codes 32, 17, 44) | all | model | met |
 | trim_bench | 0 failures | 0 | | logic, Icarus | met |
 | trim_reset | 0 unknown outputs | 0 | | logic, Icarus | met |
 | trim_routed | 0 violations | 0 | | OpenROAD flow, sky130hd | met |
 | trim_setup | ≥ 0 ns | 45.3 ns | slow | flow, 5 % derate | met |
 | trim_hold | ≥ 0 ns | 0.21 ns | fast | flow, 5 % derate | met |
+| untrimmed_spread | ≤ 0.025 | 0.0219 (sigma over mean, ten samples at code 32) | tt | transistors | met |
+| supply_step | ≤ 2 % | 0.70 % | tt | transistors | met |
+| wake_time | ≤ 20 us | 18.5 us | ss | transistors | met |
+| sleep_idd, sleep_idd_corners | ≤ 0.1 uA at tt, ≤ 2 uA | 0.035 uA, 1.98 uA | tt, ff | transistors | met |
+| enable_runts, enable_overlap, enable_gap | 0, 0 ns, ≥ 10 ns | 0, 0 ns, 50.2 ns | all, ss | transistors | met |
 
 The stretch row on temperature (±12 %) is met. The stretch row on supply (±5 %) is not:
-ss drifts by -8.48 % at 1.62 V and ff by -6.91 % at 1.98 V. The error budget
+ss drifts by -8.79 % at 1.62 V and ff by -6.88 % at 1.98 V. The error budget
 (`doc/error-budget.md`) breaks the drift down by source.
 
 ## Curves
 
 ![Frequency against code](plots/f_code.png)
 
-Frequency against code at 27 C and 1.8 V (model, make curves at 6341ebf). The dashed
+Frequency against code at 27 C and 1.8 V (model, make curves at 6341ebf, before this round's changes). The dashed
 lines mark codes 4 and 59, between which every corner reaches 1.000 MHz.
 
 ![Drift against temperature](plots/drift_temperature.png)
@@ -216,13 +224,14 @@ make curves at 6341ebf).
 
 | Block | Area | Source |
 |---|---|---|
-| tp_ring | 12 725 um2 | layout |
-| tp_noc (two tp_dline, latch, drivers) | 17 042 um2 | layout |
-| tp_trim | 19 777 um2 die, 6 710 um2 of cells | OpenROAD flow, CI 1460f27 |
+| tp_ring | 13 056 um2 | layout |
+| tp_noc (two tp_dline, latch, phase gate, drivers) | 18 396 um2 | layout |
+| tp_trim | 21 934 um2 die, 7 397 um2 of cells | OpenROAD flow, CI 84fac2b |
+| tp_enable | not drawn | |
 | tp_bias | not drawn; its Cdec alone is 14 400 um2 of MIM | estimate |
 
 ![Drawn ring](plots/tp_ring_layout.png)
 
 ![Drawn non-overlap core](plots/tp_noc_layout.png)
 
-Layout areas are from the layout configurations in CI 1460f27.
+Layout areas are from the layout configurations in CI 84fac2b.

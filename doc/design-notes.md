@@ -376,7 +376,7 @@ the fix was predicted from a run of tp_bias alone before it was put into the blo
 
 | Row | Predicted | Built | Run |
 |---|---|---|---|
-| untrimmed_spread | 1.5 to 1.75 % (Pelgrom, A2 about 1.1 mV) | 1.68 % of f, A2's offset sigma 1.13 mV | clock in ten samples and make bias-offsets at 44df6c2 |
+| untrimmed_spread | 1.5 to 1.75 % (Pelgrom, A2 about 1.1 mV) | 1.68 % of f, A2's offset sigma 1.13 mV; 2.19 % in CI 84fac2b on the drawn ring and core | clock in ten samples and make bias-offsets at 44df6c2 |
 | supply_step | 0.35 % | 2.98 % with the split alone, then 0.76 / 0.29 / 0.70 % at tt / ss / ff with the supply feedforward | supply_step bench at 9a1a531 and c33ae93 |
 | sleep_idd | about 0.01 uA | 0.033 uA at tt, 0.019 uA at ss | enable bench at ef4af56 |
 | sleep_idd_corners | about 1 uA at ff | 1.98 uA at ff | the same |

@@ -85,11 +85,12 @@ samples were run.
 In the ten samples of the whole circuit at tt and code 32 (the first trial of each
 sample's trim search, clock bench at 44df6c2) the ring runs at 0.9738 to 1.0195 MHz,
 with sigma 16.8 kHz, 1.68 % of the mean. The sign-off prints this as the row
-untrimmed_spread. With the old pair it was 6.2 %, and then the window was not wide
+untrimmed_spread, and on the drawn ring and core with the enable (CI 84fac2b) it reads
+2.19 %, from 0.952 to 1.023 MHz. With the old pair it was 6.2 %, and then the window was not wide
 enough: sf's code 4 sits at 1.053 MHz and fs's code 59 at 0.954 MHz by the model (make
 predict 3dd41cd), so a die more than about 5 % off at sf or fs had no code within the
-window. At 1.68 % the spare at those ends (5.3 % and 4.6 %) covers 2 sigma (3.4 %) and
-more.
+window. At 2.19 % the spare at those ends (5.3 % and 4.6 %) still covers 2 sigma (4.4 %),
+at fs with little to spare.
 
 The kickback ripple is periodic and identical in every cycle, so it shifts the period
 and the trim takes it out with the rest. At 3.03 mV it is under half a code step (4.7
