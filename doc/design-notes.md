@@ -782,6 +782,11 @@ at tt, 27 C and 1.8 V about 9 minutes against 3. The two solvers trimmed the sch
 ring to codes 40 and 39, whose frequencies differ by 0.24% between the solvers and lie
 1.5% either side of 1 MHz.
 
+The enable benches and the clock bench's final run use a charge tolerance of 1 fC and
+steps of at most 5 ns, because at the defaults ngspice flipped closed latches of the
+flip-flops at a CK edge (failure notes). The clock bench's trials read CK alone and keep
+the defaults.
+
 The clock bench looks for the code nearest 1 MHz with a secant search on ln f against
 the code. Each trial starts from the operating point with the ring held, runs until two
 CK periods can be measured, and moves one end of the bracket. Three or four trials
