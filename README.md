@@ -40,8 +40,8 @@ string and switch tree) and the enable logic (tp_enable and its flip-flops) are 
 and are simulated from their schematics, which is why the sign-off calls most rows "met
 on the schematic". The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V) and ff (85 C,
 1.98 V), with the trim done at 27 C and 1.8 V on each corner. The rows from cell_junction
-down are our own. The whole of `.ci/run` took 200.0 CPU-minutes (11 923 s user, 77 s
-system), at the limit of its budget, and 39.9 minutes on 8 cores.
+down are our own. The whole of `.ci/run` took 12 000.1 CPU-seconds (11 922.7 s user, 77.4 s
+system), 0.1 s over the budget of 200 CPU-minutes, and 39.9 minutes on 8 cores.
 
 | Row | What | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
