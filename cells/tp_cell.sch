@@ -65,7 +65,7 @@ C {lab_pin.sym} -20 150 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=l10 lab=WELL}
 C {lab_pin.sym} 20 120 0 1 {name=l11 lab=X}
 C {lab_pin.sym} 20 150 0 1 {name=l12 lab=WELL}
-T {well switches: WELL follows IN from a rising edge until X trips (MID low), then X, so neither p+ junction of the pass gate is forward biased} -60 210 0 0 0.2 0.2 {}
+T {well switches: WELL follows IN from a rising edge until X trips (MID low), then X, which limits the forward bias of the pass gate's p+ junctions (figures in the design notes, delay cell)} -60 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -100 0 0 {name=CX W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 -130 0 1 {name=l13 lab=X}
 C {lab_pin.sym} 250 -70 0 1 {name=l14 lab=VSS}

@@ -117,7 +117,8 @@ check is in ``signoff/pending``.
        fast falling IN. The cross-coupled pair first tried left 0.47 V of forward
        bias, because X follows IN closely on a rising edge.
      - ``cell`` bench, row ``cell_junction`` (largest forward bias, 300 mV at most).
-       Covered now.
+       Covered on a lone cell fed by an inverter only. Inside the ring the forward
+       bias exceeds 300 mV at ff, so the case is open.
    * - R12
      - With VB hung from VDD, ss trims near VB = 0.12 to 0.17 V at 1.8 V and would
        need VB at or below 0 V at 1.62 V, under A2's floor near 13 mV.

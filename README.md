@@ -62,7 +62,7 @@ system), 0.1 s over the budget of 200 CPU-minutes, and 39.9 minutes on 8 cores.
 | trim_routed | route violations of tp_trim in the OpenROAD flow | ≤ 0 | 0 | - | flow | met |
 | trim_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 45.3 ns | slow | flow | met |
 | trim_hold | hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.21 ns | fast | flow | met |
-| cell_junction | largest forward bias of a pass-gate junction | ≤ 300 mV | 215 mV (range 183 to 215) | ff | transistors | met |
+| cell_junction | largest forward bias of a pass-gate junction | ≤ 300 mV | 215 mV (range 183 to 215) on the cell bench, one cell fed by an inverter; fails inside the ring at ff (85 C, 1.98 V) | ff | transistors | met on the cell bench only, fails inside the ring |
 | cell_charge | supply charge of one loaded cell a period | ≤ 0.8 pC | 0.417 pC | tt | transistors | met |
 | noc_taps | non-overlap gap at every tap, core on its own ring | ≥ 10 ns | 50.2 ns (range 50.2 to 92.9) | ss | transistors | met |
 | noc_overlap | time with both phases above 10% VDD, any tap | ≤ 0 ns | 0 ns | all | transistors | met |

@@ -36,7 +36,9 @@ Four choices differ from the plan.
 - The well of the pass gate is switched instead of being tied to X. With the well on X,
   every rising IN forward-biases the pass gate's p+ junction into the well (a vertical
   PNP into the substrate). With the switches and CWELL the largest forward bias stays
-  below 300 mV at every corner (row `cell_junction`).
+  below 300 mV on the cell bench, whose input comes from an inverter (row
+  `cell_junction`). Inside the ring, where each cell drives the next with a faster
+  edge, it exceeds 300 mV at ff.
 - The restoring stage starts with a trip stage instead of a skewed inverter. The plain
   inverter's trip point (about 0.8 V) left the pass gate with almost no overdrive.
 - The trip stage's pull-up takes its gate from IN, not from X. With the gate on X the
