@@ -96,9 +96,11 @@ at -8.79 % at ss, 1.62 V; a stretch row gates nothing. The five planted faults o
 main configuration (a DAC tree tap, a DAC select pair swapped, the search reading its
 count without the acknowledge, a register of tp_trim left out of reset, ENS taken from
 EN without the synchroniser) were each caught, as were the layout configurations' own.
-The crossing corners, run outside CI, are in the design notes, and what they still miss
-is on `signoff/pending`: sf's start at code 59, fs's first pulses after a wake at code
-57, one DAC step at code 0 at 85 C and 1.62 V, and the replica's inversion level.
+The crossing corners, run outside CI, are in the design notes. What is still missed is
+on `signoff/pending`, which CI prints first: sf's start at code 59, fs's first pulses
+after a wake at code 57, one DAC step at code 0 at 85 C and 1.62 V, the replica's
+inversion level, and the pass gate's junction bias inside the ring at ff
+(cell_junction is met on the cell bench only).
 
 | Block | Area | Wiring (extracted) |
 |---|---|---|
