@@ -41,10 +41,11 @@ and are simulated from their schematics, which is why the sign-off calls most ro
 on the schematic". The corners are tt (27 C, 1.8 V), ss (-40 C, 1.62 V) and ff (85 C,
 1.98 V), with the trim done at 27 C and 1.8 V on each corner. The rows from cell_junction
 down are our own. The whole of `.ci/run` took 12 000.1 CPU-seconds (11 922.7 s user, 77.4 s
-system), 0.1 s over the budget of 200 CPU-minutes, and 39.9 minutes on 8 cores. A later
-run on a fresh clone of 2db6f17, whose circuits and benches are the same, ended SIGNOFF
-PASS with the same rows and took 13 301.7 CPU-seconds (13 210.8 s user, 90.9 s system),
-21.7 minutes over the budget, and 43.0 minutes; the overrun is on `signoff/pending`.
+system), 0.1 s over the budget of 200 CPU-minutes, and 39.9 minutes on 8 cores. The
+latest run, on a fresh clone of 8c110a3, whose circuits and benches are the same, ended
+SIGNOFF PASS with the same rows and took 13 970.9 CPU-seconds (13 888.7 s user, 82.2 s
+system), 32.8 CPU-minutes over the budget, and 46.7 minutes; the overrun is on
+`signoff/pending`.
 
 | Row | What | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -102,8 +103,8 @@ EN without the synchroniser) were each caught, as were the layout configurations
 The crossing corners, run outside CI, are in the design notes. What is still missed is
 on `signoff/pending`, which CI prints first: sf's start at code 59, fs's first pulses
 after a wake at code 57, one DAC step at code 0 at 85 C and 1.62 V, the replica's
-inversion level, and the pass gate's junction bias inside the ring at ff
-(cell_junction is met on the cell bench only), and the CPU time of `.ci/run`.
+inversion level, the pass gate's junction bias inside the ring at ff (cell_junction is
+met on the cell bench only), and the CPU time of `.ci/run`.
 
 | Block | Area | Wiring (extracted) |
 |---|---|---|
